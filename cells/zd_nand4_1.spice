@@ -1,5 +1,6 @@
 * zd_nand4_1: Y = !(A & B & C & D), A nearest the output
 .subckt zd_nand4_1 A B C D Y VDD VSS
+*.PININFO A:I B:I C:I D:I Y:O VDD:B VSS:B
 MN0 Y A n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 MN1 n1 B n2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 MN2 n2 C n3 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1

@@ -1,0 +1,40 @@
+import argparse
+import importlib
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout" / "draw"))
+sys.path.insert(0, str(ROOT / "layout"))
+
+from finish import finish  # noqa: E402
+
+
+def build(name, out_dir):
+    try:
+        drawer = importlib.import_module(name)
+    except ModuleNotFoundError:
+        raise SystemExit(f"build: no drawer layout/draw/{name}.py for slice {name}")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    canvas, sites, pins = drawer.draw(layout)
+    finish(canvas, sites, pins)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw slices and finish them to the row template.")
+    parser.add_argument("slices", nargs="+")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "gds")
+    args = parser.parse_args()
+    for name in args.slices:
+        print(f"build: {build(name, args.out)}")
+
+
+if __name__ == "__main__":
+    main()

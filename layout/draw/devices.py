@@ -1,0 +1,101 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tech"))
+import sg13g2_slice as tech  # noqa: E402
+
+# KIT RULES USED BY THE HELPERS
+
+CONT = tech.rule("Cnt.a")  # 0.16
+CONT_SPACE = tech.rule("Cnt.b")
+CONT_IN_ACTIV = tech.rule("Cnt.c")
+CONT_IN_POLY = tech.rule("Cnt.d")
+CONT_TO_GATE = tech.rule("Cnt.f")
+GATE_LENGTH = tech.rule("Gat.a")
+GATE_ENDCAP = tech.rule("Gat.c")
+VIA = tech.rule("V1.a")  # 0.19
+VIA_M1_SIDE = tech.rule("V1.c")
+VIA_M1_END = tech.rule("V1.c1")
+CONT_M1_END = tech.rule("M1.c1")
+METAL1_WIDTH = tech.rule("M1.a")
+
+CONTACTED_PITCH = GATE_LENGTH + 2 * CONT_TO_GATE + CONT  # 0.51
+
+
+class Canvas:
+    """A cell with rectangles drawn in um on the kit's layers."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.index = {key: layout.layer(*spec) for key, spec in tech.LAYERS.items()}
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = db.Box(tech.dbu(min(x1, x2)), tech.dbu(min(y1, y2)),
+                     tech.dbu(max(x1, x2)), tech.dbu(max(y1, y2)))
+        self.cell.shapes(self.index[layer]).insert(box)
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index[layer]).insert(db.Text(text, tech.dbu(x), tech.dbu(y)))
+
+    # CONTACTS AND VIAS
+
+    def contact(self, x, y):
+        self.square("Cont", x, y, CONT)
+
+    def contact_column(self, x, ys):
+        for y in ys:
+            self.contact(x, y)
+
+    def via1(self, x, y):
+        """Via1 with a Metal1 landing: endcap enclosure left and right."""
+        self.square("Via1", x, y, VIA)
+        self.rect("Metal1", x - VIA / 2 - VIA_M1_END, y - VIA / 2 - VIA_M1_SIDE,
+                  x + VIA / 2 + VIA_M1_END, y + VIA / 2 + VIA_M1_SIDE)
+
+    # DEVICES
+
+    def diffusion(self, x1, x2, y1, y2):
+        self.rect("Activ", x1, y1, x2, y2)
+
+    def gate(self, x, y1, y2):
+        """Vertical poly stripe centred on x, y1 and y2 already past the diffusion."""
+        self.rect("GatPoly", x - GATE_LENGTH / 2, y1, x + GATE_LENGTH / 2, y2)
+
+    def poly_contact(self, x, y):
+        """Poly landing with one contact and a Metal1 pad of endcap enclosure."""
+        half = CONT / 2 + CONT_IN_POLY
+        self.rect("GatPoly", x - half, y - half, x + half, y + half)
+        self.contact(x, y)
+        self.rect("Metal1", x - CONT / 2 - CONT_M1_END, y - CONT / 2,
+                  x + CONT / 2 + CONT_M1_END, y + CONT / 2)
+
+    def strap(self, x, y1, y2, width=METAL1_WIDTH):
+        """Vertical Metal1 strap over a contact column."""
+        self.rect("Metal1", x - width / 2, y1, x + width / 2, y2)
+
+
+def contact_ys(low, high):
+    """Contact centres filling a diffusion strip from low to high, packed from the bottom."""
+    first = low + CONT_IN_ACTIV + CONT / 2
+    ys = []
+    y = first
+    while y + CONT / 2 + CONT_IN_ACTIV <= high + 1e-9:
+        ys.append(round(y, 4))
+        y += CONT + CONT_SPACE
+    return ys
+
+
+def column_x(left, index):
+    """Centre of diffusion contact column `index` of a strip whose left edge is `left`."""
+    return left + CONT_IN_ACTIV + CONT / 2 + index * CONTACTED_PITCH
+
+
+def gate_x(left, index):
+    """Centre of gate `index` of a contacted strip whose left edge is `left`."""
+    return column_x(left, index) + CONTACTED_PITCH / 2
