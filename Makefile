@@ -1,0 +1,61 @@
+SHELL := /bin/bash
+.DEFAULT_GOAL := all
+
+SLICES := zd_inv_2 zd_nand4_1
+
+PYTHON_BASE ?= /usr/bin/python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+BUILD := build
+TIMES := $(BUILD)/ci_times.txt
+
+GDS := $(SLICES:%=$(BUILD)/gds/%.gds)
+BUILT_LEF := $(SLICES:%=$(BUILD)/lef/%.lef)
+
+# Run a step and append its wall time to build/ci_times.txt.
+timed = start=$$(date +%s); $(2); status=$$?; \
+	echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status
+
+.PHONY: all check slices lefs template extract pytest decks signoff venv clean
+
+# ENVIRONMENT
+$(VENV)/installed: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -c "import tomllib; print('\n'.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))" > $(VENV)/requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r $(VENV)/requirements.txt
+	touch $@
+
+venv: $(VENV)/installed
+
+# LAYOUT
+$(BUILD)/gds/%.gds: layout/draw/%.py layout/draw/devices.py layout/finish.py layout/build.py tech/sg13g2_slice.py $(VENV)/installed
+	$(PYTHON) layout/build.py $* --out $(BUILD)/gds
+
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/%.spice layout/lef.py
+	$(PYTHON) layout/lef.py $< $* --schematic cells/$*.spice --out $@
+
+slices: $(GDS)
+
+lefs: $(BUILT_LEF)
+
+template: $(GDS)
+	@for gds in $(GDS); do $(PYTHON) -m zonedeck.template $$gds || exit 1; done
+
+all: lefs template
+
+include layout/paths.mk
+
+# CHECK
+check: $(VENV)/installed
+	mkdir -p $(BUILD) && rm -f $(TIMES)
+	@$(call timed,build,rm -rf $(BUILD)/gds $(BUILD)/lef && $(MAKE) --no-print-directory lefs)
+	@$(call timed,extract,signoff extract signoff/zonedeck.toml)
+	@$(call timed,paths,$(MAKE) --no-print-directory paths)
+	@$(call timed,pytest,$(PYTHON) -m pytest -q)
+	@$(call timed,decks,$(MAKE) --no-print-directory template)
+	@$(call timed,signoff,signoff run signoff/zonedeck.toml)
+
+clean:
+	rm -rf $(BUILD)
+
+paths: $(VENV)/installed

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, and the findings below carry the review's IDs (DR1 to DR11). A second review of the plan added the cases S1 to S6. Each row gives the failing case, its severity, the fix that the plan takes, and the test or run that covers it. Where the part is not built yet, the row names its line in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - A loop cut with both values and one strength reports the clean zd_npmux4_1 (S1 = S0 = 0, A0 = 0, restorer gate assumed 0) as contention, so the restorer fault has no passing copy. sg13g2_sighold and the tie cells give the same false finding.
+     - blocks
+     - Two channel strengths, with restorers, keepers and diode-connected devices weak. Only strong against strong is contention, and a cut value counts only where the loop reproduces it.
+     - Not built yet: ``plan:deck:switchlevel``, ``plan:deck:rule_b``.
+   * - DR2
+     - Rule d's node capacitance leaves out the switches' own gate capacitance, so the Elmore estimate is about 4 times low and m_opt about 2 times high.
+     - wrong result
+     - Node C adds the overlap of every channel and half the channel capacitance of each conducting switch, fitted by the switch bench.
+     - Not built yet: ``plan:bench:switch``, ``plan:bench:chain``, ``plan:deck:rule_d``.
+   * - DR3
+     - One exit code for findings, undecided proofs and bad input stops ``make check`` on the kit library's expected findings, or lets an undecided proof pass.
+     - blocks
+     - Exit 0 clean, 1 findings, 2 bad input, 3 undecided or limit hit. Kit findings are held against a committed list.
+     - Not built yet: ``plan:deck:output``, ``plan:deck:library``. The template deck already keeps 0, 1 and 2 apart, and ``tests/test_template.py`` covers each code and a garbled and a missing GDS.
+   * - DR4
+     - The column as a cell of the library configuration gets logic, liberty and arcs checks it cannot have, and 16 rows of arcs do not fit the budget.
+     - blocks
+     - The column has its own configuration of kind analog with a decode bench.
+     - Not built yet: ``plan:column:zd_col16``.
+   * - DR5
+     - lclayout's single gate grid cannot meet the 0.51 um contacted pitch on the 0.48 um template, so a NAND4 comes out 4.80 um wide.
+     - costly
+     - An area bar per slice (the kit cell plus one site), judged by signoff's goals. A slice that misses it with lclayout is drawn by a klayout.db script at the kit's pitch, and ``doc/layout_paths.md`` records lclayout's result.
+     - ``signoff run`` goals for zd_inv_2 and zd_nand4_1; ``make paths``. The template deck does not repeat the area bar, because signoff judges it.
+   * - DR6
+     - 7 x 7 tables at two corners with one ngspice process a point do not fit the budget.
+     - blocks
+     - 5 x 5 tables on a subset of the kit's index values, one ngspice process a (arc, edge), side states compared at one point.
+     - Not built yet: ``plan:characterisation``. ``build/ci_times.txt`` already records every step of ``make check``.
+   * - DR7
+     - One run_lvs.py per kit cell costs 84 start-ups, and without --run_dir two workers share one output file.
+     - costly
+     - One extraction of a generated top cell holding all kit cells, an own --run_dir per call, and a netlist of the wrong circuit refused.
+     - Not built yet: ``plan:deck:library``, ``plan:ci:kit_extraction``. ``make paths`` already gives every run_lvs.py and run_drc.py call its own run folder.
+   * - DR8
+     - n_max = floor(2 m_opt) puts the dropped-buffer segment on the limit, so the chain fault escapes for about half of all m_opt.
+     - wrong result
+     - n_max = floor(1.5 m_opt) at each corner, chain16 buffered every round(m_opt) of the slower corner.
+     - Not built yet: ``plan:deck:rule_d``, ``plan:fault:chain16_buffer_dropped``.
+   * - DR9
+     - A degraded node's static current depends on what holds it down, so a bench with the unselected inputs high reports leakage for a flagged case.
+     - wrong result
+     - The figure is the DC operating point with the selected input high and every unselected input low, gmin stated, with the 10 ns transient value beside it.
+     - Not built yet: ``plan:bench:restorer``.
+   * - DR10
+     - Pins at 0.24 + k 0.48 um miss the tech LEF's Metal2 tracks, and slice Metal2 near the rails clashes with the power grid's 2.2 x 0.44 um Metal2 pads (Mn.e).
+     - blocks
+     - Pins at k 0.48 um with 1 <= k <= n - 1, and no Metal2 within 0.46 um of a rail centre line.
+     - ``zonedeck/template.py`` with the cases ``pin_off_track`` (5 nm off), ``m2_near_vss`` and ``m2_near_vdd`` (0.455 um from the rail centre) and ``pin_track_zero`` and ``pin_track_n`` in ``tests/test_template.py``. The routed block's DRC is not built yet: ``plan:block``.
+   * - DR11
+     - An enumeration bound of 6 sends zd_npmux4_1 to z3 alone, so the two engines are never compared on the only slice with a restorer loop.
+     - wrong result
+     - Bound 10, with z3 run on every slice and kit cell as well.
+     - Not built yet: ``plan:deck:switchlevel``, ``plan:deck:prove``.
+
+Second review
+-------------
+
+These cases were found by reading the plan. Every one of them held for the plan as written, and each fix is now part of the description of the part it touches (``doc/deck.md`` for the deck). None of these parts is built yet, so no simulation was run for S1, S2, S3 and S5. For S6 the arithmetic of the case was repeated by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - ID
+     - failing case
+     - fix
+     - covered by
+   * - S1
+     - Rule a looks only at nets that drive a gate. An nMOS-only select whose tree node is the output port itself leaves the cell at VDD - VT and the deck exits 0.
+     - Rule a also judges output ports. A test case in ``tests/cases`` holds such a select.
+     - Not built yet: ``plan:deck:rule_a``.
+   * - S2
+     - The column bench drives only the 16 addresses of one segment, so a row wired to the wrong line of a group that stays high throughout passes LVS and the bench.
+     - For each row, each predecode group is moved to another line and back. The expected word lines come from the address, and those edges count in the slowest rise.
+     - Not built yet: ``plan:column:group_moves``.
+   * - S3
+     - Listing a net as three-state clears its float in every vector, also where its enable is asserted, and can hide contention on it.
+     - The listing carries the three_state condition from Liberty. A float is accepted only where that condition holds, and contention is never cleared.
+     - Not built yet: ``plan:deck:rule_b``.
+   * - S4
+     - Select-to-output arcs of both tree selects are measured with ideal sources on the data pins, so the data driver's resistance (about 22 ps for 4 kohm and 8 fF) is never in the Liberty.
+     - Select arcs hold the data pins through the weakest driver the datasheet allows, and the datasheet states it. Where signoff's arcs check cannot do the same, a row starting with 'tool:' stays open.
+     - Not built yet: ``plan:characterisation:select_driver``.
+   * - S5
+     - The deck cannot be told that select ports are complementary or one-hot, so correct shared-select cells fail rule c and rule b at the users.
+     - Deck settings declare complementary and one-hot input ports. Both engines judge only vectors that meet the declarations, and the report prints them.
+     - Not built yet: ``plan:deck:port_declarations``.
+   * - S6
+     - Rule d judges a fixed switch count per corner. Five switches with four times the node capacitance (RC = 40 ps, t_buf = 50 ps) give m_opt = 1.9 and a limit of 2, yet 5 <= 5 passes. By hand, unbuffered 0.69 x 40 x 15 = 414 ps against 193 + 100 = 293 ps split 2-2-1.
+     - For each chain and corner, m_opt comes from that chain's own Elmore sum, with R_eq C = t / (0.345 n (n + 1)).
+     - Not built yet: ``plan:deck:rule_d``.

@@ -1,0 +1,45 @@
+# zonedeck
+
+zonedeck is a small library of decoder slices for the IHP SG13G2 process, and a set of KLayout QA decks for pass-transistor and wide-gate slices. It is meant for register-file periphery designers who draw pitch-matched decoder slices and want them to sit in the kit's rows beside the kit's own cells.
+
+Each slice is a row cell on the kit's CoreSite (3.78 um high, a whole number of 0.48 um sites wide) with its signal pins on Metal2 tracks. Its schematic is written by hand in `cells/`, and its layout is drawn from source by a KLayout Python script on every build. No GDS is committed.
+
+| slice | function | width | kit cell beside it |
+|---|---|---|---|
+| zd_inv_2 | Y = !A | 1.92 um (4 sites) | sg13g2_inv_2 |
+| zd_nand4_1 | Y = !(A & B & C & D) | 2.88 um (6 sites) | sg13g2_nand4_1 |
+
+The other slices of the plan, the pass-network deck, the characteriser, the column and the routed block are not built yet. `signoff/pending` lists every one of them.
+
+## Set-up and use
+
+On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, two commands do everything, each creating the Python environment in `.venv` on its first run:
+
+| command | what it does |
+|---|---|
+| `make` | draws every slice into `build/gds/`, writes its LEF into `build/lef/` and prints the template deck's verdict for each slice |
+| `make check` | rebuilds the slices from source, runs `signoff extract`, the tests, the template deck and `signoff run signoff/zonedeck.toml`, and writes the wall time of each step to `build/ci_times.txt` |
+
+`make paths` runs lclayout on every slice and rewrites `doc/layout_paths.md`. CI runs `.ci/run`, which installs the system packages it needs, calls `make check` and prints `signoff/pending` and `build/ci_times.txt`.
+
+## Tools the project needs
+
+- The IHP SG13G2 kit (ihp-sg13g2) under `$PDK_ROOT`, with its KLayout DRC and LVS decks.
+- KLayout, Magic, Netgen and ngspice on `PATH`.
+- `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`, and no release is cut while that list holds a row.
+- Python 3.11 or newer with `venv`. The Python packages are pinned in `pyproject.toml` and are installed from PyPI by the Makefile. Every named package (klayout, lclayout, networkx, z3-solver, numpy, pytest) is served there under its own name.
+
+## Layout
+
+| folder | holds |
+|---|---|
+| tech/ | the slice template and the lclayout technology file, `sg13g2_slice.py` |
+| cells/ | schematics, Verilog models, stored lclayout placements |
+| layout/ | drawing helpers and scripts, finish step, LEF writer, lclayout driver |
+| zonedeck/ | the template deck (and, later, the pass-network deck) |
+| lef/ | committed LEF, rebuilt and compared by `signoff run` |
+| signoff/ | the locked limits copy, `zonedeck.toml` and `pending` |
+| tests/ | pytest tests, with generated cases in `tests/cases/` |
+| doc/ | datasheet, layout paths, design review |
+
+The locked part of the specification, `signoff/zonedeck.limits.toml`, is a copy kept equal to the locked original and is never edited here.
