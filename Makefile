@@ -50,7 +50,7 @@ check: $(VENV)/installed
 	mkdir -p $(BUILD) && rm -f $(TIMES)
 	@$(call timed,build,rm -rf $(BUILD)/gds $(BUILD)/lef && $(MAKE) --no-print-directory lefs)
 	@$(call timed,extract,signoff extract signoff/zonedeck.toml)
-	@$(call timed,paths,$(MAKE) --no-print-directory paths)
+	@$(call timed,paths,$(MAKE) --no-print-directory paths && git diff --exit-code --stat -- doc/layout_paths.md)
 	@$(call timed,pytest,$(PYTHON) -m pytest -q)
 	@$(call timed,decks,$(MAKE) --no-print-directory template)
 	@$(call timed,signoff,signoff run signoff/zonedeck.toml)

@@ -1,16 +1,12 @@
-"""Slice template for IHP SG13G2 and the lclayout technology description.
-
-The template values below are the row template of sg13g2_stdcell. Rule values
-(widths, spaces, enclosures) come from the kit's rule table at import.
-"""
-
 import json
 import os
 from pathlib import Path
 
 # KIT RULE TABLE
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+if not os.environ.get("PDK_ROOT"):
+    raise OSError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+PDK_ROOT = Path(os.environ["PDK_ROOT"])
 KIT = PDK_ROOT / "ihp-sg13g2"
 RULE_TABLE = KIT / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 TECH_LEF = KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"

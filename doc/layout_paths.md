@@ -7,7 +7,7 @@ width is within the slice's area bar. All other slices take the script path.
 
 | Slice | Path | lclayout width (um) | Width bar (um) | DRC errors | LVS | Reason |
 | --- | --- | --- | --- | --- | --- | --- |
-| zd_inv_2 | script | 2.88 | 2.40 | 18 | 10 nets and 2 devices mismatched | lclayout's layout is 2.88 um wide against a bar of 2.40 um, has 18 DRC errors, and does not match its schematic in LVS. |
+| zd_inv_2 | script | 2.88 | 2.40 | 41 | 5 nets and 1 device mismatched | lclayout's layout is 2.88 um wide against a bar of 2.40 um, has 41 DRC errors, and does not match its schematic in LVS. |
 | zd_nand4_1 | script | 4.80 | 3.36 | 100 | 8 nets and 4 devices mismatched | lclayout's layout is 4.80 um wide against a bar of 3.36 um, has 100 DRC errors, and does not match its schematic in LVS. |
 
 lclayout places one gate per unit column and makes a cell one unit wider than
