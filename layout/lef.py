@@ -11,6 +11,8 @@ import sg13g2_slice as tech  # noqa: E402
 
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+SCALES = {"": 1e6, "u": 1.0, "n": 1e-3}  # SPICE suffix to um; bare values are metres
+NUMBER = re.compile(r"([0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)([a-z]*)", re.IGNORECASE)
 
 
 def pin_directions(schematic):
@@ -27,8 +29,113 @@ def pin_directions(schematic):
     raise ValueError(f"{schematic}: no *.PININFO line")
 
 
+# ANTENNA AREAS
+
+def spice_lines(schematic, name):
+    """Lines of the .subckt NAME block, continuation lines joined."""
+    lines = []
+    for raw in Path(schematic).read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+
+    body = None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
+            body = []
+        elif keyword == ".ends" and body is not None:
+            return body
+        elif body is not None:
+            body.append(line)
+    raise ValueError(f"{schematic}: no complete .subckt {name}")
+
+
+def length_um(text, schematic, device):
+    match = NUMBER.fullmatch(text)
+    if not match or match.group(2).lower() not in SCALES:
+        raise ValueError(f"{schematic}: cannot read the size '{text}' of {device}")
+    return float(match.group(1)) * SCALES[match.group(2).lower()]
+
+
+def gate_areas(schematic, name, ports):
+    """Sum of W * L in um2 of the MOS devices whose gate is each of the ports."""
+    areas = dict.fromkeys(ports, 0.0)
+    for line in spice_lines(schematic, name):
+        words = line.split()
+        if not words[0].upper().startswith("M"):
+            continue
+        device = words[0]
+        parameters = dict(word.lower().partition("=")[::2] for word in words[6:])
+        if len(words) < 6 or not {"w", "l"} <= parameters.keys():
+            raise ValueError(f"{schematic}: device {device} needs d g s b model w= l=")
+        area = (length_um(parameters["w"], schematic, device)
+                * length_um(parameters["l"], schematic, device))
+        count = parameters.get("m", "1")
+        if not count.isdigit() or int(count) < 1:
+            raise ValueError(f"{schematic}: cannot read the multiplier m={count} of {device}")
+        gate = words[2]
+        if gate in areas:
+            areas[gate] += area * int(count)
+
+    undriven = sorted(port for port, area in areas.items() if area <= 0)
+    if undriven:
+        raise ValueError(f"{schematic}: input {', '.join(undriven)} drives no gate")
+    return areas
+
+
+def diffusion_areas(layout, cell, ports):
+    """Source/drain area in um2 on the net of each port, traced from its Metal2 label.
+
+    Diffusion is Activ outside GatPoly. The tap strips under the rails are cut
+    out, so the rails' own taps do not count towards a net that reaches them.
+    """
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {key: l2n.make_polygon_layer(layout.layer(*tech.LAYERS[key]), key)
+              for key in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")}
+    labels = l2n.make_text_layer(layout.layer(*tech.LAYERS["Metal2.text"]), "Metal2.text")
+
+    # Tap bands
+    span = cell.bbox().enlarged(tech.dbu(1.0), 0)
+    half = tech.dbu(tech.TAP_ACTIV_HALF)
+    taps = db.Region()
+    for rail in (0, tech.dbu(tech.PITCH)):
+        taps.insert(db.Box(span.left, rail - half, span.right, rail + half))
+    diffusion = layers["Activ"] - layers["GatPoly"] - taps
+    l2n.register(diffusion, "diffusion")
+
+    # Connectivity
+    chain = [diffusion, layers["Cont"], layers["Metal1"], layers["Via1"], layers["Metal2"]]
+    for lower, upper in zip(chain, chain[1:]):
+        l2n.connect(lower)
+        l2n.connect(lower, upper)
+    l2n.connect(layers["Metal2"])
+    l2n.connect(layers["Metal2"], labels)
+    l2n.extract_netlist()
+
+    circuit = l2n.netlist().circuit_by_name(cell.name)
+    areas = {}
+    for port in ports:
+        net = circuit.net_by_name(port) if circuit else None
+        if net is None:
+            raise ValueError(f"{cell.name}: no net labelled {port} on Metal2")
+        area = l2n.shapes_of_net(net, diffusion, True).merged().area() * tech.DBU ** 2
+        if area <= 0:
+            raise ValueError(f"{cell.name}: output {port} reaches no diffusion")
+        areas[port] = area
+    return areas
+
+
 def um(value):
     return f"{value * tech.DBU:.3f}".rstrip("0").rstrip(".")
+
+
+def area_text(um2):
+    return f"{um2:.6f}".rstrip("0").rstrip(".")
 
 
 def rects(region):
@@ -82,6 +189,12 @@ def write_lef(gds, name, schematic):
     if missing:
         raise SystemExit(f"lef: {name} has no pin shape for {sorted(missing)}")
 
+    # ANTENNA AREAS
+    inputs = [port for port, kind in directions.items() if kind == "INPUT"]
+    outputs = [port for port, kind in directions.items() if kind == "OUTPUT"]
+    gate_area = gate_areas(schematic, name, inputs)
+    diffusion_area = diffusion_areas(layout, cell, outputs)
+
     # OBSTRUCTIONS
     obstructions = []
     for layer in ("Metal1", "Metal2"):
@@ -106,6 +219,11 @@ def write_lef(gds, name, schematic):
         lines.append(f"    USE {SUPPLIES.get(port, 'SIGNAL')} ;")
         if port in SUPPLIES:
             lines.append("    SHAPE ABUTMENT ;")
+        if port in gate_area:
+            lines += ["    ANTENNAMODEL OXIDE1 ;",
+                      f"      ANTENNAGATEAREA {area_text(gate_area[port])} LAYER Metal2 ;"]
+        if port in diffusion_area:
+            lines.append(f"    ANTENNADIFFAREA {area_text(diffusion_area[port])} LAYER Metal2 ;")
         lines.append("    PORT")
         for layer, shapes in pins[port]:
             lines.append(f"      LAYER {layer} ;")
@@ -133,7 +251,10 @@ def main():
     if not args.gds.is_file():
         raise SystemExit(f"lef: no layout {args.gds}")
     schematic = args.schematic or ROOT / "cells" / f"{args.name}.spice"
-    body = write_lef(args.gds, args.name, schematic)
+    try:
+        body = write_lef(args.gds, args.name, schematic)
+    except (ValueError, OSError) as error:
+        raise SystemExit(f"lef: {error}") from None
     header = ("# Generated by layout/lef.py from the finished layout; do not edit.\n"
               "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n")
     args.out.parent.mkdir(parents=True, exist_ok=True)

@@ -65,15 +65,18 @@ class Outcome:
 # AREA BARS
 
 def width_bars(names):
-    with open(LIMITS, "rb") as handle:
-        limits = tomllib.load(handle)
+    try:
+        with open(LIMITS, "rb") as handle:
+            limits = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise CheckError(f"cannot read {os.path.relpath(LIMITS, ROOT)}: {error}") from None
     areas = {goal["figure"]: goal["max"] for goal in limits.get("goal", [])}
 
     bars = {}
     for name in names:
         figure = f"{name}.area_um2"
         if figure not in areas:
-            raise CheckError(f"{LIMITS.relative_to(ROOT)} has no area bar {figure}")
+            raise CheckError(f"{os.path.relpath(LIMITS, ROOT)} has no area bar {figure}")
         bars[name] = round(areas[figure] / template.PITCH, 3)
     return bars
 
@@ -107,8 +110,8 @@ def run_lclayout(name):
         return json.load(handle)
 
 
-def count_drc(name, gds):
-    run_dir = fresh(RUNS / name / "drc")
+def count_drc(name, gds, runs=RUNS):
+    run_dir = fresh(runs / name / "drc")
     log = run_dir.parent / "drc.out"
 
     # The density deck is left out, because its minimum densities apply to a
@@ -136,10 +139,10 @@ def count_drc(name, gds):
     return count, seconds
 
 
-def count_lvs(name, gds):
-    run_dir = fresh(RUNS / name / "lvs")
+def count_lvs(name, gds, runs=RUNS, schematic=None):
+    run_dir = fresh(runs / name / "lvs")
     log = run_dir.parent / "lvs.out"
-    schematic = ROOT / "cells" / f"{name}.spice"
+    schematic = schematic or ROOT / "cells" / f"{name}.spice"
     command = [sys.executable, str(KIT_LVS), f"--layout={gds}", f"--netlist={schematic}",
                f"--topcell={name}", f"--run_dir={run_dir}", "--run_mode=deep"]
     status, seconds = run_logged(command, log, run_dir)

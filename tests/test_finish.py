@@ -1,0 +1,78 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO / "tests" / "cases"))
+
+import slice_cases as cases  # noqa: E402
+
+cases.load("layout/build.py", "zonedeck_build")
+
+from devices import Canvas, tech  # noqa: E402
+from finish import finish  # noqa: E402
+
+SITES = 4
+STEP = tech.rule("grid")  # 0.005
+
+
+def finished(pin):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    canvas = Canvas(layout, "case")
+    finish(canvas, SITES, [pin])
+    return layout, canvas.cell
+
+
+# METAL2 KEEP-OUT
+
+def test_keepout_values():
+    assert tech.M2_LOW == pytest.approx(0.46)
+    assert tech.M2_HIGH == pytest.approx(3.32)
+
+
+@pytest.mark.parametrize("low, high", [
+    (0.46 - STEP, 2.0),
+    (1.0, 3.32 + STEP),
+], ids=["low", "high"])
+def test_pin_one_step_into_keepout_is_refused(low, high):
+    with pytest.raises(ValueError, match="pin A reaches into the Metal2 keep-out"):
+        finished(("A", 1, low, high))
+
+
+def test_pin_at_keepout_edges_is_accepted():
+    layout, cell = finished(("A", 1, 0.46, 3.32))
+    pins = db.Region(cell.shapes(layout.layer(*tech.LAYERS["Metal2.pin"])))
+    assert pins.bbox() == db.Box(380, 460, 580, 3320)
+
+
+# PIN TRACKS
+
+@pytest.mark.parametrize("track", [0, SITES])
+def test_pin_track_outside_is_refused(track):
+    with pytest.raises(ValueError, match=f"pin track {track} is outside 1..{SITES - 1}"):
+        tech.pin_x(track, SITES)
+
+
+@pytest.mark.parametrize("track, x", [(1, 0.48), (SITES - 1, 1.44)])
+def test_pin_track_inside_is_accepted(track, x):
+    assert tech.pin_x(track, SITES) == pytest.approx(x)
+
+
+def test_finish_refuses_pin_on_track_n():
+    with pytest.raises(ValueError, match="pin track 4 is outside"):
+        finished(("A", SITES, 1.0, 2.0))
+
+
+# BUILD COMMAND
+
+def test_build_without_drawer_fails(tmp_path):
+    command = [sys.executable, str(REPO / "layout" / "build.py"), "zd_missing_1",
+               "--out", str(tmp_path)]
+    result = subprocess.run(command, cwd=REPO, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "no drawer layout/draw/zd_missing_1.py for slice zd_missing_1" in result.stderr
+    assert not list(tmp_path.iterdir())
