@@ -74,7 +74,7 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan. Every one of them held for the plan as written, and each fix is now part of the description of the part it touches (``doc/deck.md`` for the deck). None of these parts is built yet, so no simulation was run for S1, S2, S3 and S5. For S6 the arithmetic of the case was repeated by hand.
+These cases were found by reading the plan. Every one of them held for the plan as written, and each fix is now part of the description of the part it touches (``doc/deck.md`` for the deck). None of these parts is built yet, so no simulation was run for any of them. For S6 the case's arithmetic was worked again as a hand calculation, and it holds.
 
 .. list-table::
    :header-rows: 1
@@ -105,6 +105,6 @@ These cases were found by reading the plan. Every one of them held for the plan 
      - Deck settings declare complementary and one-hot input ports. Both engines judge only vectors that meet the declarations, and the report prints them.
      - Not built yet: ``plan:deck:port_declarations``.
    * - S6
-     - Rule d judges a fixed switch count per corner. Five switches with four times the node capacitance (RC = 40 ps, t_buf = 50 ps) give m_opt = 1.9 and a limit of 2, yet 5 <= 5 passes. By hand, unbuffered 0.69 x 40 x 15 = 414 ps against 193 + 100 = 293 ps split 2-2-1.
+     - Rule d judges a fixed switch count per corner. Five switches with four times the node capacitance (RC = 40 ps, t_buf = 50 ps) give m_opt = 1.9 and a limit of 2, yet 5 <= 5 passes. As a hand calculation, the unbuffered chain takes 0.69 x 40 x 15 = 414 ps against 193 + 100 = 293 ps split 2-2-1.
      - For each chain and corner, m_opt comes from that chain's own Elmore sum, with R_eq C = t / (0.345 n (n + 1)).
      - Not built yet: ``plan:deck:rule_d``.

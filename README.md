@@ -2,7 +2,7 @@
 
 zonedeck is a small library of decoder slices for the IHP SG13G2 process, and a set of KLayout QA decks for pass-transistor and wide-gate slices. It is meant for register-file periphery designers who draw pitch-matched decoder slices and want them to sit in the kit's rows beside the kit's own cells.
 
-Each slice is a row cell on the kit's CoreSite (3.78 um high, a whole number of 0.48 um sites wide) with its signal pins on Metal2 tracks. Its schematic is written by hand in `cells/`, and its layout is drawn from source by a KLayout Python script on every build. No GDS is committed.
+Each slice is a row cell on the kit's CoreSite (3.78 um high, a whole number of 0.48 um sites wide) with its signal pins on Metal2 tracks. Its schematic is written directly in SPICE in `cells/` and never derived from the layout, and its layout is drawn from source by a KLayout Python script on every build. No GDS is committed.
 
 | slice | function | width | kit cell beside it |
 |---|---|---|---|
