@@ -74,7 +74,7 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan. Every one of them held for the plan as written, and each fix is now part of the description of the part it touches (``doc/deck.md`` for the deck). None of these parts is built yet, so no simulation was run for any of them. For S6 the case's arithmetic was worked again as a hand calculation, and it holds.
+These cases were found by reading the plan. Every one of them held for the plan as written, and each fix is now part of the description of the part it touches (``doc/deck.md`` for the deck, ``doc/column.md`` for the column and ``doc/datasheet.md`` for the select arcs). None of these parts is built yet, so no simulation was run for any of them. For S6 the case's arithmetic was worked again as a hand calculation, and it holds.
 
 .. list-table::
    :header-rows: 1

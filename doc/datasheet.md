@@ -37,4 +37,4 @@ Every pin runs from y = 0.60 um to 3.20 um, inside the Metal2 keep-out of 0.46 u
 | zd_inv_2 | 2 x 0.74 um / 0.13 um in parallel | 2 x 1.12 um / 0.13 um in parallel |
 | zd_nand4_1 | 4 x 0.74 um / 0.13 um in series | 4 x 1.12 um / 0.13 um in parallel |
 
-The devices are sg13_lv_nmos and sg13_lv_pmos, sized as the kit's sg13g2_inv_2 and sg13g2_nand4_1. Delay, slew, pin capacitance, energy and leakage follow once the characteriser is built (`plan:characterisation` in `signoff/pending`).
+The devices are sg13_lv_nmos and sg13_lv_pmos, sized as the kit's sg13g2_inv_2 and sg13g2_nand4_1. Delay, slew, pin capacitance, energy and leakage follow once the characteriser is built (`plan:characterisation` in `signoff/pending`). The select arcs of the two tree selects will be measured with the data pins held through the weakest driver that this datasheet allows, and that driver will be stated here (`plan:characterisation:select_driver`).
