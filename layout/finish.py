@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "draw"))
-from devices import CONT, tech  # noqa: E402
+from devices import tech  # noqa: E402
 
 PIN_WIDTH = tech.PIN_MIN_WIDTH
 

@@ -20,8 +20,10 @@ VIA_M1_SIDE = tech.rule("V1.c")
 VIA_M1_END = tech.rule("V1.c1")
 CONT_M1_END = tech.rule("M1.c1")
 METAL1_WIDTH = tech.rule("M1.a")
+METAL1_AREA = tech.rule("M1.d")
 
 CONTACTED_PITCH = GATE_LENGTH + 2 * CONT_TO_GATE + CONT  # 0.51
+POLY_PAD = CONT + 2 * CONT_IN_POLY  # poly landing of one contact
 
 
 class Canvas:
@@ -69,8 +71,7 @@ class Canvas:
 
     def poly_contact(self, x, y):
         """Poly landing with one contact and a Metal1 pad of endcap enclosure."""
-        half = CONT / 2 + CONT_IN_POLY
-        self.rect("GatPoly", x - half, y - half, x + half, y + half)
+        self.square("GatPoly", x, y, POLY_PAD)
         self.contact(x, y)
         self.rect("Metal1", x - CONT / 2 - CONT_M1_END, y - CONT / 2,
                   x + CONT / 2 + CONT_M1_END, y + CONT / 2)
@@ -78,6 +79,40 @@ class Canvas:
     def strap(self, x, y1, y2, width=METAL1_WIDTH):
         """Vertical Metal1 strap over a contact column."""
         self.rect("Metal1", x - width / 2, y1, x + width / 2, y2)
+
+    def pad_bar(self, contact_x, via_x, y):
+        """Horizontal Metal1 from a poly contact to a Via1 landing, long enough for M1.d."""
+        height = VIA + 2 * VIA_M1_SIDE
+        start = contact_x - CONT / 2 - CONT_M1_END
+        end = via_x + VIA / 2 + VIA_M1_END
+        end = max(end, start + grid_up(METAL1_AREA / height))
+        self.rect("Metal1", start, y - height / 2, end, y + height / 2)
+
+    def pad_square(self, x, y):
+        """Square Metal1 pad of at least the M1.d area."""
+        half = grid_up(METAL1_AREA ** 0.5) / 2
+        self.rect("Metal1", x - half, y - half, x + half, y + half)
+
+
+def grid_up(um):
+    """um rounded up to an even number of manufacturing grid steps."""
+    step = 2 * tech.rule("grid")
+    return round(-(-round(um / step, 6) // 1) * step, 4)
+
+
+def below(y):
+    """Lower end of Metal1 that covers a contact centred on y with endcap enclosure."""
+    return y - CONT / 2 - CONT_M1_END
+
+
+def above(y):
+    """Upper end of Metal1 that covers a contact centred on y with endcap enclosure."""
+    return y + CONT / 2 + CONT_M1_END
+
+
+def diffusion_right(left, last_column):
+    """Right edge of a strip whose last contact column is `last_column`."""
+    return column_x(left, last_column) + CONT / 2 + CONT_IN_ACTIV
 
 
 def contact_ys(low, high):

@@ -1,5 +1,5 @@
-from devices import (CONT, GATE_ENDCAP, GATE_LENGTH, Canvas, column_x, contact_ys,
-                     gate_x, tech)
+from devices import (GATE_ENDCAP, GATE_LENGTH, POLY_PAD, Canvas, above, below, column_x,
+                     contact_ys, diffusion_right, gate_x, tech)
 
 SITES = 4
 
@@ -12,7 +12,7 @@ GATE_PAD_Y = 1.44
 
 def draw(layout):
     canvas = Canvas(layout, "zd_inv_2")
-    right = column_x(LEFT, 2) + CONT / 2 + 0.07
+    right = diffusion_right(LEFT, 2)
     canvas.diffusion(LEFT, right, N_LOW, N_HIGH)
     canvas.diffusion(LEFT, right, P_LOW, P_HIGH)
 
@@ -21,10 +21,10 @@ def draw(layout):
         canvas.gate(gate_x(LEFT, i), N_LOW - GATE_ENDCAP, P_HIGH + GATE_ENDCAP)
     pad_x = tech.pin_x(1, SITES)
     canvas.poly_contact(pad_x, GATE_PAD_Y)
-    canvas.rect("GatPoly", pad_x, GATE_PAD_Y - 0.15, gate_x(LEFT, 1) + GATE_LENGTH / 2,
-                GATE_PAD_Y + 0.15)
+    canvas.rect("GatPoly", pad_x, GATE_PAD_Y - POLY_PAD / 2, gate_x(LEFT, 1) + GATE_LENGTH / 2,
+                GATE_PAD_Y + POLY_PAD / 2)
     canvas.via1(pad_x, GATE_PAD_Y)
-    canvas.rect("Metal1", pad_x - 0.155, GATE_PAD_Y - 0.155, pad_x + 0.155, GATE_PAD_Y + 0.155)
+    canvas.pad_square(pad_x, GATE_PAD_Y)
 
     # SOURCES TO RAILS
     n_ys = contact_ys(N_LOW, N_HIGH)
@@ -33,14 +33,14 @@ def draw(layout):
         x = column_x(LEFT, i)
         canvas.contact_column(x, n_ys)
         canvas.contact_column(x, p_ys)
-        canvas.strap(x, 0, n_ys[-1] + CONT / 2 + 0.05)
-        canvas.strap(x, p_ys[0] - CONT / 2 - 0.05, tech.PITCH)
+        canvas.strap(x, 0, above(n_ys[-1]))
+        canvas.strap(x, below(p_ys[0]), tech.PITCH)
 
     # OUTPUT
     x = column_x(LEFT, 1)
     canvas.contact_column(x, n_ys)
     canvas.contact_column(x, p_ys)
-    canvas.strap(x, n_ys[0] - CONT / 2 - 0.05, p_ys[-1] + CONT / 2 + 0.05)
+    canvas.strap(x, below(n_ys[0]), above(p_ys[-1]))
     canvas.via1(x, 1.90)
 
     pins = [("A", 1, 0.90, 2.60), ("Y", 2, 0.60, 3.20)]

@@ -1,4 +1,5 @@
-from devices import CONT, GATE_ENDCAP, Canvas, column_x, contact_ys, gate_x, tech
+from devices import (CONT, GATE_ENDCAP, Canvas, above, below, column_x, contact_ys,
+                     diffusion_right, gate_x, tech)
 
 SITES = 6
 
@@ -19,7 +20,7 @@ GATES = ("A", "B", "C", "D")  # left to right, A next to the output
 
 def draw(layout):
     canvas = Canvas(layout, "zd_nand4_1")
-    right = column_x(LEFT, 4) + CONT / 2 + 0.07
+    right = diffusion_right(LEFT, 4)
     canvas.diffusion(LEFT, right, N_LOW, N_HIGH)
     canvas.diffusion(LEFT, right, P_LOW, P_HIGH)
     n_ys = contact_ys(N_LOW, N_HIGH)
@@ -34,26 +35,24 @@ def draw(layout):
         canvas.gate(x, N_LOW - GATE_ENDCAP, P_HIGH + GATE_ENDCAP)
         canvas.poly_contact(x, y)
         via_x = tech.pin_x(track, SITES)
-        start = x - CONT / 2 - 0.05
-        end = max(via_x + 0.145, start + 0.435)  # M1.d area of a 0.21 um bar
-        canvas.rect("Metal1", start, y - 0.105, end, y + 0.105)
+        canvas.pad_bar(x, via_x, y)
         canvas.via1(via_x, y)
         pins.append((port, track, 0.60, 3.20))
 
     # NMOS STACK ENDS
     x = column_x(LEFT, 4)
     canvas.contact_column(x, n_ys)
-    canvas.strap(x, 0, n_ys[-1] + CONT / 2 + 0.05)
+    canvas.strap(x, 0, above(n_ys[-1]))
     x = column_x(LEFT, 0)
     canvas.contact_column(x, n_ys)
-    canvas.strap(x, n_ys[0] - CONT / 2 - 0.05, n_ys[-1] + CONT / 2 + 0.05)
+    canvas.strap(x, below(n_ys[0]), above(n_ys[-1]))
     canvas.via1(x, 0.80)
 
     # PMOS DRAINS
     for i in (0, 2, 4):
         x = column_x(LEFT, i)
         canvas.contact_column(x, p_ys)
-        canvas.strap(x, BAR_LOW, p_ys[-1] + CONT / 2 + 0.05)
+        canvas.strap(x, BAR_LOW, above(p_ys[-1]))
     canvas.rect("Metal1", column_x(LEFT, 0) - CONT / 2, BAR_LOW,
                 column_x(LEFT, 4) + CONT / 2, BAR_HIGH)
     canvas.via1(column_x(LEFT, 0), 2.84)
@@ -62,7 +61,7 @@ def draw(layout):
     for i in (1, 3):
         x = column_x(LEFT, i)
         canvas.contact_column(x, VDD_CONTACTS)
-        canvas.strap(x, VDD_CONTACTS[0] - CONT / 2 - 0.05, tech.PITCH)
+        canvas.strap(x, below(VDD_CONTACTS[0]), tech.PITCH)
 
     pins.append(("Y", 1, 0.60, 3.20))
     return canvas, SITES, pins

@@ -27,7 +27,7 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, two commands do ev
 - The IHP SG13G2 kit (ihp-sg13g2) under `$PDK_ROOT`, with its KLayout DRC and LVS decks.
 - KLayout, Magic, Netgen and ngspice on `PATH`.
 - `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`, and no release is cut while that list holds a row.
-- Python 3.11 or newer with `venv`. The Python packages are pinned in `pyproject.toml` and are installed from PyPI by the Makefile. Every named package (klayout, lclayout, networkx, z3-solver, numpy, pytest) is served there under its own name.
+- The system's Python 3 (3.11 or newer) with `venv`; the Makefile builds `.venv` from `/usr/bin/python3` unless `PYTHON_BASE` names another. lclayout routes differently under different Python versions, so `doc/layout_paths.md` holds only for the interpreter that wrote it, and `make check` fails when the rebuilt report differs. The Python packages are pinned in `pyproject.toml` and are installed from PyPI by the Makefile. Every named package (klayout, lclayout, networkx, z3-solver, numpy, pytest) is served there under its own name.
 
 ## Layout
 
