@@ -29,10 +29,10 @@ venv: $(VENV)/installed
 
 # LAYOUT
 $(BUILD)/gds/%.gds: layout/draw/%.py layout/draw/devices.py layout/finish.py layout/build.py tech/sg13g2_slice.py $(VENV)/installed
-	$(PYTHON) layout/build.py $* --out $(BUILD)/gds
+	$(PYTHON) -m layout.build $* --out $(BUILD)/gds
 
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/%.spice layout/lef.py
-	$(PYTHON) layout/lef.py $< $* --schematic cells/$*.spice --out $@
+	$(PYTHON) -m layout.lef $< $* --schematic cells/$*.spice --out $@
 
 slices: $(GDS)
 

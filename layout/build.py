@@ -1,20 +1,17 @@
 import argparse
 import importlib
-import sys
 from pathlib import Path
 
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "layout" / "draw"))
-sys.path.insert(0, str(ROOT / "layout"))
+from layout.finish import finish
 
-from finish import finish  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def build(name, out_dir):
     try:
-        drawer = importlib.import_module(name)
+        drawer = importlib.import_module(f"layout.draw.{name}")
     except ModuleNotFoundError:
         raise SystemExit(f"build: no drawer layout/draw/{name}.py for slice {name}")
     layout = db.Layout()

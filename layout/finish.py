@@ -1,8 +1,4 @@
-import sys
-from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parent / "draw"))
-from devices import tech  # noqa: E402
+from layout.draw.devices import tech
 
 PIN_WIDTH = tech.PIN_MIN_WIDTH
 

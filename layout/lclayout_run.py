@@ -12,14 +12,12 @@ from pathlib import Path
 
 import klayout.db as db
 
+from tech import sg13g2_slice as template
+
 ROOT = Path(__file__).resolve().parent.parent
 TECH_FILE = ROOT / "tech" / "sg13g2_slice.py"
 CELLS = ROOT / "cells"
 RUNS = ROOT / "build" / "lclayout"
-
-sys.path.insert(0, str(TECH_FILE.parent))
-
-import sg13g2_slice as template  # noqa: E402
 
 PROGRAM = "lclayout_run"
 

@@ -1,13 +1,12 @@
 import argparse
 import re
-import sys
 from pathlib import Path
 
 import klayout.db as db
 
+from tech import sg13g2_slice as tech
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tech"))
-import sg13g2_slice as tech  # noqa: E402
 
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}

@@ -5,4 +5,4 @@ PYTHON ?= .venv/bin/python
 
 .PHONY: paths
 paths:
-	$(PYTHON) layout/paths.py --slices "$(SLICES)"
+	$(PYTHON) -m layout.paths --slices "$(SLICES)"

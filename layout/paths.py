@@ -14,13 +14,11 @@ from pathlib import Path
 
 import klayout.db as db
 
+from tech import sg13g2_slice as template
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tech"))
-
-import sg13g2_slice as template  # noqa: E402
-
 PROGRAM = "paths"
-DRIVER = ROOT / "layout" / "lclayout_run.py"
+DRIVER = "layout.lclayout_run"
 RUNS = ROOT / "build" / "lclayout"
 LIMITS = ROOT / "signoff" / "zonedeck.limits.toml"
 REPORT = ROOT / "doc" / "layout_paths.md"
@@ -97,7 +95,7 @@ def fresh(directory):
 
 
 def run_lclayout(name):
-    finished = subprocess.run([sys.executable, str(DRIVER), name], cwd=ROOT,
+    finished = subprocess.run([sys.executable, "-m", DRIVER, name], cwd=ROOT,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if finished.returncode != 0:
         raise CheckError(f"{name}: lclayout driver failed (status {finished.returncode}): "

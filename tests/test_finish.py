@@ -5,15 +5,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from layout.draw.devices import Canvas, tech
+from layout.finish import finish
+
 REPO = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(REPO / "tests" / "cases"))
-
-import slice_cases as cases  # noqa: E402
-
-cases.load("layout/build.py", "zonedeck_build")
-
-from devices import Canvas, tech  # noqa: E402
-from finish import finish  # noqa: E402
 
 SITES = 4
 STEP = tech.rule("grid")  # 0.005
@@ -70,8 +65,7 @@ def test_finish_refuses_pin_on_track_n():
 # BUILD COMMAND
 
 def test_build_without_drawer_fails(tmp_path):
-    command = [sys.executable, str(REPO / "layout" / "build.py"), "zd_missing_1",
-               "--out", str(tmp_path)]
+    command = [sys.executable, "-m", "layout.build", "zd_missing_1", "--out", str(tmp_path)]
     result = subprocess.run(command, cwd=REPO, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "no drawer layout/draw/zd_missing_1.py for slice zd_missing_1" in result.stderr

@@ -5,16 +5,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from layout import build, lef
+from layout.draw import devices
+from layout.draw import zd_inv_2 as drawer
+from tests.cases import slice_cases as cases
+
 REPO = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(REPO / "tests" / "cases"))
-
-import slice_cases as cases  # noqa: E402
-
-build = cases.load("layout/build.py", "zonedeck_build")
-lef = cases.load("layout/lef.py", "zonedeck_lef")
-
-import devices  # noqa: E402
-import zd_inv_2 as drawer  # noqa: E402
 
 SLICES = ("zd_inv_2", "zd_nand4_1")
 
@@ -26,7 +22,7 @@ def built(tmp_path_factory):
 
 
 def run_lef(gds, name, schematic, out):
-    command = [sys.executable, str(REPO / "layout" / "lef.py"), str(gds), name,
+    command = [sys.executable, "-m", "layout.lef", str(gds), name,
                "--schematic", str(schematic), "--out", str(out)]
     return subprocess.run(command, cwd=REPO, capture_output=True, text=True, timeout=60)
 

@@ -1,16 +1,9 @@
-import sys
 import xml.etree.ElementTree as ElementTree
-from pathlib import Path
 
 import pytest
 
-REPO = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(REPO / "tests" / "cases"))
-
-import slice_cases as cases  # noqa: E402
-
-build = cases.load("layout/build.py", "zonedeck_build")
-paths = cases.load("layout/paths.py", "zonedeck_paths")
+from layout import build, paths
+from tests.cases import slice_cases as cases
 
 BAR = 2.40
 STEP = 0.005

@@ -5,13 +5,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from zonedeck.template import InputError, check_cell
+
 REPO = Path(__file__).resolve().parents[1]
-if str(REPO) not in sys.path:
-    sys.path.insert(0, str(REPO))
-
-from zonedeck.template import InputError, check_cell  # noqa: E402
-
-GENERATOR = REPO / "tests" / "cases" / "template_cases.py"
+GENERATOR = "tests.cases.template_cases"
 
 PAST = {
     "width_off_grid": "width_grid",
@@ -52,7 +49,7 @@ AT_LIMIT = [
 @pytest.fixture(scope="session")
 def cases(tmp_path_factory):
     folder = tmp_path_factory.mktemp("template_cases")
-    subprocess.run([sys.executable, str(GENERATOR), str(folder)], check=True)
+    subprocess.run([sys.executable, "-m", GENERATOR, str(folder)], cwd=REPO, check=True)
     return folder
 
 

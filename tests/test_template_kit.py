@@ -1,15 +1,9 @@
 import re
-import sys
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-REPO = Path(__file__).resolve().parents[1]
-if str(REPO) not in sys.path:
-    sys.path.insert(0, str(REPO))
-
-from zonedeck.template import check_cell, template  # noqa: E402
+from zonedeck.template import check_cell, template
 
 CELL_LEF = template.KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
 

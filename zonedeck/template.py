@@ -5,14 +5,10 @@ from typing import NamedTuple
 
 import klayout.db as db
 
-TECH = Path(__file__).resolve().parent.parent / "tech"
-if str(TECH) not in sys.path:
-    sys.path.insert(0, str(TECH))
-
 # The template module reads the kit's rule table when it is imported. Run from
 # the command line, a missing kit is bad input (exit 2), not a crash.
 try:
-    import sg13g2_slice as template
+    from tech import sg13g2_slice as template
 except (OSError, ValueError, KeyError) as error:
     if __name__ != "__main__":
         raise

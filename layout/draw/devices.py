@@ -1,10 +1,6 @@
-import sys
-from pathlib import Path
-
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tech"))
-import sg13g2_slice as tech  # noqa: E402
+from tech import sg13g2_slice as tech
 
 # KIT RULES USED BY THE HELPERS
 

@@ -1,5 +1,5 @@
-from devices import (GATE_ENDCAP, GATE_LENGTH, POLY_PAD, Canvas, above, below, column_x,
-                     contact_ys, diffusion_right, gate_x, tech)
+from layout.draw.devices import (GATE_ENDCAP, GATE_LENGTH, POLY_PAD, Canvas, above, below,
+                                 column_x, contact_ys, diffusion_right, gate_x, tech)
 
 SITES = 4
 

@@ -1,5 +1,5 @@
-from devices import (CONT, GATE_ENDCAP, Canvas, above, below, column_x, contact_ys,
-                     diffusion_right, gate_x, tech)
+from layout.draw.devices import (CONT, GATE_ENDCAP, Canvas, above, below, column_x,
+                                 contact_ys, diffusion_right, gate_x, tech)
 
 SITES = 6
 

@@ -1,23 +1,11 @@
-import importlib.util
 import re
-import sys
 from pathlib import Path
 
 import klayout.db as db
 
+from tech import sg13g2_slice as template
+
 REPO = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(REPO / "tech"))
-
-import sg13g2_slice as template  # noqa: E402
-
-
-def load(relative, name):
-    """A project script loaded as a module under its own name."""
-    spec = importlib.util.spec_from_file_location(name, REPO / relative)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
 
 
 def units(um):

@@ -1,14 +1,11 @@
 import argparse
 import random
-import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tech"))
-
-import sg13g2_slice as template  # noqa: E402
+from tech import sg13g2_slice as template
 
 GRID = template.rule("grid")
 VIA_ROOM = max(template.rule("V1.a"), template.rule("Vn.a")) + 2 * template.rule("Vn.c1")
