@@ -2,6 +2,10 @@ SHELL := /bin/bash
 .DEFAULT_GOAL := all
 
 SLICES := zd_inv_2 zd_nand4_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_inv_2 sg13g2_nand4_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+TYPICAL := lib/zonedeck_typ_1p20V_25C.lib
+JOBS ?= 2
 
 PYTHON_BASE ?= /usr/bin/python3
 VENV := .venv
@@ -16,7 +20,7 @@ BUILT_LEF := $(SLICES:%=$(BUILD)/lef/%.lef)
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status
 
-.PHONY: all check slices lefs template extract pytest decks signoff venv clean
+.PHONY: all check slices lefs template extract characterise verilog-check views venv clean
 
 # ENVIRONMENT
 $(VENV)/installed: pyproject.toml
@@ -45,11 +49,34 @@ all: lefs template
 
 include layout/paths.mk
 
+# CHARACTERISATION
+# Kit cells are extracted as well: the datasheet and the tests set them beside the slices.
+extract: lefs
+	signoff extract signoff/zonedeck.toml
+	signoff extract signoff/zonedeck.toml $(KIT_CELLS)
+
+characterise: $(VENV)/installed
+	$(PYTHON) -m char $(SLICES) --jobs $(JOBS)
+
+verilog-check: $(VENV)/installed
+	rm -rf $(BUILD)/verilog
+	$(PYTHON) -m char.verilog $(TYPICAL) --out $(BUILD)/verilog
+	@for slice in $(SLICES); do cmp cells/$$slice.v $(BUILD)/verilog/$$slice.v || exit 1; done
+
+# One run characterises the slices and their kit cells, and the committed Liberty, Verilog and
+# datasheet tables are all taken from it.
+views: extract
+	$(PYTHON) -m char $(SLICES) $(KIT_CELLS) --jobs $(JOBS)
+	cp $(CORNERS:%=$(BUILD)/lib/zonedeck_%.lib) lib/
+	$(PYTHON) -m char.verilog $(TYPICAL) --out cells
+	$(PYTHON) -m char.datasheet
+
 # CHECK
 check: $(VENV)/installed
 	mkdir -p $(BUILD) && rm -f $(TIMES)
 	@$(call timed,build,rm -rf $(BUILD)/gds $(BUILD)/lef && $(MAKE) --no-print-directory lefs)
-	@$(call timed,extract,signoff extract signoff/zonedeck.toml)
+	@$(call timed,extract,signoff extract signoff/zonedeck.toml && signoff extract signoff/zonedeck.toml $(KIT_CELLS))
+	@$(call timed,characterise,rm -rf $(BUILD)/lib $(BUILD)/char && $(MAKE) --no-print-directory characterise verilog-check)
 	@$(call timed,paths,$(MAKE) --no-print-directory paths && git diff --exit-code --stat -- doc/layout_paths.md)
 	@$(call timed,pytest,$(PYTHON) -m pytest -q)
 	@$(call timed,decks,$(MAKE) --no-print-directory template)

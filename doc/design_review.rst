@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, and the findings below carry the review's IDs (DR1 to DR11). A second review of the plan added the cases S1 to S6. Each row gives the failing case, its severity, the fix that the plan takes, and the test or run that covers it. Where the part is not built yet, the row names its line in ``signoff/pending``.
+The plan was reviewed once before any design work, and the findings below carry the review's IDs (DR1 to DR11). A second review of the plan added the cases S1 to S6, and a review of the changes for the central set, the block, the column and the deck core added DR12 to DR16. Each row gives the failing case, its severity, the fix that the plan takes, and the test or run that covers it. Where the part is not built yet, the row names its line in ``signoff/pending``.
 
 First review
 ------------
@@ -44,7 +44,7 @@ First review
      - 7 x 7 tables at two corners with one ngspice process a point do not fit the budget.
      - blocks
      - 5 x 5 tables on a subset of the kit's index values, one ngspice process a (arc, edge), side states compared at one point.
-     - Not built yet: ``plan:characterisation``. ``build/ci_times.txt`` already records every step of ``make check``.
+     - ``char/``: tables on positions 1, 2, 4, 6 and 7 of the kit's seven index values, one ngspice process per (arc, edge) stepping all 25 points, side states compared at the middle point (``tests/test_char.py`` picks the slowest state in either order). The ``characterise`` line of ``build/ci_times.txt`` gives the wall time of both slices at both corners.
    * - DR7
      - One run_lvs.py per kit cell costs 84 start-ups, and without --run_dir two workers share one output file.
      - costly
@@ -108,3 +108,41 @@ These cases were found by reading the plan. Every one of them held for the plan 
      - Rule d judges a fixed switch count per corner. Five switches with four times the node capacitance (RC = 40 ps, t_buf = 50 ps) give m_opt = 1.9 and a limit of 2, yet 5 <= 5 passes. As a hand calculation, the unbuffered chain takes 0.69 x 40 x 15 = 414 ps against 193 + 100 = 293 ps split 2-2-1.
      - For each chain and corner, m_opt comes from that chain's own Elmore sum, with R_eq C = t / (0.345 n (n + 1)).
      - Not built yet: ``plan:deck:rule_d``.
+
+Review of the changes for the central set
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR12
+     - The column's energy per access as a spec row with no bound stops ``signoff validate``, so ``signoff run`` on the column fails.
+     - blocks
+     - The energy row has stretch = true and its unit. The column's corners and wrong_wordlines max 0 are in the locked ``signoff/zd_col16.limits.toml``, and the Makefile validates the column's configuration before the bench.
+     - Not built yet: ``plan:column:zd_col16``. The locked limits file is copied into ``signoff/``.
+   * - DR13
+     - The platform's track file misses our Metal2 pin grid, the flow removes or swaps zd_buf_2 and other slices, and its fill cells include decaps.
+     - blocks
+     - Our own track file with the tech LEF's pitches, dont_touch on every zonedeck instance before floorplan, fill cells only, and Makefile checks of the tracks and of every row slice in the routed netlist.
+     - Not built yet: ``plan:block``.
+   * - DR14
+     - In the library extraction every kit circuit has VSS as its only pin and upper-case names, so rule b floods every kit cell.
+     - wrong result
+     - Flatten inside each cell's own circuit, take ports, directions and three-state pins by net name from the kit's LEF and Liberty, compare names without case.
+     - Not built yet: ``plan:deck:netlist``, ``plan:deck:library``.
+   * - DR15
+     - Rule c's series form matches every clocked inverter, which 17 kit cells have.
+     - wrong result
+     - The series form is flagged only where the middle node carries exactly those two channels, drives no gate and is no port.
+     - Not built yet: ``plan:deck:rule_c``.
+   * - DR16
+     - Short pins alone cannot bring the input capacitance within 5 % of the kit cell's, and the pins cannot move apart at the kit's width.
+     - costly
+     - Short pins staggered in y, one staggered pin measured before the rest are redrawn, and a miss kept on the pending list with its figures.
+     - The same-bench pin capacitance of both slices and their kit cells is in ``doc/datasheet.md``. The misses are ``plan:pins:zd_inv_2:capacitance`` and ``plan:pins:zd_nand4_1:capacitance``.

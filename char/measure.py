@@ -1,0 +1,61 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8  # slew 20-80 %, delay at 50 %
+SETTLED = 0.02  # share of VDD from the final rail at the window's end
+FEMTO = 1e-15
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass
+class Edge:
+    delay: float
+    slew: float
+    input_charge: float  # drawn from the input source over the window
+    supply_energy: float  # from VDD, leakage taken out
+
+
+def crossing(time, values, level, rising, name="signal"):
+    """Time of the last crossing of level in the given direction, linearly interpolated."""
+    if rising:
+        hits = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
+    else:
+        hits = np.nonzero((values[:-1] > level) & (values[1:] <= level))[0]
+    if hits.size == 0:
+        sense = "rising" if rising else "falling"
+        raise MeasureError(f"{name} never crossed {level:.4g} V {sense} in the window")
+    k = hits[-1]
+    share = (level - values[k]) / (values[k + 1] - values[k])
+    return time[k] + share * (time[k + 1] - time[k])
+
+
+def edge(waves, input_node, output_node, vdd, input_rise, output_rise):
+    """Delay, slew, input charge and supply energy of one input edge and the output edge it causes.
+
+    The waves hold the supply's branch current i(vvdd) and ngspice's charge integrators v(q_vdd) and
+    v(q_INPUT), in fC."""
+    time = waves["time"]
+    vin, vout = waves[f"v({input_node})"], waves[f"v({output_node})"]
+
+    input_mid = crossing(time, vin, MIDDLE * vdd, input_rise, f"input {input_node}")
+    output_mid = crossing(time, vout, MIDDLE * vdd, output_rise, f"output {output_node}")
+    first, second = (LOWER, UPPER) if output_rise else (UPPER, LOWER)
+    slew = (crossing(time, vout, second * vdd, output_rise, f"output {output_node}")
+            - crossing(time, vout, first * vdd, output_rise, f"output {output_node}"))
+
+    target = vdd if output_rise else 0.0
+    if abs(vout[-1] - target) > SETTLED * vdd:
+        raise MeasureError(f"output {output_node} had not settled at the window's end "
+                           f"({vout[-1]:.4g} V against {target:g} V)")
+
+    # A source's branch current is positive into its plus node, so a supply that delivers is negative.
+    # The charges come from ngspice's integrators, in fC.
+    supply_current = -waves["i(vvdd)"]
+    leakage = supply_current[0] * (input_mid - time[0]) + supply_current[-1] * (time[-1] - input_mid)
+    supply_charge = (waves["v(q_vdd)"][-1] - waves["v(q_vdd)"][0]) * FEMTO
+    input_charge = (waves[f"v(q_{input_node})"][-1] - waves[f"v(q_{input_node})"][0]) * FEMTO
+    return Edge(output_mid - input_mid, slew, input_charge, vdd * (supply_charge - leakage))

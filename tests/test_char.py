@@ -1,0 +1,228 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from char import arcs, bench, cells, characterise, function, liberty, measure
+from char.spice import CharError, read_waves
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases" / "char"
+EXTRACTED = REPO / "build" / "extracted"
+TYP = "typ_1p20V_25C"
+
+
+def run_char(*arguments, tmp_path):
+    command = [sys.executable, "-m", "char", *arguments, "--corner", TYP,
+               "--runs", str(tmp_path / "runs"), "--lib", str(tmp_path / "lib")]
+    return subprocess.run(command, cwd=REPO, capture_output=True, text=True)
+
+
+# SIDE STATES
+
+def mux_arcs():
+    return arcs.plan(["A0", "A1", "S"], "X", function.parse("(A0&!S)|(A1&S)"))
+
+
+def test_select_arc_is_non_unate_with_two_side_states():
+    select = next(arc for arc in mux_arcs() if arc.pin == "S")
+    assert select.sense == "non_unate"
+    assert len(select.rise) == 2 and len(select.fall) == 2
+
+
+def test_nand4_arcs_have_one_side_state_each():
+    plans = arcs.plan(list("ABCD"), "Y", function.parse("!(A&B&C&D)"))
+    assert [arc.pin for arc in plans] == list("ABCD")
+    for arc in plans:
+        assert arc.sense == "negative_unate"
+        assert [len(arc.rise), len(arc.fall)] == [1, 1]
+        assert all(level == 1 for _, level in arc.rise[0].state)
+        assert arc.rise[0].input_rise is False and arc.fall[0].input_rise is True
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_side_state_in_either_order(order):
+    candidates = next(arc for arc in mux_arcs() if arc.pin == "S").rise
+    delays = [0.210, 0.250]
+    slowest = arcs.slowest(candidates[::order], delays[::order])
+    assert slowest == candidates[1]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_equal_delays_pick_the_same_state_in_either_order(order):
+    candidates = next(arc for arc in mux_arcs() if arc.pin == "S").rise
+    assert arcs.slowest(candidates[::order], [0.2, 0.2]) == arcs.slowest(candidates, [0.2, 0.2])
+
+
+def test_slowest_needs_one_delay_per_candidate():
+    candidates = mux_arcs()[0].rise
+    with pytest.raises(ValueError):
+        arcs.slowest(candidates, [0.1])
+
+
+# MEASUREMENTS ON WAVEFORMS OF KNOWN SHAPE
+
+def exponential_edge(tau, stop, output_rise=False, vdd=1.2, ramp=50e-12, start=100e-12):
+    """An input ramp and an output that follows it as a single RC from the input's 50 % point."""
+    time = np.linspace(0, stop, 200001)
+    vin = np.clip((time - start) / ramp, 0, 1) * vdd
+    launch = start + ramp / 2
+    decay = np.where(time > launch, np.exp(-(time - launch) / tau), 1.0)
+    vout = vdd * (1 - decay) if output_rise else vdd * decay
+    zero = np.zeros_like(time)
+    return {"time": time, "v(a)": vin, "v(y)": vout, "i(vvdd)": zero, "v(q_vdd)": zero, "v(q_a)": zero}
+
+
+def edge(waves, output_rise=False):
+    return measure.edge(waves, "a", "y", 1.2, True, output_rise)
+
+
+@pytest.mark.parametrize("output_rise", [False, True])
+def test_delay_and_slew_of_an_rc_edge_match_the_hand_calculation(output_rise):
+    tau = 100e-12
+    result = edge(exponential_edge(tau, 2e-9, output_rise), output_rise)
+    assert result.delay == pytest.approx(tau * math.log(2), rel=1e-3)
+    assert result.slew == pytest.approx(tau * math.log(4), rel=1e-3)
+
+
+def test_energy_and_charge_match_the_hand_calculation():
+    waves = exponential_edge(100e-12, 2e-9, output_rise=True)
+    time = waves["time"]
+    # 10 fC from VDD on a 20 nA leakage floor over 2 ns (40 fC), and 5 fC into the input, in fC as
+    # ngspice's integrators give them
+    waves["i(vvdd)"] = np.full_like(time, -20e-9)
+    waves["v(q_vdd)"] = 3.0 + 10.0 * (time > 0.3e-9) + 20e-9 * time / 1e-15
+    waves["v(q_a)"] = 1.0 + 5.0 * (time > 0.15e-9)
+    result = edge(waves, output_rise=True)
+    assert result.supply_energy == pytest.approx(1.2 * 10e-15, rel=1e-6)
+    assert result.input_charge == pytest.approx(5e-15, rel=1e-6)
+
+
+def test_output_that_never_crosses_half_fails():
+    waves = exponential_edge(100e-12, 2e-9)
+    waves["v(y)"] = np.full_like(waves["time"], 1.2)
+    with pytest.raises(measure.MeasureError, match="never crossed 0.6 V falling"):
+        edge(waves)
+
+
+@pytest.mark.parametrize("share, settled", [(0.019, True), (0.021, False)])
+def test_settling_limit(share, settled):
+    waves = exponential_edge(100e-12, 2e-9)
+    waves["v(y)"] = waves["v(y)"] + share * 1.2 * (waves["time"] > 1.5e-9)
+    if settled:
+        edge(waves)
+    else:
+        with pytest.raises(measure.MeasureError, match="had not settled"):
+            edge(waves)
+
+
+def test_garbled_wave_file_fails(tmp_path):
+    path = tmp_path / "point0.txt"
+    path.write_text("time v(a)\n0 0\n1e-12 oops\n")
+    with pytest.raises(CharError, match="unparsed line 3"):
+        read_waves(path)
+
+
+def test_missing_wave_file_fails(tmp_path):
+    with pytest.raises(CharError, match="wrote no"):
+        read_waves(tmp_path / "point0.txt")
+
+
+# THE COMMAND ON BAD INPUT
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    result = run_char("zd_inv_2", "--netlists", str(tmp_path / "none"), tmp_path=tmp_path)
+    assert result.returncode != 0
+    assert "no extracted netlist" in result.stderr and "signoff extract" in result.stderr
+
+
+def test_output_that_never_rises_fails_the_command(tmp_path):
+    result = run_char("zd_inv_2", "--netlists", str(CASES / "stuck"), tmp_path=tmp_path)
+    assert result.returncode != 0
+    assert "never crossed" in result.stderr and "zd_inv_2" in result.stderr
+    assert not (tmp_path / "lib").exists()
+
+
+def test_failed_ngspice_run_fails_the_command(tmp_path):
+    result = run_char("zd_inv_2", "--netlists", str(CASES / "unknown_model"), tmp_path=tmp_path)
+    assert result.returncode != 0
+    assert "ngspice failed" in result.stderr
+
+
+def test_unparsed_ngspice_output_fails_the_command(tmp_path):
+    result = run_char("zd_inv_2", "--netlists", str(REPO / "build" / "extracted"),
+                      "--ngspice", str(CASES / "ngspice_garbled.py"), tmp_path=tmp_path)
+    assert result.returncode != 0
+    assert "unparsed line" in result.stderr
+
+
+def test_unknown_cell_fails(tmp_path):
+    (tmp_path / "nokit_inv_1.spice").write_text(".subckt nokit_inv_1 A Y VDD VSS\n.ends\n")
+    result = run_char("nokit_inv_1", "--netlists", str(tmp_path), tmp_path=tmp_path)
+    assert result.returncode != 0
+    assert "neither a slice" in result.stderr
+
+
+# A KIT CELL AGAINST THE KIT'S OWN LIBERTY
+
+# The kit's tables were not made from this extraction and may use another input waveform, so
+# 10 % is allowed. At this point the kit's rise delay is 20 % above its fall delay, so a swapped
+# edge or a factor of 2 fails.
+KIT_TOLERANCE = 0.10
+
+
+@pytest.fixture(scope="module")
+def inv_1_fall(tmp_path_factory):
+    netlist = EXTRACTED / "sg13g2_inv_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run signoff extract signoff/zonedeck.toml sg13g2_inv_1")
+    corner = next(corner for corner in cells.corners() if corner.name == TYP)
+    spec = cells.load("sg13g2_inv_1", corner)
+    arc = arcs.plan(spec.inputs, "Y", spec.functions["Y"])[0]
+    job = characterise.Job(spec, corner, tmp_path_factory.mktemp("inv_1"), "ngspice")
+    edge, = characterise.measure_trials(job, arc.fall, [(0.0966, 0.18)], "point")
+    return edge.delay * 1e9
+
+
+def test_inv_1_fall_delay_near_the_kit(inv_1_fall):
+    library = cells.kit_library(next(corner for corner in cells.corners() if corner.name == TYP))
+    kit_fall = liberty.kit_value(library.cell("sg13g2_inv_1"), "A", "Y", "cell_fall", 0.0966, 0.18)
+    kit_rise = liberty.kit_value(library.cell("sg13g2_inv_1"), "A", "Y", "cell_rise", 0.0966, 0.18)
+    assert abs(kit_rise / kit_fall - 1) > 2 * KIT_TOLERANCE
+    assert inv_1_fall == pytest.approx(kit_fall, rel=KIT_TOLERANCE)
+
+
+def test_trial_window_grows_with_load():
+    light = bench.Trial((("A", 0),), "A", 0.0966e-9, 0.001e-12)
+    heavy = bench.Trial((("A", 0),), "A", 0.0966e-9, 0.3e-12)
+    assert heavy.stop > light.stop + 15e-9
+    assert light.ramp == pytest.approx(0.0966e-9 / 0.6)
+
+
+# PIN CAPACITANCE
+
+def arcs_with_charges(first, second):
+    def edge(input_edge, charge):
+        return {"input": input_edge, "charge_pc": charge}
+    return {"cell": "nokit_mux2_1", "vdd": 1.2, "arcs": {
+        "S-X": {"sense": "non_unate", "rise": edge("rise", first), "fall": edge("fall", 0.0024)},
+        "S-Z": {"sense": "non_unate", "rise": edge("rise", second), "fall": edge("fall", 0.0024)}}}
+
+
+@pytest.mark.parametrize("first, second", [(0.0036, 0.0048), (0.0048, 0.0036)])
+def test_pin_capacitance_takes_the_larger_charge_in_either_order(first, second):
+    pins = characterise.pin_capacitance(arcs_with_charges(first, second))
+    assert pins["S"]["rise_capacitance"] == pytest.approx(0.004)
+    assert pins["S"]["fall_capacitance"] == pytest.approx(0.002)
+    assert pins["S"]["capacitance"] == pytest.approx(0.003)
+
+
+def test_pin_without_a_falling_edge_fails():
+    result = arcs_with_charges(0.0036, 0.0048)
+    for arc in result["arcs"].values():
+        del arc["fall"]
+    with pytest.raises(CharError, match="lacks a rising or a falling"):
+        characterise.pin_capacitance(result)

@@ -9,7 +9,7 @@ Each slice is a row cell on the kit's CoreSite (3.78 um high, a whole number of 
 | zd_inv_2 | Y = !A | 1.92 um (4 sites) | sg13g2_inv_2 |
 | zd_nand4_1 | Y = !(A & B & C & D) | 2.88 um (6 sites) | sg13g2_nand4_1 |
 
-The other slices of the plan, the pass-network deck, the characteriser, the column and the routed block are not built yet. `signoff/pending` lists every one of them.
+Both slices are characterised at typ_1p20V_25C and slow_1p08V_125C by our own ngspice runs, and `doc/datasheet.md` sets them beside the kit's cells. The other slices of the plan, the pass-network deck, the column and the routed block are not built yet. `signoff/pending` lists every one of them.
 
 ## Set-up and use
 
@@ -18,9 +18,9 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, two commands do ev
 | command | what it does |
 |---|---|
 | `make` | draws every slice into `build/gds/`, writes its LEF into `build/lef/` and prints the template deck's verdict for each slice |
-| `make check` | rebuilds the slices from source, runs `signoff extract`, the tests, the template deck and `signoff run signoff/zonedeck.toml`, and writes the wall time of each step to `build/ci_times.txt` |
+| `make check` | rebuilds the slices from source, runs `signoff extract`, characterises the slices into `build/lib/`, checks the committed Verilog models against the committed Liberty, runs the tests, the template deck and `signoff run signoff/zonedeck.toml`, and writes the wall time of each step to `build/ci_times.txt` |
 
-`make paths` runs lclayout on every slice and rewrites `doc/layout_paths.md`. CI runs `.ci/run`, which installs the system packages it needs, calls `make check` and prints `signoff/pending` and `build/ci_times.txt`.
+`make paths` runs lclayout on every slice and rewrites `doc/layout_paths.md`. `make views` characterises the slices and their kit cells in one run and rewrites `lib/`, the Verilog models in `cells/` and the generated tables of `doc/datasheet.md`. `JOBS` sets how many ngspice processes run at a time (2 by default), each in its own folder under `build/char/`. CI runs `.ci/run`, which installs the system packages it needs, calls `make check` and prints `signoff/pending` and `build/ci_times.txt`.
 
 ## Tools the project needs
 
@@ -34,12 +34,14 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, two commands do ev
 | folder | holds |
 |---|---|
 | tech/ | the slice template and the lclayout technology file, `sg13g2_slice.py` |
-| cells/ | schematics, Verilog models, stored lclayout placements |
+| cells/ | schematics, generated Verilog models, stored lclayout placements |
 | layout/ | drawing helpers and scripts, finish step, LEF writer, lclayout driver |
+| char/ | the characteriser, the Liberty and Verilog writers and the datasheet tables |
 | zonedeck/ | the template deck (and, later, the pass-network deck) |
 | lef/ | committed LEF, rebuilt and compared by `signoff run` |
+| lib/ | generated Liberty, one file a corner, rebuilt and compared by `signoff run` |
 | signoff/ | the locked limits copy, `zonedeck.toml` and `pending` |
-| tests/ | pytest tests, with generated cases in `tests/cases/` |
+| tests/ | pytest tests, with the inputs that we write in `tests/cases/` |
 | doc/ | datasheet, layout paths, design review |
 
 The locked part of the specification, `signoff/zonedeck.limits.toml`, is a copy kept equal to the locked original and is never edited here.
