@@ -12,6 +12,7 @@ class LibertyError(ValueError):
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
+TRANSITION_TABLES = ("rise_transition", "fall_transition")  # a delay may be negative, a slew may not
 DELAY_TEMPLATE = "delay_template_5x5"
 POWER_TEMPLATE = "energy_template_5x5"
 
@@ -289,7 +290,7 @@ def check_table(table, kind, where):
             point = f"slew {number(table.index_1[i])}, load {number(table.index_2[j])}"
             if value is None or not math.isfinite(value):
                 raise LibertyError(f"{where}: no value at {point}")
-            if kind in DELAY_TABLES and value < 0:
+            if kind in TRANSITION_TABLES and value < 0:
                 raise LibertyError(f"{where}: negative value {number(value)} at {point}")
 
 

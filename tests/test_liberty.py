@@ -258,6 +258,11 @@ def test_negative_internal_energy_is_allowed():
     assert "fall_power" in liberty.write(library())
 
 
+def test_negative_delay_is_allowed():
+    # An output can pass 50 % before a slow input does.
+    assert "cell_rise" in liberty.write(spoil("cell_rise", set_point(-0.002)))
+
+
 # VERILOG
 
 def test_verilog_model_of_a_cell():
