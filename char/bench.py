@@ -54,8 +54,8 @@ def transient_deck(spec, corner, output, trials, stem="point"):
     for other in spec.functions:
         lines.append(f"cload_{node(other)} {node(other)} 0 1f")
 
-    # Charges are integrated by ngspice itself, on 1 fF, so that they follow its own integration
-    # method. A trapezoidal sum over the written points misses the backward-Euler steps at the ramp's corners.
+    # Charges are integrated by ngspice itself on 1 fF, by the circuit's own integration method, and
+    # read in fC.
     lines += ["bq_vdd 0 q_vdd i=-i(vvdd)", "cq_vdd q_vdd 0 1f"]
     for pin in spec.inputs:
         lines += [f"bq_{node(pin)} 0 q_{node(pin)} i=-i({source(pin)})", f"cq_{node(pin)} q_{node(pin)} 0 1f"]

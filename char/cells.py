@@ -6,12 +6,12 @@ from pathlib import Path
 from char import function as logic
 from char import liberty
 from char.spice import CharError, Corner, kit_root, subckt_ports
+from layout.lef import pin_directions
 
 ROOT = Path(__file__).resolve().parent.parent
 SLICES = Path(__file__).resolve().parent / "cells.toml"
 LIMITS = ROOT / "signoff" / "zonedeck.limits.toml"
 SUPPLIES = ("VDD", "VSS")
-HEIGHT = 3.78
 
 # Five of the kit's seven index values, both ends kept, so every point is also a point of the kit's tables.
 GRID = (0, 1, 3, 5, 6)
@@ -28,7 +28,6 @@ class CellSpec:
     index_1: list  # input transition (ns)
     index_2: list  # output load (pF)
     area: float
-    kit: bool
 
 
 def corners(limits=LIMITS):
@@ -70,13 +69,6 @@ def lef_area(path):
     return round(float(match[1]) * float(match[2]), 6)
 
 
-def pininfo(schematic):
-    for line in schematic.read_text().splitlines():
-        if line.upper().startswith("*.PININFO"):
-            return dict(item.partition(":")[::2] for item in line.split()[1:])
-    raise CharError(f"{schematic}: no *.PININFO line")
-
-
 def load(name, corner, netlists=ROOT / "build" / "extracted"):
     """What the characteriser needs to know of one slice or kit cell at one corner."""
     netlist = Path(netlists) / f"{name}.spice"
@@ -84,15 +76,17 @@ def load(name, corner, netlists=ROOT / "build" / "extracted"):
     slices = tomllib.loads(SLICES.read_text())
     if name in slices:
         entry = slices[name]
-        directions = pininfo(ROOT / "cells" / f"{name}.spice")
+        try:
+            directions = pin_directions(ROOT / "cells" / f"{name}.spice")
+        except (OSError, ValueError) as error:
+            raise CharError(str(error))
         texts = dict(entry["function"])
-        inputs = [port for port in ports if directions.get(port) == "I"]
-        outputs = [port for port in ports if directions.get(port) == "O"]
+        inputs = [port for port in ports if directions.get(port) == "INPUT"]
+        outputs = [port for port in ports if directions.get(port) == "OUTPUT"]
         if sorted(outputs) != sorted(texts):
             raise CharError(f"{name}: outputs {outputs} of the schematic differ from the functions {sorted(texts)}")
         index_1, index_2 = kit_index(corner, entry["kit"])
         area = lef_area(ROOT / "lef" / f"{name}.lef")
-        kit = False
     else:
         group = kit_library(corner).cell(name)
         if group is None:
@@ -103,7 +97,6 @@ def load(name, corner, netlists=ROOT / "build" / "extracted"):
                  if port in pins and pins[port].attribute("direction") == "output"}
         index_1, index_2 = kit_index(corner, name)
         area = float(group.attribute("area"))
-        kit = True
 
     functions = {}
     for output, text in texts.items():
@@ -117,4 +110,4 @@ def load(name, corner, netlists=ROOT / "build" / "extracted"):
     missing = [port for port in ports if port not in inputs and port not in texts and port not in SUPPLIES]
     if missing:
         raise CharError(f"{name}: ports {missing} are neither inputs, outputs nor supplies")
-    return CellSpec(name, netlist, ports, inputs, functions, texts, index_1, index_2, area, kit)
+    return CellSpec(name, netlist, ports, inputs, functions, texts, index_1, index_2, area)
