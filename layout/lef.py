@@ -81,14 +81,11 @@ def gate_areas(schematic, name, ports):
         if gate in areas:
             areas[gate] += area * int(count)
 
-    undriven = sorted(port for port, area in areas.items() if area <= 0)
-    if undriven:
-        raise ValueError(f"{schematic}: input {', '.join(undriven)} drives no gate")
     return areas
 
 
 def diffusion_areas(layout, cell, ports):
-    """Source/drain area in um2 on the net of each port, traced from its Metal2 label.
+    """Source/drain area in um2 on the net of each port, traced from its Metal2 label; 0 where none.
 
     Diffusion is Activ outside GatPoly. The tap strips under the rails are cut
     out, so the rails' own taps do not count towards a net that reaches them.
@@ -122,11 +119,29 @@ def diffusion_areas(layout, cell, ports):
         net = circuit.net_by_name(port) if circuit else None
         if net is None:
             raise ValueError(f"{cell.name}: no net labelled {port} on Metal2")
-        area = l2n.shapes_of_net(net, diffusion, True).merged().area() * tech.DBU ** 2
-        if area <= 0:
-            raise ValueError(f"{cell.name}: output {port} reaches no diffusion")
-        areas[port] = area
+        areas[port] = l2n.shapes_of_net(net, diffusion, True).merged().area() * tech.DBU ** 2
     return areas
+
+
+def antenna_areas(layout, cell, schematic, directions):
+    """Gate area (from the schematic) and diffusion area (from the layout) of every signal pin.
+
+    A transmission-gate input drives channels and no gate, so its figure is the
+    diffusion on its net, written as ANTENNADIFFAREA like an output's.
+    """
+    inputs = [port for port, kind in directions.items() if kind == "INPUT"]
+    outputs = [port for port, kind in directions.items() if kind == "OUTPUT"]
+    gate = gate_areas(schematic, cell.name, inputs)
+    diffusion = diffusion_areas(layout, cell, inputs + outputs)
+    for port in inputs:
+        if gate[port] <= 0 and diffusion[port] <= 0:
+            raise ValueError(f"{schematic}: input {port} drives no gate and reaches no diffusion")
+    for port in outputs:
+        if diffusion[port] <= 0:
+            raise ValueError(f"{cell.name}: output {port} reaches no diffusion")
+    gate = {port: area for port, area in gate.items() if area > 0}
+    diffusion = {port: area for port, area in diffusion.items() if area > 0}
+    return gate, diffusion
 
 
 def um(value):
@@ -189,10 +204,7 @@ def write_lef(gds, name, schematic):
         raise SystemExit(f"lef: {name} has no pin shape for {sorted(missing)}")
 
     # ANTENNA AREAS
-    inputs = [port for port, kind in directions.items() if kind == "INPUT"]
-    outputs = [port for port, kind in directions.items() if kind == "OUTPUT"]
-    gate_area = gate_areas(schematic, name, inputs)
-    diffusion_area = diffusion_areas(layout, cell, outputs)
+    gate_area, diffusion_area = antenna_areas(layout, cell, schematic, directions)
 
     # OBSTRUCTIONS
     obstructions = []

@@ -100,7 +100,7 @@ def test_missing_length_fails(built, tmp_path):
 def test_input_without_gate_fails(built, tmp_path):
     schematic = cases.schematic("zd_nand4_1", tmp_path / "s.spice",
                                 r"^(M\w+ \w+) D ", r"\1 C ", count=2)
-    with pytest.raises(ValueError, match="input D drives no gate"):
+    with pytest.raises(ValueError, match="input D drives no gate and reaches no diffusion"):
         lef_text(built["zd_nand4_1"], "zd_nand4_1", schematic)
 
 
@@ -228,6 +228,26 @@ def test_nand4_1_diffusion_area_hand_calculation(built):
     layout.read(str(built["zd_nand4_1"]))
     areas = lef.diffusion_areas(layout, layout.cell("zd_nand4_1"), ["Y"])
     assert areas["Y"] == pytest.approx(hand, rel=0.01)
+
+
+def test_channel_input_gets_its_diffusion_area(built, tmp_path):
+    # Y declared an input: it drives no gate, only the inverter's drain columns (0.7068 um2)
+    schematic = cases.schematic("zd_inv_2", tmp_path / "s.spice", r"Y:O", "Y:I")
+    _, pins, _ = parse(lef_text(built["zd_inv_2"], "zd_inv_2", schematic))
+    assert "DIRECTION INPUT ;" in pins["Y"][0]
+    assert "ANTENNADIFFAREA 0.7068 LAYER Metal2 ;" in pins["Y"][0]
+    assert not any(line.startswith(("ANTENNAGATEAREA", "ANTENNAMODEL")) for line in pins["Y"][0])
+    assert "ANTENNAGATEAREA 0.4836 LAYER Metal2 ;" in pins["A"][0]
+
+
+def test_input_with_gate_and_diffusion_gets_both(built, tmp_path):
+    # A second gate on Y makes it an input that reaches both
+    schematic = cases.schematic("zd_inv_2", tmp_path / "s.spice", r"Y:O", "Y:I")
+    text = schematic.read_text().replace(".ends", "MX VSS Y VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends")
+    schematic.write_text(text)
+    _, pins, _ = parse(lef_text(built["zd_inv_2"], "zd_inv_2", schematic))
+    assert "ANTENNAGATEAREA 0.13 LAYER Metal2 ;" in pins["Y"][0]
+    assert "ANTENNADIFFAREA 0.7068 LAYER Metal2 ;" in pins["Y"][0]
 
 
 def test_tap_strips_are_left_out(built, tmp_path):

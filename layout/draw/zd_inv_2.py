@@ -41,7 +41,7 @@ def draw(layout):
     canvas.contact_column(x, n_ys)
     canvas.contact_column(x, p_ys)
     canvas.strap(x, below(n_ys[0]), above(p_ys[-1]))
-    canvas.via1(x, 1.90)
+    canvas.via1(x, 2.31)
 
-    pins = [("A", 1, 0.90, 2.60), ("Y", 2, 0.60, 3.20)]
+    pins = [("A", 1, 1.11, 1.83), ("Y", 2, 1.95, 2.67)]
     return canvas, SITES, pins

@@ -1,5 +1,6 @@
-from layout.draw.devices import (CONT, GATE_ENDCAP, Canvas, above, below, column_x,
-                                 contact_ys, diffusion_right, gate_x, tech)
+from layout.draw.devices import (CONT, CONT_IN_POLY, GATE_ENDCAP, METAL1_AREA, VIA, VIA_M1_END, VIA_M1_SIDE,
+                                 Canvas, above, below, column_x, contact_ys, diffusion_right, gate_x, grid_up,
+                                 tech)
 
 SITES = 6
 
@@ -8,14 +9,33 @@ N_LOW, N_HIGH = 0.48, 1.22
 P_LOW, P_HIGH = 2.18, 3.30
 LEFT = 0.33  # puts the output column on track 1
 
-# GATE PADS AND OUTPUT BAR
-# Neighbouring gate pads sit in two staggered bands, so each can run its
-# Metal1 sideways to its own pin track without meeting the next one.
-BANDS = (1.45, 1.84)
+# OUTPUT BAR AND SUPPLY CONTACTS
 BAR_LOW, BAR_HIGH = 2.125, 2.285
 VDD_CONTACTS = (2.60, 2.94)  # kept clear of the output bar
 
-GATES = ("A", "B", "C", "D")  # left to right, A next to the output
+# GATE PADS AND PINS
+# Pins alternate between two bands of two Metal3 tracks each, so no pin runs beside
+# its neighbour. A and C take the low band, B and D the high band, and Y sits above
+# them all on the pMOS strap. The poly contacts sit right of their gates, far enough
+# that A's Metal1 keeps clear of the output strap and each poly pad of the next one.
+LOW_PIN, HIGH_PIN = (0.69, 1.41), (1.53, 2.25)
+OUTPUT_PIN = (2.37, 3.09)
+LOW_PAD_Y, HIGH_PAD_Y = 1.44, 1.80  # poly contact centres
+LOW_VIA_Y = 1.20
+GATES = (  # port, poly contact x, band
+    ("A", 0.82, "low"),
+    ("B", 1.36, "high"),
+    ("C", 1.83, "low"),
+    ("D", 2.30, "high"),
+)
+OUTPUT_VIA_Y = 2.73
+
+
+def gate_pad(canvas, x, y):
+    """Poly landing with one contact; the Metal1 around it is drawn with the via landing."""
+    half = CONT / 2 + CONT_IN_POLY
+    canvas.rect("GatPoly", x - half, y - half, x + half, y + half)
+    canvas.contact(x, y)
 
 
 def draw(layout):
@@ -26,18 +46,27 @@ def draw(layout):
     n_ys = contact_ys(N_LOW, N_HIGH)
     p_ys = contact_ys(P_LOW, P_HIGH)
 
-    # GATES AND PADS
+    # GATES, PADS AND VIAS
     pins = []
-    for i, port in enumerate(GATES):
-        x = gate_x(LEFT, i)
-        y = BANDS[i % 2]
+    for i, (port, pad_x, band) in enumerate(GATES):
+        canvas.gate(gate_x(LEFT, i), N_LOW - GATE_ENDCAP, P_HIGH + GATE_ENDCAP)
         track = i + 2
-        canvas.gate(x, N_LOW - GATE_ENDCAP, P_HIGH + GATE_ENDCAP)
-        canvas.poly_contact(x, y)
         via_x = tech.pin_x(track, SITES)
-        canvas.pad_bar(x, via_x, y)
-        canvas.via1(via_x, y)
-        pins.append((port, track, 0.60, 3.20))
+        via_half = VIA / 2 + VIA_M1_SIDE
+        if band == "low":
+            gate_pad(canvas, pad_x, LOW_PAD_Y)
+            canvas.square("Via1", via_x, LOW_VIA_Y, VIA)
+            canvas.rect("Metal1", pad_x - CONT / 2, LOW_VIA_Y - VIA / 2 - VIA_M1_END,
+                        via_x + via_half, LOW_PAD_Y + CONT / 2 + VIA_M1_END)
+            pins.append((port, track, *LOW_PIN))
+        else:
+            gate_pad(canvas, pad_x, HIGH_PAD_Y)
+            canvas.square("Via1", via_x, HIGH_PAD_Y, VIA)
+            height = VIA + 2 * VIA_M1_END
+            end = via_x + via_half
+            left = min(pad_x - CONT / 2, end - grid_up(METAL1_AREA / height))
+            canvas.rect("Metal1", left, HIGH_PAD_Y - height / 2, end, HIGH_PAD_Y + height / 2)
+            pins.append((port, track, *HIGH_PIN))
 
     # NMOS STACK ENDS
     x = column_x(LEFT, 4)
@@ -45,17 +74,18 @@ def draw(layout):
     canvas.strap(x, 0, above(n_ys[-1]))
     x = column_x(LEFT, 0)
     canvas.contact_column(x, n_ys)
-    canvas.strap(x, below(n_ys[0]), above(n_ys[-1]))
-    canvas.via1(x, 0.80)
 
-    # PMOS DRAINS
+    # PMOS DRAINS AND OUTPUT
+    # The output strap runs from the nMOS drain up to the bar, so Y needs no Metal2 beside A.
+    canvas.strap(x, below(n_ys[0]), BAR_HIGH)
     for i in (0, 2, 4):
         x = column_x(LEFT, i)
         canvas.contact_column(x, p_ys)
         canvas.strap(x, BAR_LOW, above(p_ys[-1]))
     canvas.rect("Metal1", column_x(LEFT, 0) - CONT / 2, BAR_LOW,
                 column_x(LEFT, 4) + CONT / 2, BAR_HIGH)
-    canvas.via1(column_x(LEFT, 0), 2.84)
+    canvas.via1(column_x(LEFT, 0), OUTPUT_VIA_Y)
+    pins.append(("Y", 1, *OUTPUT_PIN))
 
     # PMOS SOURCES
     for i in (1, 3):
@@ -63,5 +93,4 @@ def draw(layout):
         canvas.contact_column(x, VDD_CONTACTS)
         canvas.strap(x, below(VDD_CONTACTS[0]), tech.PITCH)
 
-    pins.append(("Y", 1, 0.60, 3.20))
     return canvas, SITES, pins
