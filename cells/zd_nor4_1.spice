@@ -1,0 +1,12 @@
+* zd_nor4_1: Y = !(A | B | C | D), A at the VDD end of the pMOS stack, D nearest the output
+.subckt zd_nor4_1 A B C D Y VDD VSS
+*.PININFO A:I B:I C:I D:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MN1 Y B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MN2 Y C VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MN3 Y D VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MP0 p1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MP1 p2 B p1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MP2 p3 C p2 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MP3 Y D p3 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+.ends zd_nor4_1
