@@ -1,6 +1,6 @@
-from layout.draw.devices import (CONT, CONT_IN_POLY, GATE_ENDCAP, METAL1_AREA, VIA, VIA_M1_END, VIA_M1_SIDE,
-                                 Canvas, above, below, column_x, contact_ys, diffusion_right, gate_x, grid_up,
-                                 tech)
+from layout.draw.devices import (CONT, CONT_IN_POLY, CONT_M1_END, GATE_ENDCAP, METAL1_AREA, VIA, VIA_M1_END,
+                                 VIA_M1_SIDE, Canvas, above, below, column_x, contact_ys, diffusion_right, gate_x,
+                                 grid_up, tech)
 
 SITES = 6
 
@@ -10,8 +10,8 @@ P_LOW, P_HIGH = 2.18, 3.30
 LEFT = 0.33  # puts the output column on track 1
 
 # OUTPUT BAR AND SUPPLY CONTACTS
-BAR_LOW, BAR_HIGH = 2.125, 2.285
-VDD_CONTACTS = (2.60, 2.94)  # kept clear of the output bar
+BAR_LOW, BAR_HIGH = 2.25, 2.41
+VDD_CONTACTS = (2.76, 3.10)  # kept clear of the output bar
 
 # GATE PADS AND PINS
 # Pins alternate between two bands of two Metal3 tracks each, so no pin runs beside
@@ -83,7 +83,7 @@ def draw(layout):
         canvas.contact_column(x, p_ys)
         canvas.strap(x, BAR_LOW, above(p_ys[-1]))
     canvas.rect("Metal1", column_x(LEFT, 0) - CONT / 2, BAR_LOW,
-                column_x(LEFT, 4) + CONT / 2, BAR_HIGH)
+                column_x(LEFT, 4) + CONT / 2 + CONT_M1_END, BAR_HIGH)  # an endcap past the corner contact
     canvas.via1(column_x(LEFT, 0), OUTPUT_VIA_Y)
     pins.append(("Y", 1, *OUTPUT_PIN))
 
