@@ -1,8 +1,8 @@
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
 
-SLICES := zd_inv_2 zd_nand4_1
-KIT_CELLS := sg13g2_inv_1 sg13g2_inv_2 sg13g2_nand4_1
+SLICES := zd_inv_2 zd_nand4_1 zd_nor4_1 zd_aoi22_1 zd_buf_2 zd_tgmux4_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_inv_2 sg13g2_nand4_1 sg13g2_nor4_1 sg13g2_a22oi_1 sg13g2_buf_2 sg13g2_mux4_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := lib/zonedeck_typ_1p20V_25C.lib
 JOBS ?= 2
@@ -55,8 +55,10 @@ extract: lefs
 	signoff extract signoff/zonedeck.toml
 	signoff extract signoff/zonedeck.toml $(KIT_CELLS)
 
+# The select-driver bench reads the data pins' capacitance from the Liberty just written.
 characterise: $(VENV)/installed
 	$(PYTHON) -m char $(SLICES) --jobs $(JOBS)
+	$(PYTHON) -m char.select_driver --lib $(BUILD)/lib
 
 verilog-check: $(VENV)/installed
 	rm -rf $(BUILD)/verilog
@@ -68,6 +70,7 @@ verilog-check: $(VENV)/installed
 views: extract
 	$(PYTHON) -m char $(SLICES) $(KIT_CELLS) --jobs $(JOBS)
 	cp $(CORNERS:%=$(BUILD)/lib/zonedeck_%.lib) lib/
+	$(PYTHON) -m char.select_driver
 	$(PYTHON) -m char.verilog $(TYPICAL) --out cells
 	$(PYTHON) -m char.datasheet
 

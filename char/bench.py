@@ -9,6 +9,7 @@ SETTLE_PER_FARAD = 60e3  # 60 ns per pF of load, checked at every point by the s
 STEPS_PER_WINDOW = 400
 STEPS_PER_RAMP = 20
 FINEST_STEPS = 1600
+INTEGRATOR_LEAK = 1e12  # ohm
 
 
 @dataclass(frozen=True)
@@ -55,10 +56,12 @@ def transient_deck(spec, corner, output, trials, stem="point"):
         lines.append(f"cload_{node(other)} {node(other)} 0 1f")
 
     # Charges are integrated by ngspice itself on 1 fF, by the circuit's own integration method, and
-    # read in fC.
-    lines += ["bq_vdd 0 q_vdd i=-i(vvdd)", "cq_vdd q_vdd 0 1f"]
-    for pin in spec.inputs:
-        lines += [f"bq_{node(pin)} 0 q_{node(pin)} i=-i({source(pin)})", f"cq_{node(pin)} q_{node(pin)} 0 1f"]
+    # read in fC. Each integrator has 1 Tohm to ground, so that its node has a DC path and the operating
+    # point does not depend on gmin stepping; the 1 ms time constant moves a charge read over a window
+    # of tens of ns by less than 1e-4.
+    for name, current in [("vdd", "vvdd")] + [(node(pin), source(pin)) for pin in spec.inputs]:
+        lines += [f"bq_{name} 0 q_{name} i=-i({current})", f"cq_{name} q_{name} 0 1f",
+                  f"rq_{name} q_{name} 0 {INTEGRATOR_LEAK:g}"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
     for k, trial in enumerate(trials):

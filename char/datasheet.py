@@ -108,6 +108,65 @@ def summary(rows):
     return lines
 
 
+GOAL = 0.05  # pin capacitance and P2 delay against the same-drive kit cell
+
+
+def deviation(ours, theirs):
+    return ours / theirs - 1
+
+
+def goal_rows(rows):
+    """Every input pin and every arc edge at P2 beside the same-drive kit cell; the ones past 5 % are named."""
+    lines = ["| slice | kit cell | corner | pins past 5 % | arcs past 5 % at P2 | worst pin | worst arc |",
+             "|---|---|---|---|---|---|---|"]
+    for corner, mine, kit in rows:
+        pins = [(deviation(mine.capacitance(pin), kit.capacitance(pin)), pin) for pin in mine.data["inputs"]]
+        arcs = [(deviation(mine.timing(*arc, "delay", POINTS[1]), kit.timing(*arc, "delay", POINTS[1])),
+                 f"{arc[0]} to {arc[1]} {arc[2]}") for arc in mine.arcs()]
+        past_pins = [f"{name} {percent(1 + value, 1)}" for value, name in pins if abs(value) > GOAL]
+        past_arcs = [f"{name} {percent(1 + value, 1)}" for value, name in arcs if abs(value) > GOAL]
+        worst_pin = max(pins, key=lambda pair: (abs(pair[0]), pair[1]))
+        worst_arc = max(arcs, key=lambda pair: (abs(pair[0]), pair[1]))
+        lines.append(f"| {mine.name} | {kit.name} | {corner} | {', '.join(past_pins) or 'none'} | "
+                     f"{', '.join(past_arcs) or 'none'} | {worst_pin[1]} {signed(worst_pin[0])} | "
+                     f"{worst_arc[1]} {signed(worst_arc[0])} |")
+    return lines
+
+
+def signed(value):
+    return f"{value * 100:+.1f} %"
+
+
+def select_driver_table(data):
+    lines = ["| corner | arc | newly selected pin | ideal sources (ps) | held by the driver (ps) | extra (ps) | "
+             "R_drive (kohm) | C_node (fF) | ln 2 R_drive C_node (ps) | extra over estimate |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, values in data.items():
+        if corner == "run":
+            continue
+        for name, arc in sorted(values["arcs"].items()):
+            select, output, edge = name.split("-")
+            lines.append(f"| {corner} | {select} to {output}, {output} {edge} | {arc['new']} | {arc['ideal_ps']:.1f} | "
+                         f"{arc['driven_ps']:.1f} | {arc['extra_ps']:.1f} | {arc['r_drive_ohm'] / 1e3:.2f} | "
+                         f"{arc['c_node_ff']:.2f} | {arc['estimate_ps']:.1f} | {arc['extra_ps'] / arc['estimate_ps']:.2f} |")
+    return lines
+
+
+def select_driver_part(runs, slice_name, entry):
+    path = Path(runs) / "select_driver" / f"{slice_name}.json"
+    if not path.is_file():
+        raise CharError(f"no select-driver bench of {slice_name} ({path}): run python -m char.select_driver")
+    data = json.loads(path.read_text())
+    record = data.get("run")
+    if not record:
+        raise CharError(f"{path} carries no run record: run the bench again")
+    first = next(value for key, value in data.items() if key != "run")
+    return ["", f"Select arcs with every data pin held by {entry['driver']} instead of an ideal source, "
+            f"at slew {first['slew_ns'] * 1000:g} ps and load {first['load_pf'] * 1000:g} fF, from "
+            f"`{record['command']}`, started {record['started']} on commit {record['commit']}:", "",
+            *select_driver_table(data)]
+
+
 def timing_table(columns):
     head = " | ".join([f"delay {name}" for name, _, _ in POINTS] + [f"slew {name}" for name, _, _ in POINTS])
     lines = [f"| arc | cell | from | {head} |", "|---|---|---|" + "---|" * 2 * len(POINTS)]
@@ -165,7 +224,7 @@ def runs_named(results):
 def generate(runs):
     slices = tomllib.loads(cells.SLICES.read_text())
     corners = cells.corners()
-    summary_rows, body, used = [], [], []
+    summary_rows, goal_table_rows, body, used = [], [], [], []
     for slice_name, entry in slices.items():
         beside = entry.get("beside", [entry["kit"]])
         body += ["", f"### {slice_name} beside {' and '.join(beside)}"]
@@ -174,12 +233,19 @@ def generate(runs):
             columns = [mine, *kits]
             used += [figures.data for figures in columns if figures.source == BENCH]
             summary_rows += [(corner.name, mine, kit) for kit in kits if kit.source == BENCH]
+            goal_table_rows += [(corner.name, mine, kit) for kit in kits
+                                if kit.source == BENCH and kit.name == entry["kit"]]
             body += ["", f"#### {corner.name}", "", points_sentence(columns), "",
                      "Delay and output slew (ns):", "", *timing_table(columns), "",
                      "Input pins:", "", *pin_table(columns), "", "Leakage over every input state:", "",
                      *leakage_table(columns)]
+        if "selects" in entry:
+            body += select_driver_part(runs, slice_name, entry)
     lines = [BEGIN, "", "Figures were made by these characterisation runs:", "", *runs_named(used), "",
-             "Slice against kit cell, both from our bench (slice over kit, less one):", "", *summary(summary_rows),
+             "Slice against kit cell, both from our bench (slice over kit, less one, means over pins and arcs):", "",
+             *summary(summary_rows), "",
+             "Each input pin's capacitance and each arc edge's delay at P2 against the same-drive kit cell, "
+             "with the goal of 5 %:", "", *goal_rows(goal_table_rows),
              *body, "", END]
     return "\n".join(lines) + "\n"
 

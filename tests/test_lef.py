@@ -8,11 +8,12 @@ import pytest
 from layout import build, lef
 from layout.draw import devices
 from layout.draw import zd_inv_2 as drawer
+from layout.draw import zd_tgmux4_1 as mux
 from tests.cases import slice_cases as cases
 
 REPO = Path(__file__).resolve().parents[1]
 
-SLICES = ("zd_inv_2", "zd_nand4_1")
+SLICES = ("zd_inv_2", "zd_nand4_1", "zd_nor4_1", "zd_aoi22_1", "zd_buf_2", "zd_tgmux4_1")
 
 
 @pytest.fixture(scope="module")
@@ -248,6 +249,20 @@ def test_input_with_gate_and_diffusion_gets_both(built, tmp_path):
     _, pins, _ = parse(lef_text(built["zd_inv_2"], "zd_inv_2", schematic))
     assert "ANTENNAGATEAREA 0.13 LAYER Metal2 ;" in pins["Y"][0]
     assert "ANTENNADIFFAREA 0.7068 LAYER Metal2 ;" in pins["Y"][0]
+
+
+def test_tgmux_data_pins_carry_their_diffusion(built):
+    # A0: the outer column of its pass-gate pair, from the diffusion edge to the gate, on both rows
+    width = devices.CONT / 2 + 0.07 + mux.PAIR_PITCH / 2 - devices.GATE_LENGTH / 2  # 0.455
+    hand = width * ((mux.N_HIGH - mux.N_LOW) + (mux.P_HIGH - mux.P_LOW))
+    assert hand == pytest.approx(0.455 * 1.58, rel=1e-9)  # 0.7189
+    _, pins, _ = parse(lef_text(built["zd_tgmux4_1"], "zd_tgmux4_1"))
+    for port in ("A0", "A1", "A2", "A3"):
+        assert f"ANTENNADIFFAREA {lef.area_text(hand)} LAYER Metal2 ;" in pins[port][0]
+        assert not any(line.startswith(("ANTENNAGATEAREA", "ANTENNAMODEL")) for line in pins[port][0])
+    for port in ("S0", "S1"):
+        assert any(line.startswith("ANTENNAGATEAREA") for line in pins[port][0])
+        assert not any(line.startswith("ANTENNADIFFAREA") for line in pins[port][0])
 
 
 def test_tap_strips_are_left_out(built, tmp_path):
