@@ -8,6 +8,6 @@ module zd_inv_2 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.331, 0.300);
+    (A => Y) = (0.330, 0.299);
   endspecify
 endmodule

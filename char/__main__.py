@@ -43,13 +43,13 @@ def to_library(results, corner):
                          [to_cell(result) for result in results])
 
 
-def run_record(argv, jobs):
+def run_record(argv, jobs, program=PROGRAM):
     """What names a run in the documents: when, on which commit, with which command."""
     described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=cells.ROOT,
                                capture_output=True, text=True)
     return {"started": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
             "commit": described.stdout.strip() if described.returncode == 0 else "unknown",
-            "command": " ".join(["python -m char", *argv]), "jobs": jobs}
+            "command": " ".join([f"python -m {program}", *argv]), "jobs": jobs}
 
 
 def main(argv=None):

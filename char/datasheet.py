@@ -44,8 +44,19 @@ class Figures:
         return [(name.split("-")[0], name.split("-")[1], edge)
                 for name in sorted(self.data["arcs"]) for edge in ("rise", "fall")]
 
+    def output_of(self, output):
+        """The cell's own name for an output: the same name, or its only output (an inverter set beside a
+        buffer is compared edge by edge at its own output)."""
+        outputs = list(self.data["functions"])
+        if output in outputs:
+            return output
+        if len(outputs) == 1:
+            return outputs[0]
+        raise CharError(f"{self.name} has no output {output} and more than one other")
+
     def timing(self, pin, output, edge, kind, position):
         _, i, j = position
+        output = self.output_of(output)
         if self.kit_cell is None:
             return self.data["arcs"][f"{pin}-{output}"][edge][kind][i][j]
         table = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
@@ -123,8 +134,8 @@ def goal_rows(rows):
         pins = [(deviation(mine.capacitance(pin), kit.capacitance(pin)), pin) for pin in mine.data["inputs"]]
         arcs = [(deviation(mine.timing(*arc, "delay", POINTS[1]), kit.timing(*arc, "delay", POINTS[1])),
                  f"{arc[0]} to {arc[1]} {arc[2]}") for arc in mine.arcs()]
-        past_pins = [f"{name} {percent(1 + value, 1)}" for value, name in pins if abs(value) > GOAL]
-        past_arcs = [f"{name} {percent(1 + value, 1)}" for value, name in arcs if abs(value) > GOAL]
+        past_pins = [f"{name} {signed(value)}" for value, name in pins if abs(value) > GOAL]
+        past_arcs = [f"{name} {signed(value)}" for value, name in arcs if abs(value) > GOAL]
         worst_pin = max(pins, key=lambda pair: (abs(pair[0]), pair[1]))
         worst_arc = max(arcs, key=lambda pair: (abs(pair[0]), pair[1]))
         lines.append(f"| {mine.name} | {kit.name} | {corner} | {', '.join(past_pins) or 'none'} | "

@@ -206,7 +206,7 @@ def main(argv=None):
             results = {corner.name: bench_slice(name, slices[name], corner, args.netlists, args.runs,
                                                 args.ngspice)
                        for corner in cells.corners()}
-            results["run"] = run_record(argv, 1)
+            results["run"] = run_record(argv, 1, PROGRAM)
             path = Path(args.runs) / f"{name}.json"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(results, indent=1) + "\n")

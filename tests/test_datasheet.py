@@ -48,12 +48,12 @@ def test_runs_are_named_once_each():
 
 # GOAL TABLE
 
-def fake(name, capacitances, delays):
-    """A bench result with one arc per pin to Y, the P2 delay of each edge given, and the pin capacitances."""
+def fake(name, capacitances, delays, output="Y"):
+    """A bench result with one arc per pin to the output, the P2 delay of each edge given, and the pin capacitances."""
     table = lambda value: [[value] * 5 for _ in range(5)]
-    arcs = {f"{pin}-Y": {"rise": {"delay": table(rise)}, "fall": {"delay": table(fall)}}
+    arcs = {f"{pin}-{output}": {"rise": {"delay": table(rise)}, "fall": {"delay": table(fall)}}
             for pin, (rise, fall) in delays.items()}
-    return datasheet.Figures({"cell": name, "inputs": list(capacitances), "arcs": arcs,
+    return datasheet.Figures({"cell": name, "inputs": list(capacitances), "arcs": arcs, "functions": {output: ""},
                               "pins": {pin: {"capacitance": value} for pin, value in capacitances.items()}},
                              datasheet.BENCH)
 
@@ -68,7 +68,7 @@ def test_goal_just_past_five_percent_is_named():
     past = fake("ours", {"A": 1.051}, {"A": (0.1, 0.0949)})
     assert "| none | none |" in goal_line(inside, kit)
     line = goal_line(past, kit)
-    assert "| A +5 % |" in line and "A to Y fall -5 %" in line
+    assert "| A +5.1 % |" in line and "A to Y fall -5.1 %" in line
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -91,3 +91,17 @@ def test_select_driver_table_states_the_ratio():
         "c_node_ff": 8.0, "estimate_ps": 27.7}}}}
     (line,) = datasheet.select_driver_table(data)[2:]
     assert line == ("| typ_1p20V_25C | S0 to X, X rise | A1 | 100.0 | 130.0 | 30.0 | 5.00 | 8.00 | 27.7 | 1.08 |")
+
+
+def test_cell_with_another_output_name_is_compared_at_its_own_output():
+    buffer = fake("buffer", {"A": 1.0}, {"A": (0.2, 0.3)}, output="X")
+    inverter = fake("inverter", {"A": 1.0}, {"A": (0.1, 0.4)})
+    assert inverter.timing("A", "X", "rise", "delay", datasheet.POINTS[1]) == 0.1
+    assert "A to X rise +100.0 %" in goal_line(buffer, inverter)
+
+
+def test_cell_with_two_other_outputs_fails():
+    pair = fake("pair", {"A": 1.0}, {"A": (0.1, 0.1)})
+    pair.data["functions"] = {"Q": "", "QN": ""}
+    with pytest.raises(datasheet.CharError, match="no output X"):
+        pair.timing("A", "X", "rise", "delay", datasheet.POINTS[1])

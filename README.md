@@ -6,10 +6,14 @@ Each slice is a row cell on the kit's CoreSite (3.78 um high, a whole number of 
 
 | slice | function | width | kit cell beside it |
 |---|---|---|---|
-| zd_inv_2 | Y = !A | 1.92 um (4 sites) | sg13g2_inv_2 |
+| zd_inv_2 | Y = !A | 1.92 um (4 sites) | sg13g2_inv_2 (and sg13g2_inv_1) |
 | zd_nand4_1 | Y = !(A & B & C & D) | 2.88 um (6 sites) | sg13g2_nand4_1 |
+| zd_nor4_1 | Y = !(A \| B \| C \| D) | 2.88 um (6 sites) | sg13g2_nor4_1 |
+| zd_aoi22_1 | Y = !((A1 & A2) \| (B1 & B2)) | 2.88 um (6 sites) | sg13g2_a22oi_1 |
+| zd_buf_2 | X = A | 2.40 um (5 sites) | sg13g2_buf_2 (and sg13g2_inv_1) |
+| zd_tgmux4_1 | X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0), transmission-gate tree | 10.56 um (22 sites) | sg13g2_mux4_1 |
 
-Both slices are characterised at typ_1p20V_25C and slow_1p08V_125C by our own ngspice runs, and `doc/datasheet.md` sets them beside the kit's cells. The other slices of the plan, the pass-network deck, the column and the routed block are not built yet. `signoff/pending` lists every one of them.
+These are the six central slices of the plan. They are characterised at typ_1p20V_25C and slow_1p08V_125C by our own ngspice runs, and `doc/datasheet.md` sets them beside the kit's cells. The other slices of the plan, the pass-network deck, the column and the routed block are not built yet. `signoff/pending` lists every one of them.
 
 ## Set-up and use
 
@@ -18,9 +22,9 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, two commands do ev
 | command | what it does |
 |---|---|
 | `make` | draws every slice into `build/gds/`, writes its LEF into `build/lef/` and prints the template deck's verdict for each slice |
-| `make check` | rebuilds the slices from source, runs `signoff extract`, characterises the slices into `build/lib/`, checks the committed Verilog models against the committed Liberty, runs the tests, the template deck and `signoff run signoff/zonedeck.toml`, and writes the wall time of each step to `build/ci_times.txt` |
+| `make check` | rebuilds the slices from source, runs `signoff extract`, characterises the slices into `build/lib/` and runs the select-driver bench, checks the committed Verilog models against the committed Liberty, runs the tests, the template deck and `signoff run signoff/zonedeck.toml`, and writes the wall time of each step to `build/ci_times.txt` |
 
-`make paths` runs lclayout on every slice and rewrites `doc/layout_paths.md`. `make views` characterises the slices and their kit cells in one run and rewrites `lib/`, the Verilog models in `cells/` and the generated tables of `doc/datasheet.md`. `JOBS` sets how many ngspice processes run at a time (2 by default), each in its own folder under `build/char/`. CI runs `.ci/run`, which installs the system packages it needs, calls `make check` and prints `signoff/pending` and `build/ci_times.txt`.
+`make paths` runs lclayout on every slice and rewrites `doc/layout_paths.md`. `make views` characterises the slices and their kit cells in one run, runs the select-driver bench of zd_tgmux4_1 (`python -m char.select_driver`) and rewrites `lib/`, the Verilog models in `cells/` and the generated tables of `doc/datasheet.md`. `JOBS` sets how many ngspice processes run at a time (2 by default), each in its own folder under `build/char/`. CI runs `.ci/run`, which installs the system packages it needs, calls `make check` and prints `signoff/pending` and `build/ci_times.txt`.
 
 ## Tools the project needs
 

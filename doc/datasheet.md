@@ -4,7 +4,7 @@ zonedeck's slices are row cells on the kit's CoreSite, 3.78 um high and a whole 
 
 ## Area
 
-The slice figures in the last column are signoff's `CELL.area_um2` from `signoff run signoff/zonedeck.toml`, run on 2026-12-19 on the commit that added this page (report in `build/signoff/zonedeck/report.json`). The kit cells' widths are read from `sg13g2_stdcell.lef`, and their areas are width times 3.78 um.
+The slice figures in the last column are signoff's `CELL.area_um2`, from the `signoff run signoff/zonedeck.toml` named in the closing section of this page. The kit cells' widths are read from `sg13g2_stdcell.lef`, and their areas are width times 3.78 um.
 
 | cell | width (um) | sites | area (um2) | area bar (um2) | signoff area figure (um2) |
 |---|---|---|---|---|---|
@@ -13,22 +13,57 @@ The slice figures in the last column are signoff's `CELL.area_um2` from `signoff
 | sg13g2_inv_2 | 1.92 | 4 | 7.258 | | |
 | zd_nand4_1 | 2.88 | 6 | 10.886 | 12.701 | 10.886 |
 | sg13g2_nand4_1 | 2.88 | 6 | 10.886 | | |
+| zd_nor4_1 | 2.88 | 6 | 10.886 | 12.701 | 10.886 |
+| sg13g2_nor4_1 | 2.88 | 6 | 10.886 | | |
+| zd_aoi22_1 | 2.88 | 6 | 10.886 | 12.701 | 10.886 |
+| sg13g2_a22oi_1 | 2.88 | 6 | 10.886 | | |
+| zd_buf_2 | 2.40 | 5 | 9.072 | 10.887 | 9.072 |
+| sg13g2_buf_2 | 2.40 | 5 | 9.072 | | |
+| zd_tgmux4_1 | 10.56 | 22 | 39.917 | 39.917 | 39.9168 |
+| sg13g2_mux4_1 | 10.08 | 21 | 38.102 | | |
 
-Both slices come out at their kit cell's width, one site inside their area bar.
+Five slices come out at their kit cell's width, one site inside their area bar. zd_tgmux4_1 is 22 sites wide, exactly its bar and one site wider than sg13g2_mux4_1, where the plan aimed at 16 sites. Each transmission gate has its nMOS and pMOS halves on split gates with complementary selects, so every pair of gates needs a poly pad with a Via1 landing between two full-height straps, and that needs a pitch of 0.74 um instead of the contacted 0.51 um. The inverted selects run as poly lines, and each select inverter needs a 0.78 um break beside it for the poly contact that ties its output to that line. With three such breaks, two pass-gate pairs at level one and one at level two, the slice takes 22 sites. Moving the S0 inverter to the outer end of the level-one pairs would drop one break (0.27 um), and the pass-gate pitch could shrink to 0.73 um (0.06 um in all), which together is still not a whole site. A narrower tree needs another arrangement of the split gates, which is left open.
 
 ## Pins
 
-| slice | pin | direction | Metal2 track k | x (um) |
-|---|---|---|---|---|
-| zd_inv_2 | A | input | 1 | 0.48 |
-| zd_inv_2 | Y | output | 2 | 0.96 |
-| zd_nand4_1 | Y | output | 1 | 0.48 |
-| zd_nand4_1 | A | input | 2 | 0.96 |
-| zd_nand4_1 | B | input | 3 | 1.44 |
-| zd_nand4_1 | C | input | 4 | 1.92 |
-| zd_nand4_1 | D | input | 5 | 2.40 |
+Pins are 0.72 um to 0.74 um long, each holding two Via2 landings on neighbouring Metal3 tracks (y = 0.42 j). Pins on neighbouring tracks, and an input beside the output, do not overlap in y. Every output joins its nMOS and pMOS drains in Metal1, so the output pin needs no more length than its access.
 
-Every pin runs from y = 0.60 um to 3.20 um, but for zd_inv_2's A, which runs from 0.90 um to 2.60 um. All lie inside the Metal2 keep-out of 0.46 um from each rail centre line. In zd_nand4_1, input A drives the nMOS next to the output and D the one next to VSS.
+| slice | pin | direction | Metal2 track k | x (um) | y (um) |
+|---|---|---|---|---|---|
+| zd_inv_2 | A | input | 1 | 0.48 | 1.11 to 1.83 |
+| zd_inv_2 | Y | output | 2 | 0.96 | 1.95 to 2.67 |
+| zd_nand4_1 | Y | output | 1 | 0.48 | 2.37 to 3.09 |
+| zd_nand4_1 | A | input | 2 | 0.96 | 0.69 to 1.41 |
+| zd_nand4_1 | B | input | 3 | 1.44 | 1.53 to 2.25 |
+| zd_nand4_1 | C | input | 4 | 1.92 | 0.69 to 1.41 |
+| zd_nand4_1 | D | input | 5 | 2.40 | 1.53 to 2.25 |
+| zd_nor4_1 | A | input | 1 | 0.48 | 1.11 to 1.83 |
+| zd_nor4_1 | B | input | 2 | 0.96 | 1.95 to 2.67 |
+| zd_nor4_1 | C | input | 3 | 1.44 | 1.11 to 1.83 |
+| zd_nor4_1 | D | input | 4 | 1.92 | 1.95 to 2.67 |
+| zd_nor4_1 | Y | output | 5 | 2.40 | 0.69 to 1.41 |
+| zd_aoi22_1 | A2 | input | 1 | 0.48 | 1.53 to 2.25 |
+| zd_aoi22_1 | A1 | input | 2 | 0.96 | 0.69 to 1.41 |
+| zd_aoi22_1 | B1 | input | 3 | 1.44 | 1.53 to 2.25 |
+| zd_aoi22_1 | Y | output | 4 | 1.92 | 2.37 to 3.09 |
+| zd_aoi22_1 | B2 | input | 5 | 2.40 | 1.11 to 1.83 |
+| zd_buf_2 | A | input | 2 | 0.96 | 1.53 to 2.25 |
+| zd_buf_2 | X | output | 3 | 1.44 | 0.69 to 1.41 |
+| zd_tgmux4_1 | A0 | input | 1 | 0.48 | 0.67 to 1.41 |
+| zd_tgmux4_1 | A1 | input | 4 | 1.92 | 0.67 to 1.41 |
+| zd_tgmux4_1 | S0 | input | 6 | 2.88 | 1.53 to 2.25 |
+| zd_tgmux4_1 | A3 | input | 8 | 3.84 | 0.67 to 1.41 |
+| zd_tgmux4_1 | A2 | input | 11 | 5.28 | 0.67 to 1.41 |
+| zd_tgmux4_1 | X | output | 12 | 5.76 | 1.53 to 2.25 |
+| zd_tgmux4_1 | S1 | input | 21 | 10.08 | 1.53 to 2.25 |
+
+In zd_nand4_1 input A drives the nMOS next to the output and D the one next to VSS. In zd_nor4_1 A drives the pMOS at the VDD end of the stack and D the one next to the output, as in sg13g2_nor4_1, so that each arc is set beside the same stack position. In zd_aoi22_1, A1 and B1 drive the nMOS next to the output.
+
+zd_tgmux4_1 carries more Metal2 than its pins. The select S0 reaches its four pass gates through a Metal2 bus at y = 2.15 um to 2.35 um with drops to the nMOS halves, and S1 has a bus of its own. The inner nodes n01 and n23 run to level two at y = 3.03 um and 2.62 um, and the tree node runs to the output stage at y = 0.60 um. The LEF lists all of it as obstruction. The data pins sit below these wires and the select and output pins between them.
+
+### Antenna figures of the tree select's data pins
+
+The data pins A0 to A3 of zd_tgmux4_1 drive transistor channels and no gate. `layout/lef.py` writes an input's gate area from the schematic where it drives gates, and the diffusion area on its net, traced from its Metal2 label in the layout, where it reaches diffusion. A0 to A3 therefore carry `ANTENNADIFFAREA 0.7189` (the pass gates' source and drain on each pin, 0.455 um by 0.60 um plus 0.98 um) and no `ANTENNAGATEAREA`. The router's antenna check then sees a diode on the pin, which is what the layout has, and no gate oxide on it. An input that reaches neither a gate nor diffusion is refused. `tests/test_lef.py` checks the figure against the hand calculation and the refusal.
 
 ## Devices
 
@@ -36,8 +71,18 @@ Every pin runs from y = 0.60 um to 3.20 um, but for zd_inv_2's A, which runs fro
 |---|---|---|
 | zd_inv_2 | 2 x 0.74 um / 0.13 um in parallel | 2 x 1.12 um / 0.13 um in parallel |
 | zd_nand4_1 | 4 x 0.74 um / 0.13 um in series | 4 x 1.12 um / 0.13 um in parallel |
+| zd_nor4_1 | 4 x 0.74 um / 0.13 um in parallel | 4 x 1.12 um / 0.13 um in series |
+| zd_aoi22_1 | 2 stacks of 2 x 0.74 um / 0.13 um | 2 parallel pairs of 1.12 um / 0.13 um in series |
+| zd_buf_2 | 0.64 um, then 2 x 0.74 um / 0.13 um | 1.00 um, then 2 x 1.12 um / 0.13 um |
+| zd_tgmux4_1 | select inverters and pass gates 0.60 um, inner inverter 0.42 um, output inverter 0.74 um, all / 0.13 um | select inverters and pass gates 0.98 um, inner inverter 0.64 um, output inverter 1.12 um, all / 0.13 um |
 
-The devices are sg13_lv_nmos and sg13_lv_pmos, sized as the kit's sg13g2_inv_2 and sg13g2_nand4_1. The select arcs of the two tree selects will be measured with the data pins held through the weakest driver that this datasheet allows, and that driver will be stated here (`plan:characterisation:select_driver`).
+The devices are sg13_lv_nmos and sg13_lv_pmos. The first five slices are sized as their kit cells.
+
+zd_tgmux4_1's sizing is ours. Its output inverter has the drive of sg13g2_mux4_1's output stage (0.74 um / 1.12 um), so the two cells' load tables are comparable. The pass gates are as wide as the rows allow once the gap between them holds a low poly pad, the inverted-select poly line and a high poly pad (1.23 um of the 2.82 um between the rows' outer edges), which leaves 0.60 um and 0.98 um. Wider pass gates would speed the tree but load the select inverters and the data drivers more. The inner inverter (0.42 um / 0.64 um) is kept small, so that the tree node carries little gate capacitance. The select inverters match the pass gates, which they drive.
+
+## Select arcs
+
+The select arcs of zd_tgmux4_1 (S0 and S1 to X) are characterised as signoff's arcs check re-simulates them, with a straight ramp from an ideal source on every pin. In use, a data pin is held by a gate that has its own resistance, and a select edge makes that gate charge the tree nodes that the newly selected path connects. The datasheet therefore gives, beside the Liberty's select arcs, the extra select-to-output delay when every data pin is held by sg13g2_inv_1, the weakest driver that this datasheet allows on a data pin. It comes from `python -m char.select_driver` at the middle grid point of the slice's own table at both corners, and is set beside the hand estimate ln 2 R_drive C_node of design review case S4. R_drive is sg13g2_inv_1's switching resistance, from its delay slope over its two smallest loads at its fastest input slew in the kit's Liberty, and C_node is the charge that the newly selected pin's ideal source delivers over the select edge, over VDD. `tests/test_select_driver.py` holds the bench's extra delay within 0.6 to 1.6 times the estimate on every select arc at the typical corner.
 
 ## Characterisation
 
@@ -63,26 +108,62 @@ Internal energy per edge follows the definition above, which gives the output fa
 
 ## Timing, pins, leakage and energy
 
-The figures below come from the run that they name. Both slices have the delay of their kit cell within 1 % at P2 and the same leakage, as they use the same devices at the same sizes. Their input pins draw more charge: zd_inv_2's A 11 % (typical) and 12 % (slow) more than sg13g2_inv_2's, and zd_nand4_1's four pins 24 % to 31 % (typical) and 25 % to 32 % (slow) more than sg13g2_nand4_1's. The full-height Metal2 pins run beside each other and beside Y, and the extra charge also shows as 8 % to 17 % more energy per transition. The goal of 5 % is open in `signoff/pending` (`plan:pins:*`) until the pins are shortened and staggered (design review DR16).
+The figures below come from the run that they name, and the second generated table states for each slice where it is within 5 % of its same-drive kit cell and where not.
 
-sg13g2_inv_1 is shown at its own grid points, which have the same slews and half the loads of the drive-2 cells, so it sees the same electrical effort. On our bench the kit cells come out up to 13 % faster than the kit's own tables, most at P2, where the input ramp is slowest. Their pin capacitance is 5 % to 22 % higher and their leakage 1 % to 12 % lower than the kit's figures. The kit's tables were not made from these extracted netlists, and their input waveform is not stated in the Liberty. `tests/test_char.py` holds sg13g2_inv_1's fall delay at 96.6 ps and 180 fF within 10 % of the kit's value, where the kit's rise delay lies 20 % above it.
+- zd_inv_2, zd_nand4_1 and zd_buf_2 meet the goal at both corners: every input pin within 3.3 % and every arc within 3.1 % at P2. Their short, staggered pins brought zd_inv_2's A from 11 % over sg13g2_inv_2 to 1 %, and zd_nand4_1's pins from 24 % to 31 % over sg13g2_nand4_1 to -2 % to +3 % (design review DR16).
+- zd_nor4_1's arcs are within 1 %, and pins A to C within 3 %, but pin D draws 9 % less than sg13g2_nor4_1's. In the extractions the kit cell's D couples about twice as much wiring capacitance to its output as ours (0.30 fF against 0.15 fF), and the output swings against D.
+- zd_aoi22_1's arcs are within 2 %, and A2 and B1 within 3 %, but A1 draws 28 % and B2 12 % less than sg13g2_a22oi_1's. The kit cell's A1 pin runs across the cell in Metal1.
+- zd_tgmux4_1 is a different circuit from sg13g2_mux4_1, whose data inputs drive gates. Our data pins drive pass-gate channels, so their capacitance is the charge of the tree nodes on the selected path, 12.9 fF to 13.7 fF against 2.6 fF to 3.0 fF. S0 is within 3 % and S1 8 % over. The data arcs are 4 % to 18 % faster than the kit cell's, the select arcs 18 % faster to 5.5 % slower, and the energy per transition about half.
+
+The misses stay open in `signoff/pending` (`plan:pins:*` and `plan:delay:zd_tgmux4_1`). Being below the kit cell's capacitance or delay is outside the goal as it is written, but no wiring was added to move toward the kit's figure. Leakage is within 1 % of the kit cell's for the five slices of the kit's sizes, and zd_tgmux4_1 leaks 19 % (typical) and 4 % (slow) less than sg13g2_mux4_1.
+
+sg13g2_inv_1 is shown at its own grid points, which have the same slews and half the loads of the drive-2 cells, so it sees the same electrical effort. zd_buf_2 is set beside it edge by edge at the output, so its rise is compared with the inverter's rise.
+
+On our bench the kit cells come out mostly faster than the kit's own tables. The simple gates (inverters, buffer, NAND4, NOR4, AOI22) lie between 14 % faster and 11 % slower at P1, P2 and P3, and sg13g2_mux4_1's arcs between 1 % faster and 54 % slower, most on its select arcs at P1, where our slowest side state is set beside the kit's table without a `when` condition. Kit-cell pin capacitance lies 27 % below to 43 % above the kit's figures, and leakage 1 % to 12 % below. The kit's tables were not made from these extracted netlists, and their input waveform is not stated in the Liberty. `tests/test_char.py` holds sg13g2_inv_1's fall delay at 96.6 ps and 180 fF within 10 % of the kit's value, where the kit's rise delay lies 20 % above it.
 
 <!-- Generated by python -m char.datasheet from the runs it names; edit the generator, not these lines. -->
 
 Figures were made by these characterisation runs:
 
-- `python -m char zd_inv_2 zd_nand4_1 sg13g2_inv_1 sg13g2_inv_2 sg13g2_nand4_1 --jobs 2`, started 2026-12-20 05:32 UTC on commit 2759ac0: zd_inv_2 (typ_1p20V_25C), sg13g2_inv_2 (typ_1p20V_25C), sg13g2_inv_1 (typ_1p20V_25C), zd_inv_2 (slow_1p08V_125C), sg13g2_inv_2 (slow_1p08V_125C), sg13g2_inv_1 (slow_1p08V_125C), zd_nand4_1 (typ_1p20V_25C), sg13g2_nand4_1 (typ_1p20V_25C), zd_nand4_1 (slow_1p08V_125C), sg13g2_nand4_1 (slow_1p08V_125C)
+- `python -m char zd_inv_2 zd_nand4_1 zd_nor4_1 zd_aoi22_1 zd_buf_2 zd_tgmux4_1 sg13g2_inv_1 sg13g2_inv_2 sg13g2_nand4_1 sg13g2_nor4_1 sg13g2_a22oi_1 sg13g2_buf_2 sg13g2_mux4_1 --jobs 6`, started 2026-12-20 08:34 UTC on commit 7994cb8-dirty: zd_inv_2 (typ_1p20V_25C), sg13g2_inv_2 (typ_1p20V_25C), sg13g2_inv_1 (typ_1p20V_25C), zd_inv_2 (slow_1p08V_125C), sg13g2_inv_2 (slow_1p08V_125C), sg13g2_inv_1 (slow_1p08V_125C), zd_nand4_1 (typ_1p20V_25C), sg13g2_nand4_1 (typ_1p20V_25C), zd_nand4_1 (slow_1p08V_125C), sg13g2_nand4_1 (slow_1p08V_125C), zd_nor4_1 (typ_1p20V_25C), sg13g2_nor4_1 (typ_1p20V_25C), zd_nor4_1 (slow_1p08V_125C), sg13g2_nor4_1 (slow_1p08V_125C), zd_aoi22_1 (typ_1p20V_25C), sg13g2_a22oi_1 (typ_1p20V_25C), zd_aoi22_1 (slow_1p08V_125C), sg13g2_a22oi_1 (slow_1p08V_125C), zd_buf_2 (typ_1p20V_25C), sg13g2_buf_2 (typ_1p20V_25C), sg13g2_inv_1 (typ_1p20V_25C), zd_buf_2 (slow_1p08V_125C), sg13g2_buf_2 (slow_1p08V_125C), sg13g2_inv_1 (slow_1p08V_125C), zd_tgmux4_1 (typ_1p20V_25C), sg13g2_mux4_1 (typ_1p20V_25C), zd_tgmux4_1 (slow_1p08V_125C), sg13g2_mux4_1 (slow_1p08V_125C)
 
-Slice against kit cell, both from our bench (slice over kit, less one):
+Slice against kit cell, both from our bench (slice over kit, less one, means over pins and arcs):
 
 | slice | kit cell | corner | delay at P2 | input capacitance | leakage | energy per transition |
 |---|---|---|---|---|---|---|
-| zd_inv_2 | sg13g2_inv_2 | typ_1p20V_25C | 0 % | +11 % | 0 % | +8 % |
-| zd_inv_2 | sg13g2_inv_1 | typ_1p20V_25C | 0 % | +115 % | +100 % | +86 % |
-| zd_inv_2 | sg13g2_inv_2 | slow_1p08V_125C | 0 % | +12 % | 0 % | +9 % |
-| zd_inv_2 | sg13g2_inv_1 | slow_1p08V_125C | 0 % | +116 % | +100 % | +84 % |
-| zd_nand4_1 | sg13g2_nand4_1 | typ_1p20V_25C | +1 % | +28 % | 0 % | +16 % |
-| zd_nand4_1 | sg13g2_nand4_1 | slow_1p08V_125C | +1 % | +30 % | 0 % | +17 % |
+| zd_inv_2 | sg13g2_inv_2 | typ_1p20V_25C | 0 % | +1 % | 0 % | -3 % |
+| zd_inv_2 | sg13g2_inv_1 | typ_1p20V_25C | 0 % | +95 % | +100 % | +66 % |
+| zd_inv_2 | sg13g2_inv_2 | slow_1p08V_125C | 0 % | +1 % | 0 % | -4 % |
+| zd_inv_2 | sg13g2_inv_1 | slow_1p08V_125C | -1 % | +95 % | +100 % | +62 % |
+| zd_nand4_1 | sg13g2_nand4_1 | typ_1p20V_25C | 0 % | +1 % | 0 % | +5 % |
+| zd_nand4_1 | sg13g2_nand4_1 | slow_1p08V_125C | 0 % | +1 % | 0 % | +6 % |
+| zd_nor4_1 | sg13g2_nor4_1 | typ_1p20V_25C | 0 % | -3 % | 0 % | -3 % |
+| zd_nor4_1 | sg13g2_nor4_1 | slow_1p08V_125C | 0 % | -3 % | 0 % | -4 % |
+| zd_aoi22_1 | sg13g2_a22oi_1 | typ_1p20V_25C | 0 % | -11 % | 0 % | -2 % |
+| zd_aoi22_1 | sg13g2_a22oi_1 | slow_1p08V_125C | 0 % | -11 % | 0 % | -3 % |
+| zd_buf_2 | sg13g2_buf_2 | typ_1p20V_25C | -3 % | +2 % | 0 % | -10 % |
+| zd_buf_2 | sg13g2_inv_1 | typ_1p20V_25C | -1 % | 0 % | +188 % | +403 % |
+| zd_buf_2 | sg13g2_buf_2 | slow_1p08V_125C | -2 % | +2 % | 0 % | -11 % |
+| zd_buf_2 | sg13g2_inv_1 | slow_1p08V_125C | +9 % | 0 % | +188 % | +380 % |
+| zd_tgmux4_1 | sg13g2_mux4_1 | typ_1p20V_25C | -9 % | +194 % | -19 % | -47 % |
+| zd_tgmux4_1 | sg13g2_mux4_1 | slow_1p08V_125C | -11 % | +203 % | -4 % | -47 % |
+
+Each input pin's capacitance and each arc edge's delay at P2 against the same-drive kit cell, with the goal of 5 %:
+
+| slice | kit cell | corner | pins past 5 % | arcs past 5 % at P2 | worst pin | worst arc |
+|---|---|---|---|---|---|---|
+| zd_inv_2 | sg13g2_inv_2 | typ_1p20V_25C | none | none | A +1.2 % | A to Y rise -0.1 % |
+| zd_inv_2 | sg13g2_inv_2 | slow_1p08V_125C | none | none | A +1.3 % | A to Y rise -0.1 % |
+| zd_nand4_1 | sg13g2_nand4_1 | typ_1p20V_25C | none | none | D +3.2 % | D to Y fall +0.5 % |
+| zd_nand4_1 | sg13g2_nand4_1 | slow_1p08V_125C | none | none | D +3.3 % | D to Y fall +0.6 % |
+| zd_nor4_1 | sg13g2_nor4_1 | typ_1p20V_25C | D -8.9 % | none | D -8.9 % | D to Y rise -0.5 % |
+| zd_nor4_1 | sg13g2_nor4_1 | slow_1p08V_125C | D -9.2 % | none | D -9.2 % | D to Y rise -0.6 % |
+| zd_aoi22_1 | sg13g2_a22oi_1 | typ_1p20V_25C | A1 -27.8 %, B2 -11.6 % | none | A1 -27.8 % | B2 to Y fall -1.8 % |
+| zd_aoi22_1 | sg13g2_a22oi_1 | slow_1p08V_125C | A1 -28.7 %, B2 -12.0 % | none | A1 -28.7 % | B1 to Y rise -1.7 % |
+| zd_buf_2 | sg13g2_buf_2 | typ_1p20V_25C | none | none | A +2.0 % | A to X fall -3.1 % |
+| zd_buf_2 | sg13g2_buf_2 | slow_1p08V_125C | none | none | A +2.0 % | A to X fall -2.7 % |
+| zd_tgmux4_1 | sg13g2_mux4_1 | typ_1p20V_25C | A0 +395.9 %, A1 +357.6 %, A2 +352.9 %, A3 +339.2 %, S1 +7.6 % | A0 to X fall -13.1 %, A1 to X fall -13.5 %, A2 to X rise -5.6 %, A2 to X fall -15.3 %, A3 to X fall -15.5 %, S0 to X rise -7.4 %, S0 to X fall -17.0 %, S1 to X rise +5.5 %, S1 to X fall -6.3 % | A0 +395.9 % | S0 to X fall -17.0 % |
+| zd_tgmux4_1 | sg13g2_mux4_1 | slow_1p08V_125C | A0 +424.6 %, A1 +382.2 %, A2 +378.2 %, A3 +362.4 %, S1 +7.9 % | A0 to X rise -7.0 %, A0 to X fall -15.4 %, A1 to X rise -6.4 %, A1 to X fall -15.9 %, A2 to X rise -8.5 %, A2 to X fall -17.9 %, A3 to X rise -7.7 %, A3 to X fall -18.3 %, S0 to X rise -9.1 %, S0 to X fall -18.1 %, S1 to X fall -5.5 % | A0 +424.6 % | A3 to X fall -18.3 % |
 
 ### zd_inv_2 beside sg13g2_inv_2 and sg13g2_inv_1
 
@@ -94,12 +175,12 @@ Delay and output slew (ns):
 
 | arc | cell | from | delay P1 | delay P2 | delay P3 | slew P1 | slew P2 | slew P3 |
 |---|---|---|---|---|---|---|---|---|
-| A to Y rise | zd_inv_2 | our bench | 0.0173 | 0.3306 | 0.5461 | 0.0093 | 0.2778 | 0.7258 |
+| A to Y rise | zd_inv_2 | our bench | 0.0163 | 0.3296 | 0.5449 | 0.0089 | 0.2773 | 0.7251 |
 | A to Y rise | sg13g2_inv_2 | our bench | 0.0165 | 0.3298 | 0.5452 | 0.0091 | 0.2775 | 0.7254 |
 | A to Y rise | sg13g2_inv_2 | kit Liberty | 0.0179 | 0.3625 | 0.5624 | 0.0100 | 0.3098 | 0.7294 |
 | A to Y rise | sg13g2_inv_1 | our bench | 0.0191 | 0.3312 | 0.5468 | 0.0119 | 0.2780 | 0.7268 |
 | A to Y rise | sg13g2_inv_1 | kit Liberty | 0.0206 | 0.3633 | 0.5635 | 0.0126 | 0.3104 | 0.7306 |
-| A to Y fall | zd_inv_2 | our bench | 0.0162 | 0.2999 | 0.4454 | 0.0073 | 0.2142 | 0.5392 |
+| A to Y fall | zd_inv_2 | our bench | 0.0154 | 0.2991 | 0.4445 | 0.0070 | 0.2138 | 0.5386 |
 | A to Y fall | sg13g2_inv_2 | our bench | 0.0156 | 0.2992 | 0.4446 | 0.0072 | 0.2140 | 0.5389 |
 | A to Y fall | sg13g2_inv_2 | kit Liberty | 0.0173 | 0.3365 | 0.4674 | 0.0083 | 0.2572 | 0.5440 |
 | A to Y fall | sg13g2_inv_1 | our bench | 0.0177 | 0.3004 | 0.4462 | 0.0091 | 0.2138 | 0.5398 |
@@ -109,7 +190,7 @@ Input pins:
 
 | pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
 |---|---|---|---|---|
-| A | zd_inv_2 | our bench | 6.65 | 3.47 |
+| A | zd_inv_2 | our bench | 6.05 | 3.10 |
 | A | sg13g2_inv_2 | our bench | 5.98 | 3.21 |
 | A | sg13g2_inv_2 | kit Liberty | 5.67 | 3.03 |
 | A | sg13g2_inv_1 | our bench | 3.10 | 1.86 |
@@ -133,12 +214,12 @@ Delay and output slew (ns):
 
 | arc | cell | from | delay P1 | delay P2 | delay P3 | slew P1 | slew P2 | slew P3 |
 |---|---|---|---|---|---|---|---|---|
-| A to Y rise | zd_inv_2 | our bench | 0.0231 | 0.4438 | 0.8344 | 0.0132 | 0.4114 | 1.1219 |
+| A to Y rise | zd_inv_2 | our bench | 0.0215 | 0.4421 | 0.8325 | 0.0121 | 0.4103 | 1.1208 |
 | A to Y rise | sg13g2_inv_2 | our bench | 0.0219 | 0.4425 | 0.8328 | 0.0126 | 0.4108 | 1.1212 |
 | A to Y rise | sg13g2_inv_2 | kit Liberty | 0.0241 | 0.4874 | 0.8494 | 0.0132 | 0.4338 | 1.1253 |
 | A to Y rise | sg13g2_inv_1 | our bench | 0.0263 | 0.4447 | 0.8353 | 0.0181 | 0.4127 | 1.1236 |
 | A to Y rise | sg13g2_inv_1 | kit Liberty | 0.0282 | 0.4885 | 0.8503 | 0.0179 | 0.4353 | 1.1264 |
-| A to Y fall | zd_inv_2 | our bench | 0.0217 | 0.4041 | 0.7170 | 0.0105 | 0.3293 | 0.8942 |
+| A to Y fall | zd_inv_2 | our bench | 0.0203 | 0.4026 | 0.7154 | 0.0096 | 0.3286 | 0.8933 |
 | A to Y fall | sg13g2_inv_2 | our bench | 0.0206 | 0.4029 | 0.7157 | 0.0100 | 0.3289 | 0.8937 |
 | A to Y fall | sg13g2_inv_2 | kit Liberty | 0.0237 | 0.4594 | 0.7392 | 0.0112 | 0.3667 | 0.8992 |
 | A to Y fall | sg13g2_inv_1 | our bench | 0.0244 | 0.4050 | 0.7180 | 0.0144 | 0.3302 | 0.8956 |
@@ -148,7 +229,7 @@ Input pins:
 
 | pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
 |---|---|---|---|---|
-| A | zd_inv_2 | our bench | 6.42 | 2.77 |
+| A | zd_inv_2 | our bench | 5.81 | 2.45 |
 | A | sg13g2_inv_2 | our bench | 5.74 | 2.54 |
 | A | sg13g2_inv_2 | kit Liberty | 5.34 | 2.45 |
 | A | sg13g2_inv_1 | our bench | 2.98 | 1.51 |
@@ -174,45 +255,45 @@ Delay and output slew (ns):
 
 | arc | cell | from | delay P1 | delay P2 | delay P3 | slew P1 | slew P2 | slew P3 |
 |---|---|---|---|---|---|---|---|---|
-| A to Y rise | zd_nand4_1 | our bench | 0.0298 | 0.3417 | 0.5576 | 0.0232 | 0.2877 | 0.7386 |
+| A to Y rise | zd_nand4_1 | our bench | 0.0268 | 0.3387 | 0.5544 | 0.0210 | 0.2860 | 0.7363 |
 | A to Y rise | sg13g2_nand4_1 | our bench | 0.0261 | 0.3380 | 0.5537 | 0.0197 | 0.2849 | 0.7351 |
 | A to Y rise | sg13g2_nand4_1 | kit Liberty | 0.0273 | 0.3702 | 0.5693 | 0.0193 | 0.3168 | 0.7381 |
-| A to Y fall | zd_nand4_1 | our bench | 0.0674 | 0.6720 | 1.4962 | 0.0631 | 0.7219 | 1.9108 |
+| A to Y fall | zd_nand4_1 | our bench | 0.0586 | 0.6636 | 1.4868 | 0.0571 | 0.7160 | 1.9048 |
 | A to Y fall | sg13g2_nand4_1 | our bench | 0.0563 | 0.6613 | 1.4847 | 0.0541 | 0.7129 | 1.9018 |
 | A to Y fall | sg13g2_nand4_1 | kit Liberty | 0.0571 | 0.6976 | 1.4985 | 0.0510 | 0.7228 | 1.9061 |
-| B to Y rise | zd_nand4_1 | our bench | 0.0315 | 0.3435 | 0.5591 | 0.0262 | 0.2908 | 0.7420 |
+| B to Y rise | zd_nand4_1 | our bench | 0.0295 | 0.3416 | 0.5572 | 0.0239 | 0.2889 | 0.7397 |
 | B to Y rise | sg13g2_nand4_1 | our bench | 0.0285 | 0.3407 | 0.5563 | 0.0227 | 0.2878 | 0.7385 |
 | B to Y rise | sg13g2_nand4_1 | kit Liberty | 0.0312 | 0.3749 | 0.5739 | 0.0227 | 0.3201 | 0.7433 |
-| B to Y fall | zd_nand4_1 | our bench | 0.0746 | 0.6762 | 1.5019 | 0.0631 | 0.7219 | 1.9108 |
+| B to Y fall | zd_nand4_1 | our bench | 0.0691 | 0.6709 | 1.4964 | 0.0571 | 0.7160 | 1.9048 |
 | B to Y fall | sg13g2_nand4_1 | our bench | 0.0660 | 0.6679 | 1.4933 | 0.0541 | 0.7129 | 1.9018 |
 | B to Y fall | sg13g2_nand4_1 | kit Liberty | 0.0712 | 0.7012 | 1.5101 | 0.0511 | 0.7196 | 1.9072 |
-| C to Y rise | zd_nand4_1 | our bench | 0.0330 | 0.3461 | 0.5618 | 0.0289 | 0.2934 | 0.7450 |
+| C to Y rise | zd_nand4_1 | our bench | 0.0311 | 0.3444 | 0.5601 | 0.0266 | 0.2914 | 0.7428 |
 | C to Y rise | sg13g2_nand4_1 | our bench | 0.0303 | 0.3437 | 0.5594 | 0.0253 | 0.2902 | 0.7416 |
 | C to Y rise | sg13g2_nand4_1 | kit Liberty | 0.0334 | 0.3790 | 0.5778 | 0.0259 | 0.3232 | 0.7471 |
-| C to Y fall | zd_nand4_1 | our bench | 0.0802 | 0.6723 | 1.5070 | 0.0631 | 0.7219 | 1.9108 |
-| C to Y fall | sg13g2_nand4_1 | our bench | 0.0727 | 0.6651 | 1.4998 | 0.0541 | 0.7129 | 1.9018 |
+| C to Y fall | zd_nand4_1 | our bench | 0.0753 | 0.6676 | 1.5022 | 0.0571 | 0.7160 | 1.9048 |
+| C to Y fall | sg13g2_nand4_1 | our bench | 0.0728 | 0.6651 | 1.4998 | 0.0541 | 0.7129 | 1.9018 |
 | C to Y fall | sg13g2_nand4_1 | kit Liberty | 0.0792 | 0.6923 | 1.5163 | 0.0510 | 0.7179 | 1.9050 |
-| D to Y rise | zd_nand4_1 | our bench | 0.0342 | 0.3490 | 0.5650 | 0.0313 | 0.2957 | 0.7480 |
+| D to Y rise | zd_nand4_1 | our bench | 0.0321 | 0.3471 | 0.5631 | 0.0289 | 0.2938 | 0.7457 |
 | D to Y rise | sg13g2_nand4_1 | our bench | 0.0310 | 0.3461 | 0.5620 | 0.0277 | 0.2927 | 0.7445 |
 | D to Y rise | sg13g2_nand4_1 | kit Liberty | 0.0342 | 0.3822 | 0.5801 | 0.0286 | 0.3257 | 0.7493 |
-| D to Y fall | zd_nand4_1 | our bench | 0.0843 | 0.6695 | 1.5115 | 0.0631 | 0.7219 | 1.9108 |
-| D to Y fall | sg13g2_nand4_1 | our bench | 0.0755 | 0.6609 | 1.5026 | 0.0541 | 0.7129 | 1.9018 |
+| D to Y fall | zd_nand4_1 | our bench | 0.0789 | 0.6642 | 1.5060 | 0.0571 | 0.7160 | 1.9048 |
+| D to Y fall | sg13g2_nand4_1 | our bench | 0.0757 | 0.6611 | 1.5027 | 0.0541 | 0.7129 | 1.9018 |
 | D to Y fall | sg13g2_nand4_1 | kit Liberty | 0.0830 | 0.6849 | 1.5188 | 0.0510 | 0.7167 | 1.9063 |
 
 Input pins:
 
 | pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
 |---|---|---|---|---|
-| A | zd_nand4_1 | our bench | 4.40 | 4.28 |
+| A | zd_nand4_1 | our bench | 3.36 | 3.72 |
 | A | sg13g2_nand4_1 | our bench | 3.42 | 3.51 |
 | A | sg13g2_nand4_1 | kit Liberty | 2.87 | 3.19 |
-| B | zd_nand4_1 | our bench | 4.06 | 4.73 |
+| B | zd_nand4_1 | our bench | 3.12 | 4.29 |
 | B | sg13g2_nand4_1 | our bench | 3.10 | 4.05 |
 | B | sg13g2_nand4_1 | kit Liberty | 3.01 | 4.03 |
-| C | zd_nand4_1 | our bench | 3.89 | 5.24 |
+| C | zd_nand4_1 | our bench | 3.06 | 4.82 |
 | C | sg13g2_nand4_1 | our bench | 3.01 | 4.60 |
 | C | sg13g2_nand4_1 | kit Liberty | 3.03 | 4.87 |
-| D | zd_nand4_1 | our bench | 3.67 | 5.80 |
+| D | zd_nand4_1 | our bench | 3.05 | 5.35 |
 | D | sg13g2_nand4_1 | our bench | 2.95 | 5.11 |
 | D | sg13g2_nand4_1 | kit Liberty | 3.00 | 5.69 |
 
@@ -232,45 +313,45 @@ Delay and output slew (ns):
 
 | arc | cell | from | delay P1 | delay P2 | delay P3 | slew P1 | slew P2 | slew P3 |
 |---|---|---|---|---|---|---|---|---|
-| A to Y rise | zd_nand4_1 | our bench | 0.0433 | 0.4618 | 0.8525 | 0.0368 | 0.4310 | 1.1424 |
+| A to Y rise | zd_nand4_1 | our bench | 0.0385 | 0.4569 | 0.8474 | 0.0333 | 0.4275 | 1.1389 |
 | A to Y rise | sg13g2_nand4_1 | our bench | 0.0373 | 0.4557 | 0.8462 | 0.0311 | 0.4254 | 1.1367 |
 | A to Y rise | sg13g2_nand4_1 | kit Liberty | 0.0383 | 0.4985 | 0.8603 | 0.0294 | 0.4461 | 1.1395 |
-| A to Y fall | zd_nand4_1 | our bench | 0.1112 | 1.0461 | 2.4637 | 0.1058 | 1.1900 | 3.1469 |
+| A to Y fall | zd_nand4_1 | our bench | 0.0963 | 1.0315 | 2.4480 | 0.0960 | 1.1802 | 3.1371 |
 | A to Y fall | sg13g2_nand4_1 | our bench | 0.0918 | 1.0272 | 2.4438 | 0.0902 | 1.1745 | 3.1313 |
 | A to Y fall | sg13g2_nand4_1 | kit Liberty | 0.0917 | 1.0626 | 2.4562 | 0.0844 | 1.1805 | 3.1355 |
-| B to Y rise | zd_nand4_1 | our bench | 0.0456 | 0.4643 | 0.8548 | 0.0411 | 0.4358 | 1.1475 |
+| B to Y rise | zd_nand4_1 | our bench | 0.0425 | 0.4613 | 0.8517 | 0.0375 | 0.4323 | 1.1439 |
 | B to Y rise | sg13g2_nand4_1 | our bench | 0.0408 | 0.4596 | 0.8501 | 0.0354 | 0.4302 | 1.1418 |
 | B to Y rise | sg13g2_nand4_1 | kit Liberty | 0.0441 | 0.5048 | 0.8664 | 0.0346 | 0.4512 | 1.1461 |
-| B to Y fall | zd_nand4_1 | our bench | 0.1214 | 1.0584 | 2.4736 | 0.1058 | 1.1900 | 3.1469 |
-| B to Y fall | sg13g2_nand4_1 | our bench | 0.1064 | 1.0437 | 2.4586 | 0.0902 | 1.1745 | 3.1313 |
+| B to Y fall | zd_nand4_1 | our bench | 0.1122 | 1.0494 | 2.4645 | 0.0960 | 1.1802 | 3.1371 |
+| B to Y fall | sg13g2_nand4_1 | our bench | 0.1064 | 1.0437 | 2.4587 | 0.0902 | 1.1745 | 3.1313 |
 | B to Y fall | sg13g2_nand4_1 | kit Liberty | 0.1132 | 1.0815 | 2.4773 | 0.0846 | 1.1745 | 3.1335 |
-| C to Y rise | zd_nand4_1 | our bench | 0.0478 | 0.4681 | 0.8588 | 0.0450 | 0.4401 | 1.1519 |
+| C to Y rise | zd_nand4_1 | our bench | 0.0450 | 0.4654 | 0.8562 | 0.0414 | 0.4365 | 1.1484 |
 | C to Y rise | sg13g2_nand4_1 | our bench | 0.0435 | 0.4641 | 0.8549 | 0.0392 | 0.4344 | 1.1463 |
 | C to Y rise | sg13g2_nand4_1 | kit Liberty | 0.0473 | 0.5103 | 0.8722 | 0.0393 | 0.4558 | 1.1511 |
-| C to Y fall | zd_nand4_1 | our bench | 0.1299 | 1.0621 | 2.4834 | 0.1058 | 1.1900 | 3.1469 |
+| C to Y fall | zd_nand4_1 | our bench | 0.1217 | 1.0541 | 2.4753 | 0.0960 | 1.1802 | 3.1371 |
 | C to Y fall | sg13g2_nand4_1 | our bench | 0.1169 | 1.0494 | 2.4707 | 0.0902 | 1.1744 | 3.1313 |
 | C to Y fall | sg13g2_nand4_1 | kit Liberty | 0.1256 | 1.0826 | 2.4899 | 0.0845 | 1.1732 | 3.1334 |
-| D to Y rise | zd_nand4_1 | our bench | 0.0497 | 0.4725 | 0.8638 | 0.0486 | 0.4441 | 1.1561 |
+| D to Y rise | zd_nand4_1 | our bench | 0.0463 | 0.4694 | 0.8607 | 0.0449 | 0.4405 | 1.1526 |
 | D to Y rise | sg13g2_nand4_1 | our bench | 0.0444 | 0.4677 | 0.8589 | 0.0427 | 0.4384 | 1.1505 |
 | D to Y rise | sg13g2_nand4_1 | kit Liberty | 0.0483 | 0.5147 | 0.8768 | 0.0434 | 0.4599 | 1.1554 |
-| D to Y fall | zd_nand4_1 | our bench | 0.1365 | 1.0666 | 2.4916 | 0.1058 | 1.1900 | 3.1469 |
-| D to Y fall | sg13g2_nand4_1 | our bench | 0.1212 | 1.0515 | 2.4761 | 0.0902 | 1.1745 | 3.1313 |
+| D to Y fall | zd_nand4_1 | our bench | 0.1273 | 1.0575 | 2.4823 | 0.0960 | 1.1802 | 3.1371 |
+| D to Y fall | sg13g2_nand4_1 | our bench | 0.1212 | 1.0516 | 2.4762 | 0.0902 | 1.1745 | 3.1313 |
 | D to Y fall | sg13g2_nand4_1 | kit Liberty | 0.1315 | 1.0829 | 2.4965 | 0.0845 | 1.1765 | 3.1334 |
 
 Input pins:
 
 | pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
 |---|---|---|---|---|
-| A | zd_nand4_1 | our bench | 4.29 | 3.56 |
+| A | zd_nand4_1 | our bench | 3.24 | 3.08 |
 | A | sg13g2_nand4_1 | our bench | 3.30 | 2.89 |
 | A | sg13g2_nand4_1 | kit Liberty | 2.71 | 2.71 |
-| B | zd_nand4_1 | our bench | 3.94 | 3.89 |
+| B | zd_nand4_1 | our bench | 3.00 | 3.53 |
 | B | sg13g2_nand4_1 | our bench | 2.98 | 3.31 |
 | B | sg13g2_nand4_1 | kit Liberty | 2.82 | 3.33 |
-| C | zd_nand4_1 | our bench | 3.77 | 4.28 |
+| C | zd_nand4_1 | our bench | 2.94 | 3.93 |
 | C | sg13g2_nand4_1 | our bench | 2.89 | 3.73 |
 | C | sg13g2_nand4_1 | kit Liberty | 2.84 | 3.96 |
-| D | zd_nand4_1 | our bench | 3.54 | 4.71 |
+| D | zd_nand4_1 | our bench | 2.92 | 4.34 |
 | D | sg13g2_nand4_1 | our bench | 2.83 | 4.11 |
 | D | sg13g2_nand4_1 | kit Liberty | 2.81 | 4.62 |
 
@@ -281,6 +362,489 @@ Leakage over every input state:
 | zd_nand4_1 | our bench | 178.7 | 34.2 | 1899.9 |
 | sg13g2_nand4_1 | our bench | 178.7 | 34.2 | 1899.9 |
 | sg13g2_nand4_1 | kit Liberty | 184.4 | 39.2 | 1910.8 |
+
+### zd_nor4_1 beside sg13g2_nor4_1
+
+#### typ_1p20V_25C
+
+P1, P2 and P3 are the input slews 18.6, 329.4, 96.6 ps, with zd_nor4_1 and sg13g2_nor4_1 at loads 1, 64.8, 180 fF.
+
+Delay and output slew (ns):
+
+| arc | cell | from | delay P1 | delay P2 | delay P3 | slew P1 | slew P2 | slew P3 |
+|---|---|---|---|---|---|---|---|---|
+| A to Y rise | zd_nor4_1 | our bench | 0.1038 | 0.9246 | 2.2277 | 0.0820 | 1.1047 | 2.9503 |
+| A to Y rise | sg13g2_nor4_1 | our bench | 0.1059 | 0.9265 | 2.2296 | 0.0849 | 1.1076 | 2.9532 |
+| A to Y rise | sg13g2_nor4_1 | kit Liberty | 0.1159 | 0.9508 | 2.2483 | 0.0811 | 1.1116 | 2.9557 |
+| A to Y fall | zd_nor4_1 | our bench | 0.0250 | 0.3119 | 0.4583 | 0.0197 | 0.2241 | 0.5533 |
+| A to Y fall | sg13g2_nor4_1 | our bench | 0.0254 | 0.3123 | 0.4587 | 0.0203 | 0.2246 | 0.5538 |
+| A to Y fall | sg13g2_nor4_1 | kit Liberty | 0.0295 | 0.3557 | 0.4834 | 0.0225 | 0.2703 | 0.5605 |
+| B to Y rise | zd_nor4_1 | our bench | 0.1000 | 0.9276 | 2.2239 | 0.0820 | 1.1047 | 2.9503 |
+| B to Y rise | sg13g2_nor4_1 | our bench | 0.1029 | 0.9304 | 2.2268 | 0.0849 | 1.1076 | 2.9532 |
+| B to Y rise | sg13g2_nor4_1 | kit Liberty | 0.1110 | 0.9542 | 2.2441 | 0.0811 | 1.1106 | 2.9571 |
+| B to Y fall | zd_nor4_1 | our bench | 0.0253 | 0.3101 | 0.4561 | 0.0185 | 0.2221 | 0.5507 |
+| B to Y fall | sg13g2_nor4_1 | our bench | 0.0259 | 0.3106 | 0.4567 | 0.0191 | 0.2225 | 0.5512 |
+| B to Y fall | sg13g2_nor4_1 | kit Liberty | 0.0302 | 0.3533 | 0.4825 | 0.0209 | 0.2681 | 0.5599 |
+| C to Y rise | zd_nor4_1 | our bench | 0.0912 | 0.9284 | 2.2148 | 0.0820 | 1.1047 | 2.9503 |
+| C to Y rise | sg13g2_nor4_1 | our bench | 0.0926 | 0.9298 | 2.2159 | 0.0849 | 1.1076 | 2.9532 |
+| C to Y rise | sg13g2_nor4_1 | kit Liberty | 0.0976 | 0.9542 | 2.2297 | 0.0811 | 1.1146 | 2.9571 |
+| C to Y fall | zd_nor4_1 | our bench | 0.0248 | 0.3080 | 0.4538 | 0.0164 | 0.2199 | 0.5480 |
+| C to Y fall | sg13g2_nor4_1 | our bench | 0.0251 | 0.3082 | 0.4540 | 0.0170 | 0.2204 | 0.5486 |
+| C to Y fall | sg13g2_nor4_1 | kit Liberty | 0.0292 | 0.3489 | 0.4788 | 0.0180 | 0.2654 | 0.5561 |
+| D to Y rise | zd_nor4_1 | our bench | 0.0726 | 0.9154 | 2.1976 | 0.0819 | 1.1047 | 2.9503 |
+| D to Y rise | sg13g2_nor4_1 | our bench | 0.0773 | 0.9201 | 2.2030 | 0.0848 | 1.1076 | 2.9532 |
+| D to Y rise | sg13g2_nor4_1 | kit Liberty | 0.0713 | 0.9395 | 2.2068 | 0.0806 | 1.1085 | 2.9556 |
+| D to Y fall | zd_nor4_1 | our bench | 0.0226 | 0.3053 | 0.4511 | 0.0138 | 0.2176 | 0.5451 |
+| D to Y fall | sg13g2_nor4_1 | our bench | 0.0235 | 0.3063 | 0.4521 | 0.0143 | 0.2178 | 0.5456 |
+| D to Y fall | sg13g2_nor4_1 | kit Liberty | 0.0255 | 0.3443 | 0.4747 | 0.0146 | 0.2617 | 0.5519 |
+
+Input pins:
+
+| pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
+|---|---|---|---|---|
+| A | zd_nor4_1 | our bench | 3.00 | 5.39 |
+| A | sg13g2_nor4_1 | our bench | 2.98 | 5.52 |
+| A | sg13g2_nor4_1 | kit Liberty | 2.99 | 6.24 |
+| B | zd_nor4_1 | our bench | 3.05 | 4.68 |
+| B | sg13g2_nor4_1 | our bench | 3.13 | 4.83 |
+| B | sg13g2_nor4_1 | kit Liberty | 3.00 | 5.23 |
+| C | zd_nor4_1 | our bench | 3.16 | 3.98 |
+| C | sg13g2_nor4_1 | our bench | 3.20 | 4.09 |
+| C | sg13g2_nor4_1 | kit Liberty | 2.97 | 4.25 |
+| D | zd_nor4_1 | our bench | 3.32 | 3.22 |
+| D | sg13g2_nor4_1 | our bench | 3.64 | 3.42 |
+| D | sg13g2_nor4_1 | kit Liberty | 2.83 | 3.09 |
+
+Leakage over every input state:
+
+| cell | from | mean (pW) | lowest state (pW) | highest state (pW) |
+|---|---|---|---|---|
+| zd_nor4_1 | our bench | 90.8 | 61.3 | 149.9 |
+| sg13g2_nor4_1 | our bench | 90.8 | 61.3 | 149.9 |
+| sg13g2_nor4_1 | kit Liberty | 99.8 | 69.5 | 174.1 |
+
+#### slow_1p08V_125C
+
+P1, P2 and P3 are the input slews 18.6, 329.4, 96.6 ps, with zd_nor4_1 and sg13g2_nor4_1 at loads 1, 64.8, 180 fF.
+
+Delay and output slew (ns):
+
+| arc | cell | from | delay P1 | delay P2 | delay P3 | slew P1 | slew P2 | slew P3 |
+|---|---|---|---|---|---|---|---|---|
+| A to Y rise | zd_nor4_1 | our bench | 0.1596 | 1.4298 | 3.4965 | 0.1279 | 1.7148 | 4.5787 |
+| A to Y rise | sg13g2_nor4_1 | our bench | 0.1629 | 1.4330 | 3.4997 | 0.1326 | 1.7194 | 4.5833 |
+| A to Y rise | sg13g2_nor4_1 | kit Liberty | 0.1762 | 1.4647 | 3.5225 | 0.1250 | 1.7164 | 4.5866 |
+| A to Y fall | zd_nor4_1 | our bench | 0.0367 | 0.4243 | 0.7385 | 0.0331 | 0.3506 | 0.9176 |
+| A to Y fall | sg13g2_nor4_1 | our bench | 0.0375 | 0.4250 | 0.7391 | 0.0341 | 0.3515 | 0.9185 |
+| A to Y fall | sg13g2_nor4_1 | kit Liberty | 0.0420 | 0.4861 | 0.7656 | 0.0355 | 0.3892 | 0.9270 |
+| B to Y rise | zd_nor4_1 | our bench | 0.1549 | 1.4268 | 3.4903 | 0.1279 | 1.7148 | 4.5787 |
+| B to Y rise | sg13g2_nor4_1 | our bench | 0.1596 | 1.4313 | 3.4951 | 0.1326 | 1.7194 | 4.5833 |
+| B to Y rise | sg13g2_nor4_1 | kit Liberty | 0.1699 | 1.4610 | 3.5145 | 0.1251 | 1.7168 | 4.5866 |
+| B to Y fall | zd_nor4_1 | our bench | 0.0372 | 0.4212 | 0.7346 | 0.0309 | 0.3469 | 0.9136 |
+| B to Y fall | sg13g2_nor4_1 | our bench | 0.0382 | 0.4222 | 0.7356 | 0.0319 | 0.3478 | 0.9145 |
+| B to Y fall | sg13g2_nor4_1 | kit Liberty | 0.0431 | 0.4826 | 0.7628 | 0.0329 | 0.3857 | 0.9247 |
+| C to Y rise | zd_nor4_1 | our bench | 0.1424 | 1.4180 | 3.4761 | 0.1279 | 1.7148 | 4.5787 |
+| C to Y rise | sg13g2_nor4_1 | our bench | 0.1447 | 1.4201 | 3.4780 | 0.1326 | 1.7194 | 4.5833 |
+| C to Y rise | sg13g2_nor4_1 | kit Liberty | 0.1508 | 1.4481 | 3.4931 | 0.1252 | 1.7163 | 4.5856 |
+| C to Y fall | zd_nor4_1 | our bench | 0.0362 | 0.4177 | 0.7306 | 0.0273 | 0.3429 | 0.9093 |
+| C to Y fall | sg13g2_nor4_1 | our bench | 0.0366 | 0.4182 | 0.7311 | 0.0282 | 0.3438 | 0.9102 |
+| C to Y fall | sg13g2_nor4_1 | kit Liberty | 0.0414 | 0.4768 | 0.7567 | 0.0281 | 0.3806 | 0.9185 |
+| D to Y rise | zd_nor4_1 | our bench | 0.1148 | 1.3918 | 3.4487 | 0.1278 | 1.7148 | 4.5787 |
+| D to Y rise | sg13g2_nor4_1 | our bench | 0.1228 | 1.3997 | 3.4575 | 0.1325 | 1.7194 | 4.5833 |
+| D to Y rise | sg13g2_nor4_1 | kit Liberty | 0.1125 | 1.4150 | 3.4564 | 0.1246 | 1.7174 | 4.5866 |
+| D to Y fall | zd_nor4_1 | our bench | 0.0324 | 0.4132 | 0.7260 | 0.0232 | 0.3384 | 0.9044 |
+| D to Y fall | sg13g2_nor4_1 | our bench | 0.0340 | 0.4149 | 0.7278 | 0.0241 | 0.3392 | 0.9053 |
+| D to Y fall | sg13g2_nor4_1 | kit Liberty | 0.0357 | 0.4698 | 0.7498 | 0.0226 | 0.3753 | 0.9118 |
+
+Input pins:
+
+| pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
+|---|---|---|---|---|
+| A | zd_nor4_1 | our bench | 2.87 | 2.85 |
+| A | sg13g2_nor4_1 | our bench | 2.85 | 2.93 |
+| A | sg13g2_nor4_1 | kit Liberty | 2.78 | 4.93 |
+| B | zd_nor4_1 | our bench | 2.92 | 2.32 |
+| B | sg13g2_nor4_1 | our bench | 3.00 | 2.42 |
+| B | sg13g2_nor4_1 | kit Liberty | 2.81 | 4.17 |
+| C | zd_nor4_1 | our bench | 3.04 | 1.81 |
+| C | sg13g2_nor4_1 | our bench | 3.07 | 1.87 |
+| C | sg13g2_nor4_1 | kit Liberty | 2.78 | 3.38 |
+| D | zd_nor4_1 | our bench | 3.20 | 1.25 |
+| D | sg13g2_nor4_1 | our bench | 3.52 | 1.38 |
+| D | sg13g2_nor4_1 | kit Liberty | 2.68 | 2.53 |
+
+Leakage over every input state:
+
+| cell | from | mean (pW) | lowest state (pW) | highest state (pW) |
+|---|---|---|---|---|
+| zd_nor4_1 | our bench | 443.0 | 206.7 | 988.3 |
+| sg13g2_nor4_1 | our bench | 443.0 | 206.7 | 988.3 |
+| sg13g2_nor4_1 | kit Liberty | 448.0 | 209.2 | 995.9 |
+
+### zd_aoi22_1 beside sg13g2_a22oi_1
+
+#### typ_1p20V_25C
+
+P1, P2 and P3 are the input slews 18.6, 329.4, 96.6 ps, with zd_aoi22_1 and sg13g2_a22oi_1 at loads 1, 64.8, 180 fF.
+
+Delay and output slew (ns):
+
+| arc | cell | from | delay P1 | delay P2 | delay P3 | slew P1 | slew P2 | slew P3 |
+|---|---|---|---|---|---|---|---|---|
+| A1 to Y rise | zd_aoi22_1 | our bench | 0.0564 | 0.5288 | 1.1151 | 0.0382 | 0.5502 | 1.4727 |
+| A1 to Y rise | sg13g2_a22oi_1 | our bench | 0.0591 | 0.5301 | 1.1175 | 0.0408 | 0.5527 | 1.4752 |
+| A1 to Y rise | sg13g2_a22oi_1 | kit Liberty | 0.0540 | 0.5450 | 1.1229 | 0.0342 | 0.5580 | 1.4771 |
+| A1 to Y fall | zd_aoi22_1 | our bench | 0.0416 | 0.4288 | 0.8038 | 0.0328 | 0.3814 | 1.0036 |
+| A1 to Y fall | sg13g2_a22oi_1 | our bench | 0.0435 | 0.4298 | 0.8050 | 0.0333 | 0.3816 | 1.0038 |
+| A1 to Y fall | sg13g2_a22oi_1 | kit Liberty | 0.0445 | 0.4733 | 0.8225 | 0.0333 | 0.4133 | 1.0088 |
+| A2 to Y rise | zd_aoi22_1 | our bench | 0.0626 | 0.5358 | 1.1213 | 0.0442 | 0.5570 | 1.4799 |
+| A2 to Y rise | sg13g2_a22oi_1 | our bench | 0.0622 | 0.5338 | 1.1198 | 0.0464 | 0.5592 | 1.4820 |
+| A2 to Y rise | sg13g2_a22oi_1 | kit Liberty | 0.0614 | 0.5521 | 1.1266 | 0.0415 | 0.5641 | 1.4811 |
+| A2 to Y fall | zd_aoi22_1 | our bench | 0.0457 | 0.4234 | 0.8062 | 0.0328 | 0.3813 | 1.0036 |
+| A2 to Y fall | sg13g2_a22oi_1 | our bench | 0.0451 | 0.4220 | 0.8046 | 0.0333 | 0.3816 | 1.0038 |
+| A2 to Y fall | sg13g2_a22oi_1 | kit Liberty | 0.0484 | 0.4553 | 0.8219 | 0.0331 | 0.4022 | 1.0098 |
+| B1 to Y rise | zd_aoi22_1 | our bench | 0.0424 | 0.5249 | 1.1004 | 0.0381 | 0.5503 | 1.4729 |
+| B1 to Y rise | sg13g2_a22oi_1 | our bench | 0.0509 | 0.5334 | 1.1083 | 0.0464 | 0.5592 | 1.4820 |
+| B1 to Y rise | sg13g2_a22oi_1 | kit Liberty | 0.0570 | 0.5727 | 1.1297 | 0.0492 | 0.5802 | 1.4947 |
+| B1 to Y fall | zd_aoi22_1 | our bench | 0.0298 | 0.4155 | 0.7913 | 0.0286 | 0.3759 | 0.9968 |
+| B1 to Y fall | sg13g2_a22oi_1 | our bench | 0.0353 | 0.4111 | 0.7947 | 0.0300 | 0.3770 | 0.9981 |
+| B1 to Y fall | sg13g2_a22oi_1 | kit Liberty | 0.0393 | 0.4436 | 0.8116 | 0.0306 | 0.3991 | 1.0036 |
+| B2 to Y rise | zd_aoi22_1 | our bench | 0.0485 | 0.5314 | 1.1063 | 0.0441 | 0.5570 | 1.4799 |
+| B2 to Y rise | sg13g2_a22oi_1 | our bench | 0.0452 | 0.5274 | 1.1031 | 0.0404 | 0.5523 | 1.4748 |
+| B2 to Y rise | sg13g2_a22oi_1 | kit Liberty | 0.0489 | 0.5630 | 1.1185 | 0.0414 | 0.5705 | 1.4813 |
+| B2 to Y fall | zd_aoi22_1 | our bench | 0.0339 | 0.4098 | 0.7934 | 0.0286 | 0.3758 | 0.9968 |
+| B2 to Y fall | sg13g2_a22oi_1 | our bench | 0.0317 | 0.4172 | 0.7931 | 0.0300 | 0.3771 | 0.9981 |
+| B2 to Y fall | sg13g2_a22oi_1 | kit Liberty | 0.0346 | 0.4610 | 0.8119 | 0.0310 | 0.4107 | 1.0036 |
+
+Input pins:
+
+| pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
+|---|---|---|---|---|
+| A1 | zd_aoi22_1 | our bench | 3.09 | 5.12 |
+| A1 | sg13g2_a22oi_1 | our bench | 4.28 | 5.23 |
+| A1 | sg13g2_a22oi_1 | kit Liberty | 3.10 | 4.54 |
+| A2 | zd_aoi22_1 | our bench | 3.07 | 5.72 |
+| A2 | sg13g2_a22oi_1 | our bench | 3.06 | 5.64 |
+| A2 | sg13g2_a22oi_1 | kit Liberty | 3.10 | 5.33 |
+| B1 | zd_aoi22_1 | our bench | 3.29 | 3.35 |
+| B1 | sg13g2_a22oi_1 | our bench | 3.22 | 4.11 |
+| B1 | sg13g2_a22oi_1 | kit Liberty | 3.04 | 4.42 |
+| B2 | zd_aoi22_1 | our bench | 3.16 | 3.91 |
+| B2 | sg13g2_a22oi_1 | our bench | 3.57 | 3.57 |
+| B2 | sg13g2_a22oi_1 | kit Liberty | 3.02 | 3.59 |
+
+Leakage over every input state:
+
+| cell | from | mean (pW) | lowest state (pW) | highest state (pW) |
+|---|---|---|---|---|
+| zd_aoi22_1 | our bench | 125.3 | 70.5 | 199.1 |
+| sg13g2_a22oi_1 | our bench | 125.3 | 70.5 | 199.1 |
+| sg13g2_a22oi_1 | kit Liberty | 138.9 | 86.7 | 210.4 |
+
+#### slow_1p08V_125C
+
+P1, P2 and P3 are the input slews 18.6, 329.4, 96.6 ps, with zd_aoi22_1 and sg13g2_a22oi_1 at loads 1, 64.8, 180 fF.
+
+Delay and output slew (ns):
+
+| arc | cell | from | delay P1 | delay P2 | delay P3 | slew P1 | slew P2 | slew P3 |
+|---|---|---|---|---|---|---|---|---|
+| A1 to Y rise | zd_aoi22_1 | our bench | 0.0849 | 0.7825 | 1.7382 | 0.0589 | 0.8532 | 2.2845 |
+| A1 to Y rise | sg13g2_a22oi_1 | our bench | 0.0897 | 0.7854 | 1.7430 | 0.0633 | 0.8576 | 2.2888 |
+| A1 to Y rise | sg13g2_a22oi_1 | kit Liberty | 0.0811 | 0.7996 | 1.7452 | 0.0533 | 0.8514 | 2.2880 |
+| A1 to Y fall | zd_aoi22_1 | our bench | 0.0649 | 0.6284 | 1.3114 | 0.0534 | 0.6264 | 1.6554 |
+| A1 to Y fall | sg13g2_a22oi_1 | our bench | 0.0682 | 0.6304 | 1.3135 | 0.0548 | 0.6271 | 1.6558 |
+| A1 to Y fall | sg13g2_a22oi_1 | kit Liberty | 0.0680 | 0.6783 | 1.3296 | 0.0539 | 0.6408 | 1.6607 |
+| A2 to Y rise | zd_aoi22_1 | our bench | 0.0940 | 0.7929 | 1.7479 | 0.0675 | 0.8634 | 2.2952 |
+| A2 to Y rise | sg13g2_a22oi_1 | our bench | 0.0936 | 0.7901 | 1.7465 | 0.0715 | 0.8670 | 2.2988 |
+| A2 to Y rise | sg13g2_a22oi_1 | kit Liberty | 0.0914 | 0.8100 | 1.7525 | 0.0635 | 0.8611 | 2.2953 |
+| A2 to Y fall | zd_aoi22_1 | our bench | 0.0710 | 0.6313 | 1.3180 | 0.0534 | 0.6264 | 1.6554 |
+| A2 to Y fall | sg13g2_a22oi_1 | our bench | 0.0700 | 0.6290 | 1.3154 | 0.0548 | 0.6271 | 1.6558 |
+| A2 to Y fall | sg13g2_a22oi_1 | kit Liberty | 0.0740 | 0.6709 | 1.3339 | 0.0538 | 0.6365 | 1.6621 |
+| B1 to Y rise | zd_aoi22_1 | our bench | 0.0637 | 0.7625 | 1.7138 | 0.0588 | 0.8534 | 2.2846 |
+| B1 to Y rise | sg13g2_a22oi_1 | our bench | 0.0768 | 0.7757 | 1.7264 | 0.0714 | 0.8670 | 2.2988 |
+| B1 to Y rise | sg13g2_a22oi_1 | kit Liberty | 0.0851 | 0.8183 | 1.7495 | 0.0745 | 0.8766 | 2.3144 |
+| B1 to Y fall | zd_aoi22_1 | our bench | 0.0451 | 0.6056 | 1.2893 | 0.0468 | 0.6162 | 1.6436 |
+| B1 to Y fall | sg13g2_a22oi_1 | our bench | 0.0538 | 0.6104 | 1.2978 | 0.0494 | 0.6185 | 1.6459 |
+| B1 to Y fall | sg13g2_a22oi_1 | kit Liberty | 0.0589 | 0.6518 | 1.3157 | 0.0492 | 0.6300 | 1.6517 |
+| B2 to Y rise | zd_aoi22_1 | our bench | 0.0728 | 0.7723 | 1.7230 | 0.0673 | 0.8633 | 2.2952 |
+| B2 to Y rise | sg13g2_a22oi_1 | our bench | 0.0685 | 0.7668 | 1.7182 | 0.0627 | 0.8569 | 2.2881 |
+| B2 to Y rise | sg13g2_a22oi_1 | kit Liberty | 0.0734 | 0.8045 | 1.7337 | 0.0635 | 0.8619 | 2.2947 |
+| B2 to Y fall | zd_aoi22_1 | our bench | 0.0513 | 0.6081 | 1.2955 | 0.0468 | 0.6162 | 1.6436 |
+| B2 to Y fall | sg13g2_a22oi_1 | our bench | 0.0484 | 0.6087 | 1.2925 | 0.0494 | 0.6185 | 1.6459 |
+| B2 to Y fall | sg13g2_a22oi_1 | kit Liberty | 0.0515 | 0.6583 | 1.3107 | 0.0494 | 0.6349 | 1.6519 |
+
+Input pins:
+
+| pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
+|---|---|---|---|---|
+| A1 | zd_aoi22_1 | our bench | 2.97 | 4.14 |
+| A1 | sg13g2_a22oi_1 | our bench | 4.16 | 4.27 |
+| A1 | sg13g2_a22oi_1 | kit Liberty | 2.92 | 3.76 |
+| A2 | zd_aoi22_1 | our bench | 2.95 | 4.61 |
+| A2 | sg13g2_a22oi_1 | our bench | 2.94 | 4.56 |
+| A2 | sg13g2_a22oi_1 | kit Liberty | 2.88 | 4.37 |
+| B1 | zd_aoi22_1 | our bench | 3.17 | 2.70 |
+| B1 | sg13g2_a22oi_1 | our bench | 3.10 | 3.32 |
+| B1 | sg13g2_a22oi_1 | kit Liberty | 2.85 | 3.56 |
+| B2 | zd_aoi22_1 | our bench | 3.03 | 3.14 |
+| B2 | sg13g2_a22oi_1 | our bench | 3.45 | 2.91 |
+| B2 | sg13g2_a22oi_1 | kit Liberty | 2.86 | 2.95 |
+
+Leakage over every input state:
+
+| cell | from | mean (pW) | lowest state (pW) | highest state (pW) |
+|---|---|---|---|---|
+| zd_aoi22_1 | our bench | 555.1 | 83.8 | 1252.9 |
+| sg13g2_a22oi_1 | our bench | 555.1 | 83.8 | 1252.9 |
+| sg13g2_a22oi_1 | kit Liberty | 562.9 | 91.0 | 1261.3 |
+
+### zd_buf_2 beside sg13g2_buf_2 and sg13g2_inv_1
+
+#### typ_1p20V_25C
+
+P1, P2 and P3 are the input slews 18.6, 329.4, 96.6 ps, with zd_buf_2 and sg13g2_buf_2 at loads 1, 129.6, 360 fF; sg13g2_inv_1 at loads 1, 64.8, 180 fF.
+
+Delay and output slew (ns):
+
+| arc | cell | from | delay P1 | delay P2 | delay P3 | slew P1 | slew P2 | slew P3 |
+|---|---|---|---|---|---|---|---|---|
+| A to X rise | zd_buf_2 | our bench | 0.0474 | 0.3285 | 0.5792 | 0.0135 | 0.2685 | 0.7277 |
+| A to X rise | sg13g2_buf_2 | our bench | 0.0511 | 0.3369 | 0.5845 | 0.0148 | 0.2694 | 0.7286 |
+| A to X rise | sg13g2_buf_2 | kit Liberty | 0.0561 | 0.3444 | 0.6012 | 0.0149 | 0.2725 | 0.7380 |
+| A to X rise | sg13g2_inv_1 | our bench | 0.0191 | 0.3312 | 0.5468 | 0.0119 | 0.2780 | 0.7268 |
+| A to X rise | sg13g2_inv_1 | kit Liberty | 0.0206 | 0.3633 | 0.5635 | 0.0126 | 0.3104 | 0.7306 |
+| A to X fall | zd_buf_2 | our bench | 0.0522 | 0.2995 | 0.4864 | 0.0142 | 0.2041 | 0.5435 |
+| A to X fall | sg13g2_buf_2 | our bench | 0.0564 | 0.3090 | 0.4928 | 0.0158 | 0.2055 | 0.5448 |
+| A to X fall | sg13g2_buf_2 | kit Liberty | 0.0610 | 0.3170 | 0.5082 | 0.0158 | 0.2073 | 0.5511 |
+| A to X fall | sg13g2_inv_1 | our bench | 0.0177 | 0.3004 | 0.4462 | 0.0091 | 0.2138 | 0.5398 |
+| A to X fall | sg13g2_inv_1 | kit Liberty | 0.0199 | 0.3372 | 0.4677 | 0.0104 | 0.2576 | 0.5440 |
+
+Input pins:
+
+| pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
+|---|---|---|---|---|
+| A | zd_buf_2 | our bench | 3.10 | 9.37 |
+| A | sg13g2_buf_2 | our bench | 3.04 | 10.40 |
+| A | sg13g2_buf_2 | kit Liberty | 2.62 | 10.11 |
+| A | sg13g2_inv_1 | our bench | 3.10 | 1.86 |
+| A | sg13g2_inv_1 | kit Liberty | 2.87 | 1.70 |
+
+Leakage over every input state:
+
+| cell | from | mean (pW) | lowest state (pW) | highest state (pW) |
+|---|---|---|---|---|
+| zd_buf_2 | our bench | 166.8 | 144.6 | 189.1 |
+| sg13g2_buf_2 | our bench | 166.8 | 144.6 | 189.1 |
+| sg13g2_buf_2 | kit Liberty | 181.5 | 160.5 | 202.6 |
+| sg13g2_inv_1 | our bench | 58.0 | 37.5 | 78.5 |
+| sg13g2_inv_1 | kit Liberty | 63.0 | 43.5 | 82.5 |
+
+#### slow_1p08V_125C
+
+P1, P2 and P3 are the input slews 18.6, 329.4, 96.6 ps, with zd_buf_2 and sg13g2_buf_2 at loads 1, 129.6, 360 fF; sg13g2_inv_1 at loads 1, 64.8, 180 fF.
+
+Delay and output slew (ns):
+
+| arc | cell | from | delay P1 | delay P2 | delay P3 | slew P1 | slew P2 | slew P3 |
+|---|---|---|---|---|---|---|---|---|
+| A to X rise | zd_buf_2 | our bench | 0.0731 | 0.4814 | 0.8895 | 0.0213 | 0.4141 | 1.1252 |
+| A to X rise | sg13g2_buf_2 | our bench | 0.0793 | 0.4927 | 0.8978 | 0.0234 | 0.4155 | 1.1266 |
+| A to X rise | sg13g2_buf_2 | kit Liberty | 0.0843 | 0.5082 | 0.9193 | 0.0233 | 0.4191 | 1.1359 |
+| A to X rise | sg13g2_inv_1 | our bench | 0.0263 | 0.4447 | 0.8353 | 0.0181 | 0.4127 | 1.1236 |
+| A to X rise | sg13g2_inv_1 | kit Liberty | 0.0282 | 0.4885 | 0.8503 | 0.0179 | 0.4353 | 1.1264 |
+| A to X fall | zd_buf_2 | our bench | 0.0785 | 0.4482 | 0.7833 | 0.0225 | 0.3345 | 0.9009 |
+| A to X fall | sg13g2_buf_2 | our bench | 0.0854 | 0.4607 | 0.7928 | 0.0251 | 0.3366 | 0.9031 |
+| A to X fall | sg13g2_buf_2 | kit Liberty | 0.0903 | 0.4766 | 0.8111 | 0.0246 | 0.3393 | 0.9099 |
+| A to X fall | sg13g2_inv_1 | our bench | 0.0244 | 0.4050 | 0.7180 | 0.0144 | 0.3302 | 0.8956 |
+| A to X fall | sg13g2_inv_1 | kit Liberty | 0.0276 | 0.4603 | 0.7401 | 0.0149 | 0.3678 | 0.9004 |
+
+Input pins:
+
+| pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
+|---|---|---|---|---|
+| A | zd_buf_2 | our bench | 2.99 | 7.24 |
+| A | sg13g2_buf_2 | our bench | 2.93 | 8.11 |
+| A | sg13g2_buf_2 | kit Liberty | 2.45 | 7.97 |
+| A | sg13g2_inv_1 | our bench | 2.98 | 1.51 |
+| A | sg13g2_inv_1 | kit Liberty | 2.70 | 1.44 |
+
+Leakage over every input state:
+
+| cell | from | mean (pW) | lowest state (pW) | highest state (pW) |
+|---|---|---|---|---|
+| zd_buf_2 | our bench | 873.3 | 688.1 | 1058.5 |
+| sg13g2_buf_2 | our bench | 873.3 | 688.1 | 1058.5 |
+| sg13g2_buf_2 | kit Liberty | 882.3 | 697.5 | 1067.1 |
+| sg13g2_inv_1 | our bench | 303.5 | 131.9 | 475.0 |
+| sg13g2_inv_1 | kit Liberty | 306.5 | 135.3 | 477.8 |
+
+### zd_tgmux4_1 beside sg13g2_mux4_1
+
+#### typ_1p20V_25C
+
+P1, P2 and P3 are the input slews 18.6, 329.4, 96.6 ps, with zd_tgmux4_1 and sg13g2_mux4_1 at loads 1, 64.8, 180 fF.
+
+Delay and output slew (ns):
+
+| arc | cell | from | delay P1 | delay P2 | delay P3 | slew P1 | slew P2 | slew P3 |
+|---|---|---|---|---|---|---|---|---|
+| A0 to X rise | zd_tgmux4_1 | our bench | 0.1210 | 0.4240 | 0.6469 | 0.0195 | 0.2701 | 0.7300 |
+| A0 to X rise | sg13g2_mux4_1 | our bench | 0.1409 | 0.4429 | 0.6833 | 0.0290 | 0.2737 | 0.7321 |
+| A0 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1375 | 0.4429 | 0.6879 | 0.0270 | 0.2756 | 0.7376 |
+| A0 to X fall | zd_tgmux4_1 | our bench | 0.1189 | 0.3865 | 0.5462 | 0.0179 | 0.2033 | 0.5446 |
+| A0 to X fall | sg13g2_mux4_1 | our bench | 0.1683 | 0.4450 | 0.6303 | 0.0340 | 0.2163 | 0.5502 |
+| A0 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1601 | 0.4405 | 0.6279 | 0.0315 | 0.2172 | 0.5548 |
+| A1 to X rise | zd_tgmux4_1 | our bench | 0.1237 | 0.4248 | 0.6483 | 0.0195 | 0.2700 | 0.7300 |
+| A1 to X rise | sg13g2_mux4_1 | our bench | 0.1376 | 0.4416 | 0.6807 | 0.0286 | 0.2736 | 0.7320 |
+| A1 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1331 | 0.4414 | 0.6855 | 0.0266 | 0.2754 | 0.7375 |
+| A1 to X fall | zd_tgmux4_1 | our bench | 0.1155 | 0.3853 | 0.5443 | 0.0179 | 0.2033 | 0.5446 |
+| A1 to X fall | sg13g2_mux4_1 | our bench | 0.1715 | 0.4456 | 0.6321 | 0.0341 | 0.2164 | 0.5503 |
+| A1 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1618 | 0.4401 | 0.6285 | 0.0317 | 0.2173 | 0.5547 |
+| A2 to X rise | zd_tgmux4_1 | our bench | 0.1213 | 0.4240 | 0.6461 | 0.0196 | 0.2701 | 0.7300 |
+| A2 to X rise | sg13g2_mux4_1 | our bench | 0.1445 | 0.4489 | 0.6882 | 0.0296 | 0.2740 | 0.7320 |
+| A2 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1425 | 0.4526 | 0.6949 | 0.0276 | 0.2756 | 0.7375 |
+| A2 to X fall | zd_tgmux4_1 | our bench | 0.1161 | 0.3854 | 0.5434 | 0.0179 | 0.2034 | 0.5446 |
+| A2 to X fall | sg13g2_mux4_1 | our bench | 0.1765 | 0.4549 | 0.6404 | 0.0346 | 0.2173 | 0.5505 |
+| A2 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1699 | 0.4543 | 0.6405 | 0.0324 | 0.2183 | 0.5546 |
+| A3 to X rise | zd_tgmux4_1 | our bench | 0.1242 | 0.4257 | 0.6487 | 0.0196 | 0.2701 | 0.7300 |
+| A3 to X rise | sg13g2_mux4_1 | our bench | 0.1416 | 0.4475 | 0.6857 | 0.0292 | 0.2739 | 0.7320 |
+| A3 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1384 | 0.4506 | 0.6923 | 0.0273 | 0.2756 | 0.7374 |
+| A3 to X fall | zd_tgmux4_1 | our bench | 0.1129 | 0.3850 | 0.5427 | 0.0179 | 0.2034 | 0.5446 |
+| A3 to X fall | sg13g2_mux4_1 | our bench | 0.1796 | 0.4558 | 0.6423 | 0.0347 | 0.2173 | 0.5505 |
+| A3 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1716 | 0.4535 | 0.6409 | 0.0324 | 0.2182 | 0.5546 |
+| S0 to X rise | zd_tgmux4_1 | our bench | 0.1542 | 0.4464 | 0.6867 | 0.0194 | 0.2699 | 0.7300 |
+| S0 to X rise | sg13g2_mux4_1 | our bench | 0.1838 | 0.4820 | 0.7327 | 0.0296 | 0.2738 | 0.7320 |
+| S0 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1205 | 0.4360 | 0.6772 | 0.0272 | 0.2763 | 0.7375 |
+| S0 to X fall | zd_tgmux4_1 | our bench | 0.1557 | 0.4087 | 0.5891 | 0.0179 | 0.2031 | 0.5446 |
+| S0 to X fall | sg13g2_mux4_1 | our bench | 0.2087 | 0.4924 | 0.6799 | 0.0347 | 0.2170 | 0.5505 |
+| S0 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1478 | 0.4406 | 0.6205 | 0.0323 | 0.2194 | 0.5544 |
+| S1 to X rise | zd_tgmux4_1 | our bench | 0.1227 | 0.3927 | 0.6522 | 0.0196 | 0.2699 | 0.7300 |
+| S1 to X rise | sg13g2_mux4_1 | our bench | 0.0939 | 0.3724 | 0.6376 | 0.0271 | 0.2723 | 0.7318 |
+| S1 to X rise | sg13g2_mux4_1 | kit Liberty | 0.0713 | 0.3544 | 0.6207 | 0.0247 | 0.2767 | 0.7375 |
+| S1 to X fall | zd_tgmux4_1 | our bench | 0.1177 | 0.3490 | 0.5489 | 0.0178 | 0.2029 | 0.5446 |
+| S1 to X fall | sg13g2_mux4_1 | our bench | 0.1071 | 0.3724 | 0.5735 | 0.0325 | 0.2150 | 0.5501 |
+| S1 to X fall | sg13g2_mux4_1 | kit Liberty | 0.0871 | 0.3485 | 0.5502 | 0.0287 | 0.2193 | 0.5541 |
+
+Input pins:
+
+| pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
+|---|---|---|---|---|
+| A0 | zd_tgmux4_1 | our bench | 13.37 | 5.95 |
+| A0 | sg13g2_mux4_1 | our bench | 2.70 | 12.76 |
+| A0 | sg13g2_mux4_1 | kit Liberty | 2.78 | 15.36 |
+| A1 | zd_tgmux4_1 | our bench | 13.50 | 5.95 |
+| A1 | sg13g2_mux4_1 | our bench | 2.95 | 12.68 |
+| A1 | sg13g2_mux4_1 | kit Liberty | 2.76 | 15.86 |
+| A2 | zd_tgmux4_1 | our bench | 12.92 | 6.02 |
+| A2 | sg13g2_mux4_1 | our bench | 2.85 | 13.27 |
+| A2 | sg13g2_mux4_1 | kit Liberty | 2.78 | 18.64 |
+| A3 | zd_tgmux4_1 | our bench | 13.26 | 5.95 |
+| A3 | sg13g2_mux4_1 | our bench | 3.02 | 13.18 |
+| A3 | sg13g2_mux4_1 | kit Liberty | 2.84 | 15.92 |
+| S0 | zd_tgmux4_1 | our bench | 5.84 | 11.66 |
+| S0 | sg13g2_mux4_1 | our bench | 5.98 | 20.31 |
+| S0 | sg13g2_mux4_1 | kit Liberty | 8.25 | 3.79 |
+| S1 | zd_tgmux4_1 | our bench | 4.34 | 9.72 |
+| S1 | sg13g2_mux4_1 | our bench | 4.03 | 13.31 |
+| S1 | sg13g2_mux4_1 | kit Liberty | 5.02 | 6.80 |
+
+Leakage over every input state:
+
+| cell | from | mean (pW) | lowest state (pW) | highest state (pW) |
+|---|---|---|---|---|
+| zd_tgmux4_1 | our bench | 336.4 | 194.6 | 475.3 |
+| sg13g2_mux4_1 | our bench | 416.1 | 292.6 | 529.1 |
+| sg13g2_mux4_1 | kit Liberty | 465.0 | 346.8 | 578.4 |
+
+#### slow_1p08V_125C
+
+P1, P2 and P3 are the input slews 18.6, 329.4, 96.6 ps, with zd_tgmux4_1 and sg13g2_mux4_1 at loads 1, 64.8, 180 fF.
+
+Delay and output slew (ns):
+
+| arc | cell | from | delay P1 | delay P2 | delay P3 | slew P1 | slew P2 | slew P3 |
+|---|---|---|---|---|---|---|---|---|
+| A0 to X rise | zd_tgmux4_1 | our bench | 0.1982 | 0.6133 | 1.0020 | 0.0306 | 0.4177 | 1.1290 |
+| A0 to X rise | sg13g2_mux4_1 | our bench | 0.2322 | 0.6598 | 1.0700 | 0.0465 | 0.4238 | 1.1328 |
+| A0 to X rise | sg13g2_mux4_1 | kit Liberty | 0.2215 | 0.6624 | 1.0658 | 0.0429 | 0.4248 | 1.1384 |
+| A0 to X fall | zd_tgmux4_1 | our bench | 0.1953 | 0.5686 | 0.8850 | 0.0287 | 0.3362 | 0.9031 |
+| A0 to X fall | sg13g2_mux4_1 | our bench | 0.2679 | 0.6724 | 1.0176 | 0.0539 | 0.3541 | 0.9112 |
+| A0 to X fall | sg13g2_mux4_1 | kit Liberty | 0.2486 | 0.6645 | 1.0015 | 0.0492 | 0.3533 | 0.9160 |
+| A1 to X rise | zd_tgmux4_1 | our bench | 0.2028 | 0.6148 | 1.0049 | 0.0307 | 0.4177 | 1.1290 |
+| A1 to X rise | sg13g2_mux4_1 | our bench | 0.2268 | 0.6568 | 1.0651 | 0.0459 | 0.4235 | 1.1325 |
+| A1 to X rise | sg13g2_mux4_1 | kit Liberty | 0.2120 | 0.6591 | 1.0602 | 0.0424 | 0.4246 | 1.1381 |
+| A1 to X fall | zd_tgmux4_1 | our bench | 0.1894 | 0.5665 | 0.8813 | 0.0287 | 0.3362 | 0.9031 |
+| A1 to X fall | sg13g2_mux4_1 | our bench | 0.2732 | 0.6738 | 1.0211 | 0.0541 | 0.3543 | 0.9115 |
+| A1 to X fall | sg13g2_mux4_1 | kit Liberty | 0.2520 | 0.6647 | 1.0036 | 0.0496 | 0.3535 | 0.9162 |
+| A2 to X rise | zd_tgmux4_1 | our bench | 0.1986 | 0.6129 | 1.0009 | 0.0308 | 0.4177 | 1.1290 |
+| A2 to X rise | sg13g2_mux4_1 | our bench | 0.2398 | 0.6701 | 1.0798 | 0.0475 | 0.4242 | 1.1326 |
+| A2 to X rise | sg13g2_mux4_1 | kit Liberty | 0.2315 | 0.6780 | 1.0789 | 0.0440 | 0.4251 | 1.1382 |
+| A2 to X fall | zd_tgmux4_1 | our bench | 0.1908 | 0.5659 | 0.8799 | 0.0289 | 0.3363 | 0.9031 |
+| A2 to X fall | sg13g2_mux4_1 | our bench | 0.2826 | 0.6893 | 1.0354 | 0.0551 | 0.3558 | 0.9116 |
+| A2 to X fall | sg13g2_mux4_1 | kit Liberty | 0.2674 | 0.6871 | 1.0237 | 0.0508 | 0.3550 | 0.9155 |
+| A3 to X rise | zd_tgmux4_1 | our bench | 0.2037 | 0.6154 | 1.0055 | 0.0308 | 0.4177 | 1.1290 |
+| A3 to X rise | sg13g2_mux4_1 | our bench | 0.2354 | 0.6670 | 1.0753 | 0.0470 | 0.4240 | 1.1325 |
+| A3 to X rise | sg13g2_mux4_1 | kit Liberty | 0.2232 | 0.6742 | 1.0735 | 0.0434 | 0.4249 | 1.1381 |
+| A3 to X fall | zd_tgmux4_1 | our bench | 0.1851 | 0.5650 | 0.8780 | 0.0288 | 0.3363 | 0.9031 |
+| A3 to X fall | sg13g2_mux4_1 | our bench | 0.2877 | 0.6914 | 1.0390 | 0.0552 | 0.3558 | 0.9116 |
+| A3 to X fall | sg13g2_mux4_1 | kit Liberty | 0.2693 | 0.6866 | 1.0247 | 0.0510 | 0.3549 | 0.9154 |
+| S0 to X rise | zd_tgmux4_1 | our bench | 0.2546 | 0.6705 | 1.0686 | 0.0309 | 0.4177 | 1.1290 |
+| S0 to X rise | sg13g2_mux4_1 | our bench | 0.3011 | 0.7373 | 1.1455 | 0.0475 | 0.4242 | 1.1326 |
+| S0 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1953 | 0.6483 | 1.0466 | 0.0432 | 0.4252 | 1.1381 |
+| S0 to X fall | zd_tgmux4_1 | our bench | 0.2501 | 0.6254 | 0.9508 | 0.0287 | 0.3362 | 0.9031 |
+| S0 to X fall | sg13g2_mux4_1 | our bench | 0.3511 | 0.7632 | 1.1083 | 0.0552 | 0.3558 | 0.9116 |
+| S0 to X fall | sg13g2_mux4_1 | kit Liberty | 0.2338 | 0.6601 | 0.9896 | 0.0507 | 0.3556 | 0.9160 |
+| S1 to X rise | zd_tgmux4_1 | our bench | 0.1968 | 0.5937 | 1.0101 | 0.0309 | 0.4177 | 1.1290 |
+| S1 to X rise | sg13g2_mux4_1 | our bench | 0.1503 | 0.5658 | 0.9878 | 0.0436 | 0.4229 | 1.1320 |
+| S1 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1112 | 0.5320 | 0.9557 | 0.0394 | 0.4259 | 1.1377 |
+| S1 to X fall | zd_tgmux4_1 | our bench | 0.1873 | 0.5414 | 0.8875 | 0.0287 | 0.3362 | 0.9031 |
+| S1 to X fall | sg13g2_mux4_1 | our bench | 0.1696 | 0.5729 | 0.9234 | 0.0519 | 0.3545 | 0.9109 |
+| S1 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1654 | 0.5687 | 0.9245 | 0.0483 | 0.3532 | 0.9148 |
+
+Input pins:
+
+| pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
+|---|---|---|---|---|
+| A0 | zd_tgmux4_1 | our bench | 13.57 | 4.61 |
+| A0 | sg13g2_mux4_1 | our bench | 2.59 | 10.32 |
+| A0 | sg13g2_mux4_1 | kit Liberty | 2.56 | 12.22 |
+| A1 | zd_tgmux4_1 | our bench | 13.70 | 4.61 |
+| A1 | sg13g2_mux4_1 | our bench | 2.84 | 10.25 |
+| A1 | sg13g2_mux4_1 | kit Liberty | 2.54 | 9.79 |
+| A2 | zd_tgmux4_1 | our bench | 13.12 | 4.68 |
+| A2 | sg13g2_mux4_1 | our bench | 2.74 | 10.78 |
+| A2 | sg13g2_mux4_1 | kit Liberty | 2.56 | 12.59 |
+| A3 | zd_tgmux4_1 | our bench | 13.46 | 4.60 |
+| A3 | sg13g2_mux4_1 | our bench | 2.91 | 10.70 |
+| A3 | sg13g2_mux4_1 | kit Liberty | 2.62 | 10.05 |
+| S0 | zd_tgmux4_1 | our bench | 6.34 | 10.83 |
+| S0 | sg13g2_mux4_1 | our bench | 6.29 | 17.58 |
+| S0 | sg13g2_mux4_1 | kit Liberty | 7.82 | 5.36 |
+| S1 | zd_tgmux4_1 | our bench | 4.23 | 7.52 |
+| S1 | sg13g2_mux4_1 | our bench | 3.92 | 10.17 |
+| S1 | sg13g2_mux4_1 | kit Liberty | 4.73 | 5.37 |
+
+Leakage over every input state:
+
+| cell | from | mean (pW) | lowest state (pW) | highest state (pW) |
+|---|---|---|---|---|
+| zd_tgmux4_1 | our bench | 2236.5 | 619.7 | 3326.6 |
+| sg13g2_mux4_1 | our bench | 2322.7 | 966.1 | 3394.4 |
+| sg13g2_mux4_1 | kit Liberty | 2353.5 | 997.6 | 3423.6 |
+
+Select arcs with every data pin held by sg13g2_inv_1 instead of an ideal source, at slew 329.4 ps and load 64.8 fF, from `python -m char.select_driver`, started 2026-12-20 08:35 UTC on commit 7994cb8-dirty:
+
+| corner | arc | newly selected pin | ideal sources (ps) | held by the driver (ps) | extra (ps) | R_drive (kohm) | C_node (fF) | ln 2 R_drive C_node (ps) | extra over estimate |
+|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | S0 to X, X fall | A1 | 391.4 | 420.9 | 29.5 | 3.37 | 11.87 | 27.7 | 1.07 |
+| typ_1p20V_25C | S0 to X, X rise | A1 | 445.8 | 484.2 | 38.4 | 4.14 | 13.46 | 38.6 | 0.99 |
+| typ_1p20V_25C | S1 to X, X fall | A2 | 333.6 | 346.1 | 12.5 | 3.37 | 5.45 | 12.7 | 0.99 |
+| typ_1p20V_25C | S1 to X, X rise | A2 | 392.7 | 409.3 | 16.5 | 4.14 | 6.60 | 19.0 | 0.87 |
+| slow_1p08V_125C | S0 to X, X fall | A1 | 588.7 | 635.4 | 46.7 | 5.48 | 11.88 | 45.1 | 1.04 |
+| slow_1p08V_125C | S0 to X, X rise | A1 | 669.9 | 732.7 | 62.8 | 6.43 | 13.26 | 59.1 | 1.06 |
+| slow_1p08V_125C | S1 to X, X fall | A2 | 513.5 | 532.7 | 19.2 | 5.48 | 5.29 | 20.1 | 0.96 |
+| slow_1p08V_125C | S1 to X, X rise | A2 | 593.7 | 620.6 | 26.9 | 6.43 | 6.36 | 28.4 | 0.95 |
 
 <!-- End of the generated part. -->
 

@@ -9,6 +9,10 @@ width is within the slice's area bar. All other slices take the script path.
 | --- | --- | --- | --- | --- | --- | --- |
 | zd_inv_2 | script | 2.88 | 2.40 | 41 | 5 nets and 1 device mismatched | lclayout's layout is 2.88 um wide against a bar of 2.40 um, has 41 DRC errors, and does not match its schematic in LVS. |
 | zd_nand4_1 | script | 4.80 | 3.36 | 100 | 8 nets and 4 devices mismatched | lclayout's layout is 4.80 um wide against a bar of 3.36 um, has 100 DRC errors, and does not match its schematic in LVS. |
+| zd_nor4_1 | script | 4.80 | 3.36 | 103 | 4 nets and 1 device mismatched | lclayout's layout is 4.80 um wide against a bar of 3.36 um, has 103 DRC errors, and does not match its schematic in LVS. |
+| zd_aoi22_1 | script | 4.80 | 3.36 | 115 | 5 nets and 2 devices mismatched | lclayout's layout is 4.80 um wide against a bar of 3.36 um, has 115 DRC errors, and does not match its schematic in LVS. |
+| zd_buf_2 | script | 3.84 | 2.88 | 66 | 6 nets and 2 devices mismatched | lclayout's layout is 3.84 um wide against a bar of 2.88 um, has 66 DRC errors, and does not match its schematic in LVS. |
+| zd_tgmux4_1 | script | 15.36 | 10.56 | 142 | 11 nets and 8 devices mismatched | lclayout's layout is 15.36 um wide against a bar of 10.56 um, has 142 DRC errors, and does not match its schematic in LVS. |
 
 lclayout places one gate per unit column and makes a cell one unit wider than
 its columns. The unit is the contacted gate pitch of 0.51 um
