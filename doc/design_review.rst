@@ -99,7 +99,7 @@ These cases were found by reading the plan. Every one of them held for the plan 
    * - S4
      - Select-to-output arcs of both tree selects are measured with ideal sources on the data pins, so the data driver's resistance (about 22 ps for 4 kohm and 8 fF) is never in the Liberty.
      - Select arcs hold the data pins through the weakest driver the datasheet allows, and the datasheet states it. Where signoff's arcs check cannot do the same, a row starting with 'tool:' stays open.
-     - Not built yet: ``plan:characterisation:select_driver``.
+     - zd_tgmux4_1: its Liberty keeps the select arcs as signoff's arcs check re-simulates them (ideal sources), and ``python -m char.select_driver`` gives the extra delay with every data pin held by sg13g2_inv_1 at the middle grid point at both corners, in ``doc/datasheet.md``. The extra is 12.5 ps to 62.8 ps, within 0.87 to 1.07 times ln 2 R_drive C_node, and ``tests/test_select_driver.py`` holds it within 0.6 to 1.6 times the estimate. The 'tool:' row and zd_npmux4_1's bench are ``plan:characterisation:select_driver``.
    * - S5
      - The deck cannot be told that select ports are complementary or one-hot, so correct shared-select cells fail rule c and rule b at the users.
      - Deck settings declare complementary and one-hot input ports. Both engines judge only vectors that meet the declarations, and the report prints them.
@@ -145,4 +145,4 @@ Review of the changes for the central set
      - Short pins alone cannot bring the input capacitance within 5 % of the kit cell's, and the pins cannot move apart at the kit's width.
      - costly
      - Short pins staggered in y, one staggered pin measured before the rest are redrawn, and a miss kept on the pending list with its figures.
-     - The same-bench pin capacitance of both slices and their kit cells is in ``doc/datasheet.md``. The misses are ``plan:pins:zd_inv_2:capacitance`` and ``plan:pins:zd_nand4_1:capacitance``.
+     - One staggered pin was measured first (zd_inv_2's A at 1.11 um to 1.83 um, Y at 1.95 um to 2.67 um): 6.05 fF against sg13g2_inv_2's 5.98 fF at typical, from 6.65 fF with full-height pins. The same-bench pin capacitance of all six central slices beside their kit cells is in ``doc/datasheet.md``, from the run it names. zd_inv_2, zd_nand4_1 and zd_buf_2 are within 3.3 %. The misses are ``plan:pins:zd_nor4_1:capacitance``, ``plan:pins:zd_aoi22_1:capacitance`` (both below the kit cell) and ``plan:pins:zd_tgmux4_1:capacitance``.

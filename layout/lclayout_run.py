@@ -27,7 +27,7 @@ PROGRAM = "lclayout_run"
 LCLAYOUT_MODELS = {"sg13_lv_nmos": "NMOS", "sg13_lv_pmos": "PMOS"}
 
 # Limits by count
-ROUTE_ITERATIONS = 1000
+ROUTE_ITERATIONS = 50
 PLACEMENT_CANDIDATES = 1
 
 # lclayout walks sets of names and transistors, so its placement and routing

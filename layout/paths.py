@@ -14,6 +14,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from layout import lclayout_run
 from tech import sg13g2_slice as template
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -271,7 +272,9 @@ schematic with the models named NMOS and PMOS. The technology file gives
 lclayout notch rules for the wells only, because lclayout's notch filling on
 other layers stops with an error under KLayout 0.30. The first run stores the
 placement that lclayout finds in cells/NAME.place.json, and later runs hand
-that file back to lclayout so that they repeat it. The width is that of the
+that file back to lclayout so that they repeat it. Its router may take
+{lclayout_run.ROUTE_ITERATIONS} rip-up and reroute iterations, a count and not a time; a router that
+has not converged by then stops without a layout. The width is that of the
 layout's prBoundary, and the bar is the slice's area bar in
 signoff/zonedeck.limits.toml divided by the {template.PITCH:.2f} um slice height.
 

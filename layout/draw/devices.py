@@ -41,6 +41,13 @@ class Canvas:
     def label(self, layer, text, x, y):
         self.cell.shapes(self.index[layer]).insert(db.Text(text, tech.dbu(x), tech.dbu(y)))
 
+    def device_rows(self, left, last_column, n_row, p_row):
+        """N and P strips from `left` to past contact column `last_column`; returns both rows' contact centres."""
+        right = diffusion_right(left, last_column)
+        self.diffusion(left, right, *n_row)
+        self.diffusion(left, right, *p_row)
+        return contact_ys(*n_row), contact_ys(*p_row)
+
     # CONTACTS AND VIAS
 
     def contact(self, x, y):

@@ -1,6 +1,6 @@
-from layout.draw.devices import (CONT, GATE_ENDCAP, GATE_LENGTH, METAL1_AREA, METAL1_WIDTH,
-                                 POLY_PAD, VIA, VIA_M1_END, VIA_M1_SIDE, Canvas, above, below,
-                                 column_x, contact_ys, diffusion_right, gate_x, grid_up, tech)
+from layout.draw.devices import (CONT, GATE_ENDCAP, GATE_LENGTH, METAL1_AREA, METAL1_WIDTH, POLY_PAD, VIA,
+                                 VIA_M1_END, VIA_M1_SIDE, Canvas, above, below, column_x, gate_x, grid_up,
+                                 tech)
 
 SITES = 6
 
@@ -57,11 +57,7 @@ def upright_via1(canvas, x, y):
 
 def draw(layout):
     canvas = Canvas(layout, "zd_aoi22_1")
-    right = diffusion_right(LEFT, 4)
-    canvas.diffusion(LEFT, right, N_LOW, N_HIGH)
-    canvas.diffusion(LEFT, right, P_LOW, P_HIGH)
-    n_ys = contact_ys(N_LOW, N_HIGH)
-    p_ys = contact_ys(P_LOW, P_HIGH)
+    n_ys, p_ys = canvas.device_rows(LEFT, 4, (N_LOW, N_HIGH), (P_LOW, P_HIGH))
     columns = [column_x(LEFT, i) for i in range(5)]
     gates = [gate_x(LEFT, i) for i in range(4)]
     half = METAL1_WIDTH / 2

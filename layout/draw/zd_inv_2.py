@@ -1,5 +1,5 @@
-from layout.draw.devices import (GATE_ENDCAP, GATE_LENGTH, POLY_PAD, Canvas, above, below,
-                                 column_x, contact_ys, diffusion_right, gate_x, tech)
+from layout.draw.devices import (GATE_ENDCAP, GATE_LENGTH, POLY_PAD, Canvas, above, below, column_x, gate_x,
+                                 tech)
 
 SITES = 4
 
@@ -12,9 +12,7 @@ GATE_PAD_Y = 1.44
 
 def draw(layout):
     canvas = Canvas(layout, "zd_inv_2")
-    right = diffusion_right(LEFT, 2)
-    canvas.diffusion(LEFT, right, N_LOW, N_HIGH)
-    canvas.diffusion(LEFT, right, P_LOW, P_HIGH)
+    n_ys, p_ys = canvas.device_rows(LEFT, 2, (N_LOW, N_HIGH), (P_LOW, P_HIGH))
 
     # GATES
     for i in range(2):
@@ -27,8 +25,6 @@ def draw(layout):
     canvas.pad_square(pad_x, GATE_PAD_Y)
 
     # SOURCES TO RAILS
-    n_ys = contact_ys(N_LOW, N_HIGH)
-    p_ys = contact_ys(P_LOW, P_HIGH)
     for i in (0, 2):
         x = column_x(LEFT, i)
         canvas.contact_column(x, n_ys)

@@ -1,6 +1,5 @@
 from layout.draw.devices import (CONT, CONT_IN_POLY, CONT_M1_END, GATE_ENDCAP, METAL1_AREA, VIA, VIA_M1_END,
-                                 VIA_M1_SIDE, Canvas, above, below, column_x, contact_ys, diffusion_right, gate_x,
-                                 grid_up, tech)
+                                 VIA_M1_SIDE, Canvas, above, below, column_x, gate_x, grid_up, tech)
 
 SITES = 6
 
@@ -40,11 +39,7 @@ def gate_pad(canvas, x, y):
 
 def draw(layout):
     canvas = Canvas(layout, "zd_nand4_1")
-    right = diffusion_right(LEFT, 4)
-    canvas.diffusion(LEFT, right, N_LOW, N_HIGH)
-    canvas.diffusion(LEFT, right, P_LOW, P_HIGH)
-    n_ys = contact_ys(N_LOW, N_HIGH)
-    p_ys = contact_ys(P_LOW, P_HIGH)
+    n_ys, p_ys = canvas.device_rows(LEFT, 4, (N_LOW, N_HIGH), (P_LOW, P_HIGH))
 
     # GATES, PADS AND VIAS
     pins = []

@@ -1,6 +1,5 @@
-from layout.draw.devices import (CONT, CONT_M1_END, GATE_ENDCAP, POLY_PAD, VIA, VIA_M1_END,
-                                 VIA_M1_SIDE, Canvas, above, below, column_x, contact_ys,
-                                 diffusion_right, gate_x, tech)
+from layout.draw.devices import (CONT, CONT_M1_END, GATE_ENDCAP, POLY_PAD, VIA, VIA_M1_END, VIA_M1_SIDE,
+                                 Canvas, above, below, column_x, gate_x, tech)
 
 SITES = 6
 
@@ -47,11 +46,7 @@ def input_metal(canvas, pad_x, pad_y, via_x, via_y):
 
 def draw(layout):
     canvas = Canvas(layout, "zd_nor4_1")
-    right = diffusion_right(LEFT, 4)
-    canvas.diffusion(LEFT, right, N_LOW, N_HIGH)
-    canvas.diffusion(LEFT, right, P_LOW, P_HIGH)
-    n_ys = contact_ys(N_LOW, N_HIGH)
-    p_ys = contact_ys(P_LOW, P_HIGH)
+    n_ys, p_ys = canvas.device_rows(LEFT, 4, (N_LOW, N_HIGH), (P_LOW, P_HIGH))
 
     # GATES AND PADS
     pins = []

@@ -1,5 +1,6 @@
-from layout.draw.devices import (CONT, CONT_M1_END, GATE_ENDCAP, GATE_LENGTH, METAL1_AREA, POLY_PAD, VIA,
-                                 VIA_M1_END, VIA_M1_SIDE, Canvas, above, below, contact_ys, grid_up, tech)
+from layout.draw.devices import (CONT, CONT_M1_END, CONTACTED_PITCH, GATE_ENDCAP, GATE_LENGTH, METAL1_AREA,
+                                 POLY_PAD, VIA, VIA_M1_END, VIA_M1_SIDE, Canvas, above, below, contact_ys, grid_up,
+                                 tech)
 
 SITES = 22
 
@@ -38,17 +39,19 @@ WIRE = tech.PIN_MIN_WIDTH
 # Via1 landing fits between two straps; the select inverters and the output
 # stage use the contacted pitch.
 PAIR_PITCH = 0.74
-PITCH = 0.51
+PITCH = CONTACTED_PITCH
+BREAK = 0.51  # outer contact columns of two diffusions
+SELECT_BREAK = 0.78  # the same, with the inverted-select poly contact between them
 SELECT_CONTACT = 0.37  # inverted-select poly contact, off the inverter's outer column
 L1A = 0.33  # first column of each group
-INV0 = L1A + 2 * PAIR_PITCH + 0.78
-L1B = INV0 + PITCH + 0.78
-OUT = L1B + 2 * PAIR_PITCH + 0.51
+INV0 = L1A + 2 * PAIR_PITCH + SELECT_BREAK
+L1B = INV0 + PITCH + SELECT_BREAK
+OUT = L1B + 2 * PAIR_PITCH + BREAK
 OUT_STEP = OUT + PITCH / 2 + GATE_LENGTH / 2 + tech.rule("Act.c")
 OUT_GATES = (OUT + PITCH / 2, OUT_STEP + tech.rule("Act.c") + GATE_LENGTH / 2)
 OUT_XB = OUT_GATES[1] + PITCH / 2
-L2 = OUT_XB + PITCH
-INV1 = L2 + 2 * PAIR_PITCH + 0.78
+L2 = OUT_XB + BREAK
+INV1 = L2 + 2 * PAIR_PITCH + SELECT_BREAK
 
 
 def poly_contact(canvas, x, y):

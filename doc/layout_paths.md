@@ -12,7 +12,7 @@ width is within the slice's area bar. All other slices take the script path.
 | zd_nor4_1 | script | 4.80 | 3.36 | 103 | 4 nets and 1 device mismatched | lclayout's layout is 4.80 um wide against a bar of 3.36 um, has 103 DRC errors, and does not match its schematic in LVS. |
 | zd_aoi22_1 | script | 4.80 | 3.36 | 115 | 5 nets and 2 devices mismatched | lclayout's layout is 4.80 um wide against a bar of 3.36 um, has 115 DRC errors, and does not match its schematic in LVS. |
 | zd_buf_2 | script | 3.84 | 2.88 | 66 | 6 nets and 2 devices mismatched | lclayout's layout is 3.84 um wide against a bar of 2.88 um, has 66 DRC errors, and does not match its schematic in LVS. |
-| zd_tgmux4_1 | script | 15.36 | 10.56 | 142 | 11 nets and 8 devices mismatched | lclayout's layout is 15.36 um wide against a bar of 10.56 um, has 142 DRC errors, and does not match its schematic in LVS. |
+| zd_tgmux4_1 | script | none | 10.56 | not run | not run | lclayout stopped without a layout: Exception: Failed to create layout |
 
 lclayout places one gate per unit column and makes a cell one unit wider than
 its columns. The unit is the contacted gate pitch of 0.51 um
@@ -33,7 +33,9 @@ schematic with the models named NMOS and PMOS. The technology file gives
 lclayout notch rules for the wells only, because lclayout's notch filling on
 other layers stops with an error under KLayout 0.30. The first run stores the
 placement that lclayout finds in cells/NAME.place.json, and later runs hand
-that file back to lclayout so that they repeat it. The width is that of the
+that file back to lclayout so that they repeat it. Its router may take
+50 rip-up and reroute iterations, a count and not a time; a router that
+has not converged by then stops without a layout. The width is that of the
 layout's prBoundary, and the bar is the slice's area bar in
 signoff/zonedeck.limits.toml divided by the 3.78 um slice height.
 
