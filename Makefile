@@ -55,10 +55,9 @@ extract: lefs
 	signoff extract signoff/zonedeck.toml
 	signoff extract signoff/zonedeck.toml $(KIT_CELLS)
 
-# The select-driver bench reads the data pins' capacitance from the Liberty just written.
 characterise: $(VENV)/installed
 	$(PYTHON) -m char $(SLICES) --jobs $(JOBS)
-	$(PYTHON) -m char.select_driver --lib $(BUILD)/lib
+	$(PYTHON) -m char.select_driver
 
 verilog-check: $(VENV)/installed
 	rm -rf $(BUILD)/verilog

@@ -102,7 +102,7 @@ The Liberty files `lib/zonedeck_typ_1p20V_25C.lib` and `lib/zonedeck_slow_1p08V_
 | internal energy | energy from VDD over the edge less leakage, and less the load's C VDD^2 on an output rise |
 | Verilog delays | `cell_rise` and `cell_fall` at the middle grid point of the typical Liberty |
 
-The windows end 1 ns plus 60 ns per pF of load after the input ramp, and every point is checked to have settled within 2 % of its rail. ngspice runs with `method=gear`, because the trapezoidal method rings on the supply current after a fast input edge and shifted the internal energy at heavy loads by several fJ.
+The windows end 1 ns plus 60 ns per pF of load after the input ramp, and every point is checked to have settled within 2 % of its rail. ngspice runs with `method=gear`, because the trapezoidal method rings on the supply current after a fast input edge and shifted the internal energy at heavy loads by several fJ. Charges are integrated by ngspice on 1 fF, and each integrator has 1 Tohm to ground. Without that DC path the operating point of zd_tgmux4_1, whose data sources carry leakage currents at DC, failed in gmin and source stepping. The 1 ms time constant moves a charge read over a window of tens of ns by less than 1e-4.
 
 Internal energy per edge follows the definition above, which gives the output fall of an inverter a small negative energy at fast input edges (the rising input pushes charge back into VDD through the pMOS gate capacitance). The kit's tables split the same energy evenly between the edges, so the comparison below uses the energy per transition, the mean of rise and fall, which does not depend on the split.
 
