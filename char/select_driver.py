@@ -17,7 +17,7 @@ FEMTO = 1e15
 
 # SELECT STATES
 
-def selected(function, data, selects, state):
+def selected(function, data, state):
     """The data pin that reaches the output with the selects at `state`."""
     found = []
     for pin in data:
@@ -35,8 +35,8 @@ def trials(function, data, selects, select):
 
     The pin selected before the edge holds the old level and the pin selected after it the new one."""
     state = {pin: 0 for pin in selects}
-    before = selected(function, data, selects, state)
-    after = selected(function, data, selects, {**state, select: 1})
+    before = selected(function, data, state)
+    after = selected(function, data, {**state, select: 1})
     result = []
     for output_rise in (True, False):
         levels = dict.fromkeys(data, 0)
@@ -71,11 +71,12 @@ def deck(spec, corner, driver, driver_netlist, select, data, cases, slew, load, 
     output = next(iter(spec.functions))
     lines.append(f"cload_{bench.node(output)} {bench.node(output)} 0 {load:.6g}")
 
-    # Charge drawn from each ideal data source, integrated on 1 fF and read in fC
+    # Charge drawn from each ideal data source, integrated as in the characteriser's bench
     held = [] if driven else data
     for pin in held:
         lines += [f"bq_{bench.node(pin)} 0 q_{bench.node(pin)} i=-i({bench.source(pin)})",
-                  f"cq_{bench.node(pin)} q_{bench.node(pin)} 0 1f"]
+                  f"cq_{bench.node(pin)} q_{bench.node(pin)} 0 1f",
+                  f"rq_{bench.node(pin)} q_{bench.node(pin)} 0 {bench.INTEGRATOR_LEAK:g}"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
     trial = bench.Trial((), select, slew, load)

@@ -40,13 +40,13 @@ def driver_cell(text=DRIVER_LIBERTY):
 @pytest.mark.parametrize("state, pin", [({"S0": 0, "S1": 0}, "A0"), ({"S0": 1, "S1": 0}, "A1"),
                                         ({"S0": 0, "S1": 1}, "A2"), ({"S0": 1, "S1": 1}, "A3")])
 def test_selected_data_pin(state, pin):
-    assert driver.selected(MUX, DATA, SELECTS, state) == pin
+    assert driver.selected(MUX, DATA, state) == pin
 
 
 def test_state_that_passes_two_pins_fails():
     either = function.parse("A0|A1")
     with pytest.raises(CharError, match="passes 2 data pins"):
-        driver.selected(either, ["A0", "A1"], [], {})
+        driver.selected(either, ["A0", "A1"], {})
 
 
 @pytest.mark.parametrize("select, old, new", [("S0", "A0", "A1"), ("S1", "A0", "A2")])
