@@ -4,7 +4,7 @@ zonedeck's slices are row cells on the kit's CoreSite, 3.78 um high and a whole 
 
 ## Area
 
-The slice figures in the last column are signoff's `CELL.area_um2`, from the `signoff run signoff/zonedeck.toml` named in the closing section of this page. The kit cells' widths are read from `sg13g2_stdcell.lef`, and their areas are width times 3.78 um.
+The slice figures in the last column are signoff's `CELL.area_um2`, from `signoff run signoff/zonedeck.toml` in the clean-clone CI run of commit 26edd7a on 2026-12-20. The kit cells' widths are read from `sg13g2_stdcell.lef`, and their areas are width times 3.78 um.
 
 | cell | width (um) | sites | area (um2) | area bar (um2) | signoff area figure (um2) |
 |---|---|---|---|---|---|
@@ -19,7 +19,7 @@ The slice figures in the last column are signoff's `CELL.area_um2`, from the `si
 | sg13g2_a22oi_1 | 2.88 | 6 | 10.886 | | |
 | zd_buf_2 | 2.40 | 5 | 9.072 | 10.887 | 9.072 |
 | sg13g2_buf_2 | 2.40 | 5 | 9.072 | | |
-| zd_tgmux4_1 | 10.56 | 22 | 39.917 | 39.917 | 39.9168 |
+| zd_tgmux4_1 | 10.56 | 22 | 39.917 | 39.917 | 39.917 |
 | sg13g2_mux4_1 | 10.08 | 21 | 38.102 | | |
 
 Five slices come out at their kit cell's width, one site inside their area bar. zd_tgmux4_1 is 22 sites wide, exactly its bar and one site wider than sg13g2_mux4_1, where the plan aimed at 16 sites. Each transmission gate has its nMOS and pMOS halves on split gates with complementary selects, so every pair of gates needs a poly pad with a Via1 landing between two full-height straps, and that needs a pitch of 0.74 um instead of the contacted 0.51 um. The inverted selects run as poly lines, and each select inverter needs a 0.78 um break beside it for the poly contact that ties its output to that line. With three such breaks, two pass-gate pairs at level one and one at level two, the slice takes 22 sites. Moving the S0 inverter to the outer end of the level-one pairs would drop one break (0.27 um), and the pass-gate pitch could shrink to 0.73 um (0.06 um in all), which together is still not a whole site. A narrower tree needs another arrangement of the split gates, which is left open.
