@@ -28,6 +28,13 @@ class Trial:
     def stop(self):
         return START + self.ramp + SETTLE_BASE + SETTLE_PER_FARAD * self.load
 
+    @property
+    def step(self):
+        return min(self.stop / STEPS_PER_WINDOW, max(self.ramp / STEPS_PER_RAMP, self.stop / FINEST_STEPS))
+
+    def tran(self):
+        return f"tran {self.step:.4g} {self.stop:.6g} 0 {self.step:.4g}"
+
 
 def node(port):
     return port.lower()
@@ -44,6 +51,16 @@ def pwl(level, rise, trial, vdd):
     return f"0 {low:g} {START:.6g} {low:g} {START + trial.ramp:.6g} {high:g}"
 
 
+def integrator(name, source_name):
+    """Charge drawn from a voltage source, read as v(q_NAME) in fC.
+
+    ngspice integrates it on 1 fF by the circuit's own integration method. 1 Tohm to ground gives the
+    node a DC path, so the operating point does not depend on gmin stepping; the 1 ms time constant
+    moves a charge read over a window of tens of ns by less than 1e-4."""
+    return [f"bq_{name} 0 q_{name} i=-i({source_name})", f"cq_{name} q_{name} 0 1f",
+            f"rq_{name} q_{name} 0 {INTEGRATOR_LEAK:g}"]
+
+
 def transient_deck(spec, corner, output, trials, stem="point"):
     """One ngspice deck that runs every trial in turn, each written to STEM{k}.txt."""
     vdd = corner.vdd
@@ -55,13 +72,8 @@ def transient_deck(spec, corner, output, trials, stem="point"):
     for other in spec.functions:
         lines.append(f"cload_{node(other)} {node(other)} 0 1f")
 
-    # Charges are integrated by ngspice itself on 1 fF, by the circuit's own integration method, and
-    # read in fC. Each integrator has 1 Tohm to ground, so that its node has a DC path and the operating
-    # point does not depend on gmin stepping; the 1 ms time constant moves a charge read over a window
-    # of tens of ns by less than 1e-4.
     for name, current in [("vdd", "vvdd")] + [(node(pin), source(pin)) for pin in spec.inputs]:
-        lines += [f"bq_{name} 0 q_{name} i=-i({current})", f"cq_{name} q_{name} 0 1f",
-                  f"rq_{name} q_{name} 0 {INTEGRATOR_LEAK:g}"]
+        lines += integrator(name, current)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
     for k, trial in enumerate(trials):
@@ -70,8 +82,7 @@ def transient_deck(spec, corner, output, trials, stem="point"):
             rise = (levels[pin] == 0) if pin == trial.pin else None
             lines.append(f"alter @{source(pin)}[pwl] = [ {pwl(levels[pin], rise, trial, vdd)} ]")
         lines.append(f"alter cload_{node(output)} {trial.load:.6g}")
-        step = min(trial.stop / STEPS_PER_WINDOW, max(trial.ramp / STEPS_PER_RAMP, trial.stop / FINEST_STEPS))
-        lines.append(f"tran {step:.4g} {trial.stop:.6g} 0 {step:.4g}")
+        lines.append(trial.tran())
         probes = [f"v({node(trial.pin)})", f"v({node(output)})", "i(vvdd)", "v(q_vdd)", f"v(q_{node(trial.pin)})"]
         lines += [f"wrdata {stem}{k}.txt {' '.join(probes)}", "destroy all"]
     lines += ["quit", ".endc", ".end", ""]

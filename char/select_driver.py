@@ -71,17 +71,13 @@ def deck(spec, corner, driver, driver_netlist, select, data, cases, slew, load, 
     output = next(iter(spec.functions))
     lines.append(f"cload_{bench.node(output)} {bench.node(output)} 0 {load:.6g}")
 
-    # Charge drawn from each ideal data source, integrated as in the characteriser's bench
+    # Charge drawn from each ideal data source
     held = [] if driven else data
     for pin in held:
-        lines += [f"bq_{bench.node(pin)} 0 q_{bench.node(pin)} i=-i({bench.source(pin)})",
-                  f"cq_{bench.node(pin)} q_{bench.node(pin)} 0 1f",
-                  f"rq_{bench.node(pin)} q_{bench.node(pin)} 0 {bench.INTEGRATOR_LEAK:g}"]
+        lines += bench.integrator(bench.node(pin), bench.source(pin))
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
     trial = bench.Trial((), select, slew, load)
-    step = min(trial.stop / bench.STEPS_PER_WINDOW,
-               max(trial.ramp / bench.STEPS_PER_RAMP, trial.stop / bench.FINEST_STEPS))
     for k, case in enumerate(cases):
         for pin, level in case["levels"].items():
             if pin == select:
@@ -92,7 +88,7 @@ def deck(spec, corner, driver, driver_netlist, select, data, cases, slew, load, 
                 lines.append(f"alter @v_d_{bench.node(pin)}[pwl] = [ {wave} ]")
             else:
                 lines.append(f"alter @{bench.source(pin)}[pwl] = [ {bench.pwl(level, None, trial, vdd)} ]")
-        lines.append(f"tran {step:.4g} {trial.stop:.6g} 0 {step:.4g}")
+        lines.append(trial.tran())
         probes = [f"v({bench.node(select)})", f"v({bench.node(output)})"] + [f"v(q_{bench.node(pin)})" for pin in held]
         lines += [f"wrdata case{k}.txt {' '.join(probes)}", "destroy all"]
     lines += ["quit", ".endc", ".end", ""]

@@ -99,6 +99,16 @@ TAP_MIN_WIDTH = rule("NBL.a")  # 1.0 um, for ntap1 and ptap1
 TAP_ACTIV_HALF = 0.15  # tap Activ from 0.15 um below to 0.15 um above each rail centre
 
 
+def pin_band(j):
+    """Shortest pin (y_low, y_high) that holds a Via2 landing on Metal3 tracks j and j + 1: Metal2 of
+    minimum area at the minimum width, centred on the two tracks."""
+    reach = (rule("Mn.d") / PIN_MIN_WIDTH - TRACK_Y) / 2
+    low, high = round(j * TRACK_Y - reach, 3), round((j + 1) * TRACK_Y + reach, 3)
+    if low < M2_LOW - 1e-9 or high > M2_HIGH + 1e-9:
+        raise ValueError(f"a pin on Metal3 tracks {j} and {j + 1} reaches into the Metal2 keep-out")
+    return low, high
+
+
 def pin_x(k, sites):
     """Centre of Metal2 pin track k in a slice of `sites` sites."""
     if not 1 <= k <= sites - 1:

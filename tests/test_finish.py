@@ -70,3 +70,20 @@ def test_build_without_drawer_fails(tmp_path):
     assert result.returncode != 0
     assert "no drawer layout/draw/zd_missing_1.py for slice zd_missing_1" in result.stderr
     assert not list(tmp_path.iterdir())
+
+
+# PIN BANDS
+
+@pytest.mark.parametrize("track, low, high", [(2, 0.69, 1.41), (4, 1.53, 2.25), (6, 2.37, 3.09)])
+def test_pin_band_holds_two_metal3_tracks(track, low, high):
+    assert tech.pin_band(track) == pytest.approx((low, high))
+    assert (high - low) * tech.PIN_MIN_WIDTH == pytest.approx(tech.rule("Mn.d"))  # 0.144 um2
+    for metal3 in (track, track + 1):
+        assert low + 0.145 <= metal3 * tech.TRACK_Y <= high - 0.145  # Via2 half size and endcap
+
+
+@pytest.mark.parametrize("track", [1, 7])
+def test_pin_band_past_the_keepout_fails(track):
+    # Track 1's band starts at 0.27 um, below 0.46 um; track 7's ends at 3.51 um, above 3.32 um
+    with pytest.raises(ValueError, match="keep-out"):
+        tech.pin_band(track)

@@ -63,6 +63,17 @@ class Canvas:
         self.rect("Metal1", x - VIA / 2 - VIA_M1_END, y - VIA / 2 - VIA_M1_SIDE,
                   x + VIA / 2 + VIA_M1_END, y + VIA / 2 + VIA_M1_SIDE)
 
+    def via1_upright(self, x, y, area=False, downwards=False):
+        """Via1 whose Metal1 endcaps lie above and below. With `area` the landing stretches to the Metal1
+        minimum area, about the via or, with `downwards`, below it only."""
+        width = VIA + 2 * VIA_M1_SIDE
+        top, bottom = y + VIA / 2 + VIA_M1_END, y - VIA / 2 - VIA_M1_END
+        height = max(top - bottom, grid_up(METAL1_AREA / width)) if area else top - bottom
+        if not downwards:
+            top = y + height / 2
+        self.square("Via1", x, y, VIA)
+        self.rect("Metal1", x - width / 2, top - height, x + width / 2, top)
+
     # DEVICES
 
     def diffusion(self, x1, x2, y1, y2):
@@ -72,10 +83,14 @@ class Canvas:
         """Vertical poly stripe centred on x, y1 and y2 already past the diffusion."""
         self.rect("GatPoly", x - GATE_LENGTH / 2, y1, x + GATE_LENGTH / 2, y2)
 
-    def poly_contact(self, x, y):
-        """Poly landing with one contact and a Metal1 pad of endcap enclosure."""
+    def poly_landing(self, x, y):
+        """Poly landing with one contact; its Metal1 is the caller's."""
         self.square("GatPoly", x, y, POLY_PAD)
         self.contact(x, y)
+
+    def poly_contact(self, x, y):
+        """Poly landing with one contact and a Metal1 pad of endcap enclosure."""
+        self.poly_landing(x, y)
         self.rect("Metal1", x - CONT / 2 - CONT_M1_END, y - CONT / 2,
                   x + CONT / 2 + CONT_M1_END, y + CONT / 2)
 

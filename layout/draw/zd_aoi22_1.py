@@ -1,6 +1,5 @@
-from layout.draw.devices import (CONT, GATE_ENDCAP, GATE_LENGTH, METAL1_AREA, METAL1_WIDTH, POLY_PAD, VIA,
-                                 VIA_M1_END, VIA_M1_SIDE, Canvas, above, below, column_x, gate_x, grid_up,
-                                 tech)
+from layout.draw.devices import (CONT, GATE_ENDCAP, GATE_LENGTH, METAL1_WIDTH, POLY_PAD, VIA, VIA_M1_END,
+                                 VIA_M1_SIDE, Canvas, above, below, column_x, gate_x, tech)
 
 SITES = 6
 
@@ -26,15 +25,6 @@ TOP_BAR_LOW = TOP_BAR_HIGH - METAL1_WIDTH  # p1, third to fifth column
 VDD_CONTACTS = (2.60, 2.94)  # kept clear of the lower p1 bar
 Y_VIA = 2.60
 
-# PINS
-VIA2_REACH = 0.15  # Via2 half size and Metal2 endcap, rounded up to the 0.01 um grid
-
-
-def band(j):
-    """Shortest pin that holds Via2 landings on Metal3 tracks j and j + 1."""
-    return round(j * tech.TRACK_Y - VIA2_REACH, 3), round((j + 1) * tech.TRACK_Y + VIA2_REACH, 3)
-
-
 def tucked_x(gate_left):
     """Poly contact as close to the gate on its left as Gat.b allows."""
     return gate_left + GATE_LENGTH / 2 + POLY_SPACE + POLY_PAD / 2
@@ -42,17 +32,8 @@ def tucked_x(gate_left):
 
 def upright_contact(canvas, x, y):
     """Poly contact whose Metal1 endcaps lie above and below, to save width."""
-    canvas.square("GatPoly", x, y, POLY_PAD)
-    canvas.contact(x, y)
+    canvas.poly_landing(x, y)
     canvas.rect("Metal1", x - CONT / 2, below(y), x + CONT / 2, above(y))
-
-
-def upright_via1(canvas, x, y):
-    """Via1 whose Metal1 endcaps lie above and below, stretched to the M1.d area."""
-    width = VIA + 2 * VIA_M1_SIDE
-    height = max(VIA + 2 * VIA_M1_END, grid_up(METAL1_AREA / width))
-    canvas.square("Via1", x, y, VIA)
-    canvas.rect("Metal1", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
 def draw(layout):
@@ -93,7 +74,7 @@ def draw(layout):
     # B2 PAD ON TRACK 5
     x = tech.pin_x(5, SITES)
     upright_contact(canvas, x, B2_PAD)
-    upright_via1(canvas, x, B2_PAD)
+    canvas.via1_upright(x, B2_PAD, area=True)
 
     # NMOS SOURCES
     for i in (0, 4):
@@ -126,6 +107,6 @@ def draw(layout):
     canvas.contact_column(columns[1], VDD_CONTACTS)
     canvas.strap(columns[1], below(VDD_CONTACTS[0]), tech.PITCH)
 
-    pins = [("A2", 1, *band(4)), ("A1", 2, *band(2)), ("B1", 3, *band(4)),
-            ("Y", 4, *band(6)), ("B2", 5, *band(3))]
+    pins = [("A2", 1, *tech.pin_band(4)), ("A1", 2, *tech.pin_band(2)), ("B1", 3, *tech.pin_band(4)),
+            ("Y", 4, *tech.pin_band(6)), ("B2", 5, *tech.pin_band(3))]
     return canvas, SITES, pins

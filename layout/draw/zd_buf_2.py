@@ -50,8 +50,7 @@ def draw(layout):
 
     # INPUT PAD
     x, y = A_CONTACT
-    canvas.square("GatPoly", x, y, POLY_PAD)
-    canvas.contact(x, y)
+    canvas.poly_landing(x, y)
     canvas.rect("Metal1", x - CONT / 2, y - VIA / 2 - VIA_M1_END,
                 A_VIA_X + VIA / 2 + VIA_M1_SIDE, y + VIA / 2 + VIA_M1_END)
     canvas.square("Via1", A_VIA_X, y, VIA)
@@ -81,5 +80,5 @@ def draw(layout):
     canvas.strap(OUTPUT_X, below(n_ys[0]), above(p_ys[-1]))
     canvas.via1(OUTPUT_X, OUTPUT_VIA_Y)
 
-    pins = [("A", 2, 1.53, 2.25), ("X", 3, 0.69, 1.41)]
+    pins = [("A", 2, *tech.pin_band(4)), ("X", 3, *tech.pin_band(2))]
     return canvas, SITES, pins

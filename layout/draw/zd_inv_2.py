@@ -39,5 +39,5 @@ def draw(layout):
     canvas.strap(x, below(n_ys[0]), above(p_ys[-1]))
     canvas.via1(x, 2.31)
 
-    pins = [("A", 1, 1.11, 1.83), ("Y", 2, 1.95, 2.67)]
+    pins = [("A", 1, *tech.pin_band(3)), ("Y", 2, *tech.pin_band(5))]
     return canvas, SITES, pins

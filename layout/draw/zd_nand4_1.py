@@ -1,5 +1,5 @@
-from layout.draw.devices import (CONT, CONT_IN_POLY, CONT_M1_END, GATE_ENDCAP, METAL1_AREA, VIA, VIA_M1_END,
-                                 VIA_M1_SIDE, Canvas, above, below, column_x, gate_x, grid_up, tech)
+from layout.draw.devices import (CONT, CONT_M1_END, GATE_ENDCAP, METAL1_AREA, VIA, VIA_M1_END, VIA_M1_SIDE,
+                                 Canvas, above, below, column_x, gate_x, grid_up, tech)
 
 SITES = 6
 
@@ -17,8 +17,8 @@ VDD_CONTACTS = (2.76, 3.10)  # kept clear of the output bar
 # its neighbour. A and C take the low band, B and D the high band, and Y sits above
 # them all on the pMOS strap. The poly contacts sit right of their gates, far enough
 # that A's Metal1 keeps clear of the output strap and each poly pad of the next one.
-LOW_PIN, HIGH_PIN = (0.69, 1.41), (1.53, 2.25)
-OUTPUT_PIN = (2.37, 3.09)
+LOW_PIN, HIGH_PIN = tech.pin_band(2), tech.pin_band(4)
+OUTPUT_PIN = tech.pin_band(6)
 LOW_PAD_Y, HIGH_PAD_Y = 1.44, 1.80  # poly contact centres
 LOW_VIA_Y = 1.20
 GATES = (  # port, poly contact x, band
@@ -28,13 +28,6 @@ GATES = (  # port, poly contact x, band
     ("D", 2.30, "high"),
 )
 OUTPUT_VIA_Y = 2.73
-
-
-def gate_pad(canvas, x, y):
-    """Poly landing with one contact; the Metal1 around it is drawn with the via landing."""
-    half = CONT / 2 + CONT_IN_POLY
-    canvas.rect("GatPoly", x - half, y - half, x + half, y + half)
-    canvas.contact(x, y)
 
 
 def draw(layout):
@@ -49,13 +42,13 @@ def draw(layout):
         via_x = tech.pin_x(track, SITES)
         via_half = VIA / 2 + VIA_M1_SIDE
         if band == "low":
-            gate_pad(canvas, pad_x, LOW_PAD_Y)
+            canvas.poly_landing(pad_x, LOW_PAD_Y)
             canvas.square("Via1", via_x, LOW_VIA_Y, VIA)
             canvas.rect("Metal1", pad_x - CONT / 2, LOW_VIA_Y - VIA / 2 - VIA_M1_END,
                         via_x + via_half, LOW_PAD_Y + CONT / 2 + VIA_M1_END)
             pins.append((port, track, *LOW_PIN))
         else:
-            gate_pad(canvas, pad_x, HIGH_PAD_Y)
+            canvas.poly_landing(pad_x, HIGH_PAD_Y)
             canvas.square("Via1", via_x, HIGH_PAD_Y, VIA)
             height = VIA + 2 * VIA_M1_END
             end = via_x + via_half

@@ -1,5 +1,5 @@
-from layout.draw.devices import (CONT, CONT_M1_END, GATE_ENDCAP, POLY_PAD, VIA, VIA_M1_END, VIA_M1_SIDE,
-                                 Canvas, above, below, column_x, gate_x, tech)
+from layout.draw.devices import (CONT, CONT_M1_END, GATE_ENDCAP, VIA, VIA_M1_END, VIA_M1_SIDE, Canvas, above,
+                                 below, column_x, gate_x, tech)
 
 SITES = 6
 
@@ -29,12 +29,6 @@ INPUTS = (
 )
 
 
-def pin_band(j):
-    """Metal2 of minimum area centred on Metal3 tracks j and j + 1, which holds a Via2 on each."""
-    reach = (tech.rule("Mn.d") / tech.PIN_MIN_WIDTH - tech.TRACK_Y) / 2
-    return round(j * tech.TRACK_Y - reach, 3), round((j + 1) * tech.TRACK_Y + reach, 3)
-
-
 def input_metal(canvas, pad_x, pad_y, via_x, via_y):
     """One Metal1 rectangle over a gate contact (endcaps above and below) and its Via1 landing."""
     canvas.rect("Metal1",
@@ -52,12 +46,11 @@ def draw(layout):
     pins = []
     for i, (port, pad_x, pad_y, track, via_y, band) in enumerate(INPUTS):
         canvas.gate(gate_x(LEFT, i), N_LOW - GATE_ENDCAP, P_HIGH + GATE_ENDCAP)
-        canvas.square("GatPoly", pad_x, pad_y, POLY_PAD)
-        canvas.contact(pad_x, pad_y)
+        canvas.poly_landing(pad_x, pad_y)
         via_x = tech.pin_x(track, SITES)
         input_metal(canvas, pad_x, pad_y, via_x, via_y)
         canvas.via1(via_x, via_y)
-        pins.append((port, track, *pin_band(band)))
+        pins.append((port, track, *tech.pin_band(band)))
 
     # NMOS SOURCES
     x = column_x(LEFT, 0)
@@ -86,5 +79,5 @@ def draw(layout):
     canvas.contact_column(x, p_ys)
     canvas.strap(x, below(p_ys[0]), tech.PITCH)
 
-    pins.append(("Y", OUTPUT_TRACK, *pin_band(OUTPUT_BAND)))
+    pins.append(("Y", OUTPUT_TRACK, *tech.pin_band(OUTPUT_BAND)))
     return canvas, SITES, pins

@@ -1,6 +1,5 @@
-from layout.draw.devices import (CONT, CONT_M1_END, CONTACTED_PITCH, GATE_ENDCAP, GATE_LENGTH, METAL1_AREA,
-                                 POLY_PAD, VIA, VIA_M1_END, VIA_M1_SIDE, Canvas, above, below, contact_ys, grid_up,
-                                 tech)
+from layout.draw.devices import (CONT, CONT_M1_END, CONTACTED_PITCH, GATE_ENDCAP, GATE_LENGTH, VIA,
+                                 VIA_M1_END, VIA_M1_SIDE, Canvas, above, below, contact_ys, tech)
 
 SITES = 22
 
@@ -29,7 +28,7 @@ N23_LINE = (2.62, 2.82)
 N01_LINE = (3.03, 3.23)
 TREE_LINE = (0.60, 0.80)
 DATA_PIN = (0.67, 1.41)
-MIDDLE_PIN = (1.53, 2.25)
+MIDDLE_PIN = tech.pin_band(4)
 DATA_VIA_Y = 0.82
 OUTPUT_VIA_Y = 1.89
 WIRE = tech.PIN_MIN_WIDTH
@@ -52,21 +51,6 @@ OUT_GATES = (OUT + PITCH / 2, OUT_STEP + tech.rule("Act.c") + GATE_LENGTH / 2)
 OUT_XB = OUT_GATES[1] + PITCH / 2
 L2 = OUT_XB + BREAK
 INV1 = L2 + 2 * PAIR_PITCH + SELECT_BREAK
-
-
-def poly_contact(canvas, x, y):
-    canvas.square("GatPoly", x, y, POLY_PAD)
-    canvas.contact(x, y)
-
-
-def via(canvas, x, y, area=False):
-    """Via1 with a Metal1 landing, endcaps above and below; with `area`, the landing
-    grows downwards to the Metal1 minimum area, for a landing that stands alone."""
-    width = VIA + 2 * VIA_M1_SIDE
-    top = y + VIA / 2 + VIA_M1_END
-    bottom = top - grid_up(METAL1_AREA / width) if area else y - VIA / 2 - VIA_M1_END
-    canvas.square("Via1", x, y, VIA)
-    canvas.rect("Metal1", x - width / 2, bottom, x + width / 2, top)
 
 
 def metal2_line(canvas, x1, x2, band):
@@ -121,11 +105,11 @@ def pair(canvas, left, select_low_at_right, line_from, line_to):
 
     # Select: nMOS half to a low pad and Via1, pMOS half from a high pad
     canvas.rect("GatPoly", drop - half, bottom, drop + half, LOW_PAD_Y)
-    poly_contact(canvas, drop, LOW_PAD_Y)
-    via(canvas, drop, LOW_PAD_Y, area=True)
+    canvas.poly_landing(drop, LOW_PAD_Y)
+    canvas.via1_upright(drop, LOW_PAD_Y, area=True, downwards=True)
     canvas.rect("GatPoly", high - half, HIGH_PAD_Y, high + half, top)
-    poly_contact(canvas, high, HIGH_PAD_Y)
-    via(canvas, high, BUS_VIA_Y)
+    canvas.poly_landing(high, HIGH_PAD_Y)
+    canvas.via1_upright(high, BUS_VIA_Y)
     canvas.rect("Metal1", high - VIA / 2 - VIA_M1_SIDE, HIGH_PAD_Y - CONT / 2 - CONT_M1_END,
                 high + VIA / 2 + VIA_M1_SIDE, BUS_VIA_Y)
 
@@ -149,8 +133,8 @@ def select_inverter(canvas, left, output_at_right, pad_offset):
     through_strap(canvas, output, *column(canvas, output, N_HIGH, P_LOW))
 
     pad = gate + pad_offset
-    poly_contact(canvas, pad, HIGH_PAD_Y)
-    via(canvas, pad, BUS_VIA_Y)
+    canvas.poly_landing(pad, HIGH_PAD_Y)
+    canvas.via1_upright(pad, BUS_VIA_Y)
     canvas.rect("Metal1", pad - VIA / 2 - VIA_M1_SIDE, HIGH_PAD_Y - CONT / 2 - CONT_M1_END,
                 pad + VIA / 2 + VIA_M1_SIDE, BUS_VIA_Y)
     return output, pad
@@ -158,7 +142,7 @@ def select_inverter(canvas, left, output_at_right, pad_offset):
 
 def select_line_contact(canvas, x, strap_x):
     """Poly contact on the inverted-select line, tied by Metal1 to the inverter's output strap."""
-    poly_contact(canvas, x, LINE_Y)
+    canvas.poly_landing(x, LINE_Y)
     canvas.rect("Metal1", min(x, strap_x) - CONT / 2 - CONT_M1_END, LINE_Y - CONT / 2,
                 max(x, strap_x) + CONT / 2 + CONT_M1_END, LINE_Y + CONT / 2)
 
@@ -195,7 +179,7 @@ def draw(layout):
     # Inner node to the output gate, pad high and left-aligned on its contact
     xb_pad = OUT + 0.08 + tech.rule("M1.b") + CONT / 2
     xb_y = 1.94
-    poly_contact(canvas, xb_pad, xb_y)
+    canvas.poly_landing(xb_pad, xb_y)
     canvas.rect("Metal1", xb_pad - CONT / 2, xb_y - CONT / 2 - CONT_M1_END, xb_pad + CONT / 2,
                 xb_y + CONT / 2 + CONT_M1_END)
     canvas.rect("Metal1", xb_pad - CONT / 2, xb_y - CONT / 2, OUT_XB, xb_y + CONT / 2)
@@ -203,8 +187,8 @@ def draw(layout):
     # Tree node to the inner inverter's gate, pad low and clear of the inner node's strap
     tree_pad = OUT_XB - 0.08 - tech.rule("M1.b") - VIA / 2 - VIA_M1_SIDE
     tree_y = 1.44
-    poly_contact(canvas, tree_pad, tree_y)
-    via(canvas, tree_pad, tree_y, area=True)
+    canvas.poly_landing(tree_pad, tree_y)
+    canvas.via1_upright(tree_pad, tree_y, area=True, downwards=True)
 
     # METAL2 NETS
     metal2_line(canvas, a01_high, a23_high, BUS)
@@ -217,7 +201,7 @@ def draw(layout):
     for x, y in ((n01, sum(N01_LINE) / 2), (tree[2], sum(N01_LINE) / 2),
                  (n23, sum(N23_LINE) / 2), (tree[0], sum(N23_LINE) / 2),
                  (tree[1], sum(TREE_LINE) / 2)):
-        via(canvas, x, y)
+        canvas.via1_upright(x, y)
     metal2_line(canvas, n01, tree[2], N01_LINE)
     metal2_line(canvas, n23, tree[0], N23_LINE)
     metal2_line(canvas, tree[1], tree_pad, TREE_LINE)
