@@ -15,12 +15,14 @@ TIMES := $(BUILD)/ci_times.txt
 
 GDS := $(SLICES:%=$(BUILD)/gds/%.gds)
 BUILT_LEF := $(SLICES:%=$(BUILD)/lef/%.lef)
+COLUMN := zd_col16
+COLUMN_VIEWS := $(BUILD)/gds/$(COLUMN).gds $(BUILD)/column/$(COLUMN).spice $(BUILD)/lef/$(COLUMN).lef
 
 # Run a step and append its wall time to build/ci_times.txt.
-timed = start=$$(date +%s); $(2); status=$$?; \
-	echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status
+timed = (start=$$(date +%s); $(2); status=$$?; \
+	echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status)
 
-.PHONY: all check slices lefs template extract characterise verilog-check views venv clean
+.PHONY: all check slices lefs template column extract characterise verilog-check views venv clean
 
 # ENVIRONMENT
 $(VENV)/installed: pyproject.toml
@@ -45,15 +47,26 @@ lefs: $(BUILT_LEF)
 template: $(GDS)
 	@for gds in $(GDS); do $(PYTHON) -m zonedeck.template $$gds || exit 1; done
 
-all: lefs template
+# COLUMN
+# One run of the generator writes the column's layout, schematic and LEF from its row table.
+$(COLUMN_VIEWS) &: layout/column.py layout/lef.py layout/build.py layout/finish.py layout/draw/devices.py \
+		layout/draw/zd_nand4_1.py layout/draw/zd_inv_2.py tech/sg13g2_slice.py \
+		cells/zd_nand4_1.spice cells/zd_inv_2.spice lef/zd_nand4_1.lef lef/zd_inv_2.lef $(VENV)/installed
+	$(PYTHON) -m layout.column
+
+column: $(COLUMN_VIEWS)
+	signoff validate signoff/$(COLUMN).toml
+
+all: lefs template column
 
 include layout/paths.mk
 
 # CHARACTERISATION
 # Kit cells are extracted as well: the datasheet and the tests set them beside the slices.
-extract: lefs
+extract: lefs column
 	signoff extract signoff/zonedeck.toml
 	signoff extract signoff/zonedeck.toml $(KIT_CELLS)
+	signoff extract signoff/$(COLUMN).toml
 
 characterise: $(VENV)/installed
 	$(PYTHON) -m char $(SLICES) --jobs $(JOBS)
@@ -76,13 +89,17 @@ views: extract
 # CHECK
 check: $(VENV)/installed
 	mkdir -p $(BUILD) && rm -f $(TIMES)
-	@$(call timed,build,rm -rf $(BUILD)/gds $(BUILD)/lef && $(MAKE) --no-print-directory lefs)
-	@$(call timed,extract,signoff extract signoff/zonedeck.toml && signoff extract signoff/zonedeck.toml $(KIT_CELLS))
+	@$(call timed,build,rm -rf $(BUILD)/gds $(BUILD)/lef $(BUILD)/column && $(MAKE) --no-print-directory lefs)
+	@$(call timed,column build,$(MAKE) --no-print-directory column)
+	@$(call timed,extract,$(MAKE) --no-print-directory extract)
 	@$(call timed,characterise,rm -rf $(BUILD)/lib $(BUILD)/char && $(MAKE) --no-print-directory characterise verilog-check)
 	@$(call timed,paths,$(MAKE) --no-print-directory paths && git diff --exit-code --stat -- doc/layout_paths.md)
 	@$(call timed,pytest,$(PYTHON) -m pytest -q)
 	@$(call timed,decks,$(MAKE) --no-print-directory template)
-	@$(call timed,signoff,signoff run signoff/zonedeck.toml)
+	@failed=0; \
+	$(call timed,signoff zonedeck,signoff run signoff/zonedeck.toml) || failed=1; \
+	$(call timed,signoff $(COLUMN),signoff run signoff/$(COLUMN).toml) || failed=1; \
+	exit $$failed
 
 clean:
 	rm -rf $(BUILD)

@@ -9,15 +9,21 @@ from layout.finish import finish
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def build(name, out_dir):
+def draw_slice(layout, name):
+    """Draw and finish slice `name` in `layout`; returns its cell."""
     try:
         drawer = importlib.import_module(f"layout.draw.{name}")
     except ModuleNotFoundError:
         raise SystemExit(f"build: no drawer layout/draw/{name}.py for slice {name}")
-    layout = db.Layout()
-    layout.dbu = 0.001
     canvas, sites, pins = drawer.draw(layout)
     finish(canvas, sites, pins)
+    return canvas.cell
+
+
+def build(name, out_dir):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw_slice(layout, name)
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{name}.gds"
     layout.write(str(path))
