@@ -134,7 +134,7 @@ def figures(waves, states, vdd, segment=SEGMENT):
             if crossed is None:
                 missed.append((k, selected))
             else:
-                rises.append(crossed - edge)
+                rises.append((k, selected, crossed - edge))
 
     energies = []
     for k, state in enumerate(states):
@@ -143,9 +143,11 @@ def figures(waves, states, vdd, segment=SEGMENT):
             energies.append(vdd * drawn)
     if not rises and not missed:
         raise CharError("no word line was expected to rise")
-    slowest = PERIOD if missed else max(rises)
+    if not energies:
+        raise CharError("the sequence holds no access")
+    slowest = PERIOD if missed else max(delay for _, _, delay in rises)
     return {"wrong_wordlines": len(wrong), "slowest_rise": slowest, "missed_rises": len(missed),
-            "energy_per_access": float(np.mean(energies)), "wrong": wrong}
+            "energy_per_access": float(np.mean(energies)), "wrong": wrong, "rises": rises}
 
 
 def report(result):
