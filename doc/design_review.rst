@@ -34,7 +34,7 @@ First review
      - The column as a cell of the library configuration gets logic, liberty and arcs checks it cannot have, and 16 rows of arcs do not fit the budget.
      - blocks
      - The column has its own configuration of kind analog with a decode bench.
-     - Not built yet: ``plan:column:zd_col16``.
+     - ``signoff run signoff/zd_col16.toml`` in ``make check``: kind analog with drc, lvs, pex, a CLASS BLOCK LEF and the decode bench at three corners, and no Liberty. It passed whole on commit 87b0be8 (``doc/column.md``).
    * - DR5
      - lclayout's single gate grid cannot meet the 0.51 um contacted pitch on the 0.48 um template, so a NAND4 comes out 4.80 um wide.
      - costly
@@ -91,7 +91,7 @@ These cases were found by reading the plan. Every one of them held for the plan 
    * - S2
      - The column bench drives only the 16 addresses of one segment, so a row wired to the wrong line of a group that stays high throughout passes LVS and the bench.
      - For each row, each predecode group is moved to another line and back. The expected word lines come from the address, and those edges count in the slowest rise.
-     - Not built yet: ``plan:column:group_moves``.
+     - ``char/decode.py``: after the access sweep, each row's address and every group moved to the next line and back, the expected word line taken from the address that the lines spell. ``tests/test_decode.py`` checks that every row gets every move and that moves of C and D select no row of the segment. The fault ``col16_wrong_line`` (row 11 on the wrong line of group D) is caught by spec:wrong_wordlines in ``signoff run signoff/zd_col16.toml``.
    * - S3
      - Listing a net as three-state clears its float in every vector, also where its enable is asserted, and can hide contention on it.
      - The listing carries the three_state condition from Liberty. A float is accepted only where that condition holds, and contention is never cleared.
@@ -125,7 +125,7 @@ Review of the changes for the central set
      - The column's energy per access as a spec row with no bound stops ``signoff validate``, so ``signoff run`` on the column fails.
      - blocks
      - The energy row has stretch = true and its unit. The column's corners and wrong_wordlines max 0 are in the locked ``signoff/zd_col16.limits.toml``, and the Makefile validates the column's configuration before the bench.
-     - Not built yet: ``plan:column:zd_col16``. The locked limits file is copied into ``signoff/``.
+     - ``make column`` runs ``signoff validate signoff/zd_col16.toml`` after the generator, and ``make check`` runs it ahead of the column's signoff run. The energy row has stretch = true and unit fJ, and lock passes for zd_col16 in ``signoff run signoff/zd_col16.toml``.
    * - DR13
      - The platform's track file misses our Metal2 pin grid, the flow removes or swaps zd_buf_2 and other slices, and its fill cells include decaps.
      - blocks
