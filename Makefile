@@ -60,6 +60,7 @@ column: $(COLUMN_VIEWS)
 all: lefs template column
 
 include layout/paths.mk
+include block/block.mk
 
 # CHARACTERISATION
 # Kit cells are extracted as well: the datasheet and the tests set them beside the slices.
@@ -93,6 +94,7 @@ check: $(VENV)/installed
 	@$(call timed,column build,$(MAKE) --no-print-directory column)
 	@$(call timed,extract,$(MAKE) --no-print-directory extract)
 	@$(call timed,characterise,rm -rf $(BUILD)/lib $(BUILD)/char && $(MAKE) --no-print-directory characterise verilog-check)
+	@$(call timed,block,$(MAKE) --no-print-directory block)
 	@$(call timed,paths,$(MAKE) --no-print-directory paths && git diff --exit-code --stat -- doc/layout_paths.md)
 	@$(call timed,pytest,$(PYTHON) -m pytest -q)
 	@$(call timed,decks,$(MAKE) --no-print-directory template)

@@ -130,7 +130,7 @@ Review of the changes for the central set
      - The platform's track file misses our Metal2 pin grid, the flow removes or swaps zd_buf_2 and other slices, and its fill cells include decaps.
      - blocks
      - Our own track file with the tech LEF's pitches, dont_touch on every zonedeck instance before floorplan, fill cells only, and Makefile checks of the tracks and of every row slice in the routed netlist.
-     - Not built yet: ``plan:block``.
+     - ``make block`` (``block/block.mk``): ``block/tracks.tcl`` is MAKE_TRACKS, ``block/dont_touch.tcl`` is PRE_FLOORPLAN_TCL and joins the slices' rails before the flag (global connection skips dont_touch instances), FILL_CELLS is sg13g2_fill_1 and sg13g2_fill_2. The target then reads the tracks back from ``2_floorplan.odb`` and counts every row slice in ``6_final.v`` with ``python -m layout.block_check``, whose cases are in ``tests/test_block_check.py``. signoff's routed check (DRC and LVS of ``6_final.gds``) passes in ``signoff run signoff/zonedeck.toml``.
    * - DR14
      - In the library extraction every kit circuit has VSS as its only pin and upper-case names, so rule b floods every kit cell.
      - wrong result

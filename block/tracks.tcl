@@ -1,0 +1,9 @@
+# Pitches follow the tech LEF, so the slices' Metal2 pins sit on tracks and a 3.78 um row holds
+# exactly nine Metal1 and Metal3 tracks.
+make_tracks Metal1 -x_offset 0 -x_pitch 0.42 -y_offset 0 -y_pitch 0.42
+make_tracks Metal2 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.48
+make_tracks Metal3 -x_offset 0 -x_pitch 0.42 -y_offset 0 -y_pitch 0.42
+make_tracks Metal4 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.48
+make_tracks Metal5 -x_offset 0 -x_pitch 0.42 -y_offset 0 -y_pitch 0.42
+make_tracks TopMetal1 -x_offset 0 -x_pitch 2.28 -y_offset 0 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 0 -x_pitch 4.0 -y_offset 0 -y_pitch 4.0
