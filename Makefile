@@ -22,6 +22,10 @@ COLUMN_VIEWS := $(BUILD)/gds/$(COLUMN).gds $(BUILD)/column/$(COLUMN).spice $(BUI
 timed = (start=$$(date +%s); $(2); status=$$?; \
 	echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status)
 
+# The column's bench runs inside its signoff run; its time is the spec check's.
+export BENCH_TIME := import json, sys; report = json.load(open(sys.argv[1])); \
+	print(f"column bench (spec check of signoff zd_col16) {round(report['checks']['spec']['seconds'])} s")
+
 .PHONY: all check slices lefs template column extract characterise verilog-check views venv clean
 
 # ENVIRONMENT
@@ -101,6 +105,7 @@ check: $(VENV)/installed
 	@failed=0; \
 	$(call timed,signoff zonedeck,signoff run signoff/zonedeck.toml) || failed=1; \
 	$(call timed,signoff $(COLUMN),signoff run signoff/$(COLUMN).toml) || failed=1; \
+	$(PYTHON) -c "$$BENCH_TIME" $(BUILD)/signoff/$(COLUMN)/report.json >> $(TIMES) || failed=1; \
 	exit $$failed
 
 clean:
