@@ -55,7 +55,7 @@ The kit path is sg13g2_nand4_1 from input D, the slowest, into sg13g2_inv_2, whi
 
 ## Results
 
-From `signoff run signoff/zd_col16.toml` on commit 87b0be8, 2026-12-20, in the working tree at /work/main:
+From `signoff run signoff/zd_col16.toml` on commit 87b0be8, 2026-12-20:
 
 | corner | wrong word lines | slowest rise (ps) | bound (ps) | energy per access (fJ) |
 |---|---|---|---|---|
@@ -80,4 +80,4 @@ The energy per access is 1.367 times 46.8 fF times VDD squared at both typ and s
 
 ## Run time
 
-signoff's spec check ran the bench at the three corners in 33 s on 8 cores, about 31 s to 38 s per corner, each corner one ngspice process of one thread. The column's build (`make column`) takes a few seconds. The times of a clean CI run are in `build/ci_times.txt` as `column build` and `signoff zd_col16`.
+The budget for the column's build and bench is 3 minutes on 2 cores. In the clean-clone CI run of commit 3bd2330 on 2026-12-20, `make column` took 2 s and the whole `signoff run signoff/zd_col16.toml` 71 s, of which the spec check (the bench at three corners, one ngspice process of one thread each) took 31 s and the fault 39 s. Those are the `column build` and `signoff zd_col16` lines of `build/ci_times.txt`, and `make check` now adds a line with the spec check's own time.
