@@ -48,7 +48,7 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, two commands do ev
 | lef/ | committed LEF, rebuilt and compared by `signoff run` |
 | lib/ | generated Liberty, one file a corner, rebuilt and compared by `signoff run` |
 | signoff/ | the locked limits copies, `zonedeck.toml`, `zd_col16.toml` and `pending` |
-| tests/ | pytest tests, with the inputs that we write in `tests/cases/` |
-| doc/ | datasheet, layout paths, design review |
+| tests/ | pytest tests, with the inputs that we write in `tests/cases/` and the fault patches in `tests/faults/` |
+| doc/ | datasheet, column, block, layout paths, design review |
 
 The locked part of the specification, `signoff/zonedeck.limits.toml`, is a copy kept equal to the locked original and is never edited here.
