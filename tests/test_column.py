@@ -134,3 +134,24 @@ def test_antenna_figures_refuse_a_missing_or_garbled_lef(tmp_path):
     stray.write_text("MACRO x\n  ANTENNAGATEAREA 0.1 LAYER Metal2 ;\nEND x\n")
     with pytest.raises(ValueError, match="outside a pin"):
         lef.antenna_figures(stray)
+
+
+def test_landings_lie_on_the_slices_own_pins():
+    """Each Via2 of a jog or link, with its Metal2 endcap, lies on the pin of that name in the slice."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    landings = [(column.DECODER, pin, x, track) for pin, (x, track) in column.PIN_LANDINGS.items()]
+    landings += [(column.DECODER, "Y", *column.LINK_OUT), (column.DRIVER, "A", *column.LINK_IN),
+                 (column.DRIVER, "Y", *column.WORDLINE)]
+    for name, pin, x, track in landings:
+        cell = layout.cell(name) or column.draw_slice(layout, name)
+        shapes = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["Metal2.pin"])))
+        point = labels(layout, cell, "Metal2.text")[pin]
+        pin_shape = shapes.interacting(db.Region(db.Box(tech.dbu(point[0]), tech.dbu(point[1]),
+                                                        tech.dbu(point[0]) + 1, tech.dbu(point[1]) + 1)))
+        half_x = column.VIA2 / 2 + tech.rule("Vn.c")
+        half_y = column.VIA2 / 2 + column.VIA2_END
+        y = track * tech.TRACK_Y
+        landing = db.Region(db.Box(tech.dbu(x - half_x), tech.dbu(y - half_y), tech.dbu(x + half_x),
+                                   tech.dbu(y + half_y)))
+        assert (landing - pin_shape).is_empty(), f"{name} {pin} at track {track}"
