@@ -53,4 +53,4 @@ The flow reports no power, since the block has no activity file.
 
 ## Run time
 
-The budget is 9 minutes on 2 cores. In the same CI run, `make block` with JOBS=2 (NUM_CORES=2) took 78 s from an empty `build/block/`, the `block` line of `build/ci_times.txt`.
+The budget is 9 minutes on 2 cores. `make block` with JOBS=2 (NUM_CORES=2) took 78 s from an empty `build/block/` in the CI run of commit 3bd2330, and 81 s in a clean-clone CI run of commit 8f6a401 held to two cores with `taskset -c 0,1`. It is the `block` line of `build/ci_times.txt`. signoff's routed check took 36 s and 66 s in those two runs.

@@ -80,4 +80,4 @@ The energy per access is 1.367 times 46.8 fF times VDD squared at both typ and s
 
 ## Run time
 
-The budget for the column's build and bench is 3 minutes on 2 cores. In the clean-clone CI run of commit 3bd2330 on 2026-12-20, `make column` took 2 s and the whole `signoff run signoff/zd_col16.toml` 71 s, of which the spec check (the bench at three corners, one ngspice process of one thread each) took 31 s and the fault 39 s. Those are the `column build` and `signoff zd_col16` lines of `build/ci_times.txt`, and `make check` now adds a line with the spec check's own time.
+The budget for the column's build and bench is 3 minutes on 2 cores. In a clean-clone CI run of commit 8f6a401 on 2026-12-20, held to two cores with `taskset -c 0,1`, `make column` took 1 s and the whole `signoff run signoff/zd_col16.toml` 141 s. Of that, the spec check (the bench at three corners, one ngspice process of one thread each) took 78 s and the fault 62 s. Build and bench together took 79 s. These are the `column build`, `signoff zd_col16` and `column bench` lines of `build/ci_times.txt`. On all eight cores of this machine (run of commit 3bd2330) the spec check took 31 s.
