@@ -161,6 +161,20 @@ def report(result):
 
 # RUN
 
+def corner(name):
+    chosen = [c for c in corners(LIMITS) if c.name == name]
+    if not chosen:
+        raise CharError(f"no corner {name} in {LIMITS}")
+    return chosen[0]
+
+
+def local_head(corner, netlist):
+    """Models and netlist for a run outside signoff; the bench sets its own options."""
+    if not netlist.is_file():
+        raise CharError(f"no extracted netlist {netlist}: run signoff extract first")
+    return [line for line in header(corner, netlist)[1:] if not line.startswith(".option")]
+
+
 def simulate(head, vdd, folder, segment=SEGMENT):
     states = sequence(segment)
     run(deck(head, states, vdd), folder)
@@ -179,15 +193,10 @@ def main():
             vdd = float(os.environ["SIGNOFF_VDD"])
             folder = Path(os.environ["SIGNOFF_DIR"]) / "decode"
         else:
-            chosen = [c for c in corners(LIMITS) if c.name == args.corner]
-            if not chosen:
-                raise CharError(f"no corner {args.corner} in {LIMITS}")
-            corner = chosen[0]
-            if not args.netlist.is_file():
-                raise CharError(f"no extracted netlist {args.netlist}: run signoff extract first")
-            head = [line for line in header(corner, args.netlist)[1:] if not line.startswith(".option")]
-            vdd = corner.vdd
-            folder = args.runs / corner.name
+            chosen = corner(args.corner)
+            head = local_head(chosen, args.netlist)
+            vdd = chosen.vdd
+            folder = args.runs / chosen.name
         result = simulate(head, vdd, folder)
     except (CharError, KeyError, ValueError) as error:
         print(f"decode: {error}", file=sys.stderr)

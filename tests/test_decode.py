@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from char import cells, decode, liberty
-from char.spice import CharError, header, read_waves
+from char import decode, liberty
+from char.spice import CharError, read_waves
 
 REPO = Path(__file__).resolve().parents[1]
 VDD = 1.2
@@ -164,8 +164,8 @@ def typical(tmp_path_factory):
     netlist = REPO / "build" / "extracted" / "zd_col16.spice"
     if not netlist.is_file():
         pytest.fail(f"no extracted column {netlist}: run make extract first")
-    corner = next(c for c in cells.corners(decode.LIMITS) if c.name == "typ_1p20V_25C")
-    head = [line for line in header(corner, netlist)[1:] if not line.startswith(".option")]
+    corner = decode.corner("typ_1p20V_25C")
+    head = decode.local_head(corner, netlist)
     return corner, decode.simulate(head, corner.vdd, tmp_path_factory.mktemp("decode"))
 
 
