@@ -1,224 +1,345 @@
-from layout.draw.devices import (CONT, CONT_M1_END, CONTACTED_PITCH, GATE_ENDCAP, GATE_LENGTH, VIA,
-                                 VIA_M1_END, VIA_M1_SIDE, Canvas, above, below, contact_ys, tech)
+from layout.draw.devices import (CONT, CONT_M1_END, GATE_ENDCAP, GATE_LENGTH, POLY_PAD, VIA, VIA_M1_END,
+                                 VIA_M1_SIDE, Canvas, above, below, contact_ys, grid_up, tech)
 
-SITES = 22
+SITES = 18
 
-# DEVICE ROWS
-# Pass gates and select inverters are 0.60 um / 0.98 um, so that the gap between
-# the rows holds a low poly pad, the select poly line and a high poly pad.
-N_LOW, N_HIGH = 0.48, 1.08
-P_LOW, P_HIGH = 2.32, 3.30
-X_N_HIGH, X_P_LOW = 1.22, 2.18  # output inverter, 0.74 um / 1.12 um
-XB_N_HIGH, XB_P_LOW = 0.90, 2.66  # inner inverter, 0.42 um / 0.64 um
-EDGE = CONT / 2 + tech.rule("Cnt.c")  # diffusion past an outer contact column
-SUPPLY_CONTACTS_P = (2.81, 3.15)  # kept clear of the select pads' vias
+# STAGES
+# Each two-input stage has straight select poly over both rows. Its crossed data
+# nets are P (nMOS at the right column, pMOS at the left) and Q (nMOS left, pMOS
+# right). P runs in Metal1 through a spare column beside the middle and along the
+# top of the pMOS row; Q crosses the middle in Metal2. The column with the free
+# gap holds the poly contact of the gate beside it.
+PITCH = 0.51  # contacted gate pitch
+SPARE = 0.34  # middle column to the spare Metal1 column, Metal1 space on both sides
+L1Y = {"c0": 0.27, "c1": 0.98, "xv": 1.32, "c2": 1.66}  # A0, A1 to n01; c0 to c1 clears the S0 pin
+L1X = {"c0": 2.17, "c1": 2.68, "xv": 3.02, "c2": 3.36}  # A2, A3 to n23
+SEL = {"c0": 3.87, "sup": 4.38, "c2": 4.89}  # select inverters
+L2 = {"c0": 5.40, "xv": 5.765, "c1": 6.13, "c2": 6.64}  # n01, n23 to the tree node
+OUT = {"c0": 7.15, "sup": 7.66, "c2": 8.17}  # inner and output inverters
 
-# GAP BETWEEN THE ROWS
-LOW_PAD_Y = 1.30  # poly contact of a select's nMOS half-gate
-HIGH_PAD_Y = 2.09  # poly contact of a select's pMOS half-gate
-LINE_LOW, LINE_HIGH = 1.63, 1.76  # poly line of the inverted select
-LINE_Y = (LINE_LOW + LINE_HIGH) / 2
-BUS_VIA_Y = 2.25  # Via1 of a high pad, on the select's Metal2 bus
+# DEVICE ROWS (nMOS, pMOS)
+N_ROW = (0.48, 1.22)
+P_ROW_A01 = (2.32, 3.30)  # 0.98 um
+P_ROW_A23 = (2.18, 3.30)  # 1.12 um
+SEL_N0, SEL_N1 = (0.84, 1.16), (0.52, 1.14)  # S0 nMOS raised clear of the A3 stub
+SEL_P0, SEL_P1 = (2.80, 3.30), (2.46, 3.30)
+L2_N, L2_P = (0.48, 0.90), (2.42, 3.30)
+OUT_P_INNER, OUT_P_X = (2.54, 3.30), (2.18, 3.30)
+STEP = 0.04  # a wider device's diffusion past the shared column (Act.c beyond its gate)
+EDGE = CONT / 2 + tech.rule("Cnt.c")
+GATE_TOP = 3.30 + GATE_ENDCAP
 
-# METAL2 BANDS
-# Select buses in the middle, inner nets above them and the tree net below, so
-# that every pin keeps a band of its own.
-BUS = (2.15, 2.35)
-N23_LINE = (2.62, 2.82)
-N01_LINE = (3.03, 3.23)
-TREE_LINE = (0.60, 0.80)
-DATA_PIN = (0.67, 1.41)
-MIDDLE_PIN = tech.pin_band(4)
-DATA_VIA_Y = 0.82
-OUTPUT_VIA_Y = 1.89
-WIRE = tech.PIN_MIN_WIDTH
+# METAL1
+CHANNEL = (3.10, 3.26)  # P along the top of the pMOS row
+JOG = (0.95, 1.11)  # P from its nMOS column to the spare column
+STUB = (0.455, 0.665)  # P of a level-one stage out to its pin
+L2_JOG = (0.60, 0.76)
+WIRE = tech.rule("M1.a")
 
-# COLUMNS
-# A pass-gate pair is data | gate | middle node | gate | data at 0.74 um, so a
-# Via1 landing fits between two straps; the select inverters and the output
-# stage use the contacted pitch.
-PAIR_PITCH = 0.74
-PITCH = CONTACTED_PITCH
-BREAK = 0.51  # outer contact columns of two diffusions
-SELECT_BREAK = 0.78  # the same, with the inverted-select poly contact between them
-SELECT_CONTACT = 0.37  # inverted-select poly contact, off the inverter's outer column
-L1A = 0.33  # first column of each group
-INV0 = L1A + 2 * PAIR_PITCH + SELECT_BREAK
-L1B = INV0 + PITCH + SELECT_BREAK
-OUT = L1B + 2 * PAIR_PITCH + BREAK
-OUT_STEP = OUT + PITCH / 2 + GATE_LENGTH / 2 + tech.rule("Act.c")
-OUT_GATES = (OUT + PITCH / 2, OUT_STEP + tech.rule("Act.c") + GATE_LENGTH / 2)
-OUT_XB = OUT_GATES[1] + PITCH / 2
-L2 = OUT_XB + BREAK
-INV1 = L2 + 2 * PAIR_PITCH + SELECT_BREAK
+# METAL2 TRACKS
+Q1 = 1.45  # level-one Q
+Q1_RISE = 1.72  # the A01 stage's Q past the A1 pin, over the A0 pin
+Q2 = 1.085  # level-two Q
+S0B_Y = 1.95
+S0_Y, S0_PAD_Y = 2.36, 2.20
+N23_Y = 2.77
+N01_Y = 3.19
+S1_Y = 1.72
+TREE_Y = 2.36
+PIN_LOW = 0.56  # Via1 of a pin fed from the Metal1 stub
+STUB_PIN = (0.46, 1.41)  # the stub's Via1 and Via2 landings on Metal3 tracks 2 and 3
 
+# GAP PADS
+L1Y_PAD, L1X_PAD, L2_PAD = 1.96, 1.95, 1.72
+JOIN_S0, ARM_S1B = 1.60, 1.50
+SEL_S1_PAD = 1.72
+OUT_TREE_PAD, OUT_XB_PAD = 1.94, 1.46
+PAD_OFFSET = 0.145  # a select or inverter pad's shift from the supply column, for M1.b to the output strap
+ARM_OFFSET = 0.14  # an arm's contact beside an inverter output column, for Gat.b to that inverter's gate
+X_VIA = 2.00
+TAP_SHIFT = 0.045  # a middle node's Via1 toward the gate-pad side, clear of the spare column
+VIA_SHIFT = 0.025  # Q's Via1 on its pMOS column, clear of the spare column
+S0B_VIA = 1.80  # s0b's Via1 on its strap, below the S0 pad
+S0B_SHIFT = 0.02  # s0b's Via1 on the A23 stage's pad, clear of the A01 stage's Q
 
-def metal2_line(canvas, x1, x2, band):
-    """Horizontal Metal2 from one via centre to another, with an endcap past each."""
-    end = VIA / 2 + tech.rule("Vn.c1")
-    canvas.rect("Metal2", min(x1, x2) - end, band[0], max(x1, x2) + end, band[1])
-
-
-def metal2_drop(canvas, x, y_from, y_to):
-    end = VIA / 2 + tech.rule("Vn.c1")
-    canvas.rect("Metal2", x - WIRE / 2, min(y_from, y_to) - end, x + WIRE / 2, max(y_from, y_to) + end)
-
-
-def column(canvas, x, n_high, p_low, n_contacts=None, p_contacts=None):
-    """Contacts on both rows of one column; returns (n contacts, p contacts)."""
-    n_ys = list(n_contacts or contact_ys(N_LOW, n_high))
-    p_ys = list(p_contacts or contact_ys(p_low, P_HIGH))
-    canvas.contact_column(x, n_ys)
-    canvas.contact_column(x, p_ys)
-    return n_ys, p_ys
+HALF_M2 = tech.PIN_MIN_WIDTH / 2
+M2_END = VIA / 2 + tech.rule("Vn.c1")
 
 
-def through_strap(canvas, x, n_ys, p_ys):
-    canvas.strap(x, below(n_ys[0]), above(p_ys[-1]))
+def contacts(canvas, x, ys):
+    canvas.contact_column(x, ys)
 
 
-def supply_straps(canvas, x, n_ys, p_ys):
-    canvas.strap(x, 0, above(n_ys[-1]))
-    canvas.strap(x, below(p_ys[0]), tech.PITCH)
+def strap(canvas, x, y1, y2):
+    canvas.strap(x, y1, y2)
 
 
-# PASS-GATE PAIR
-
-def pair(canvas, left, select_low_at_right, line_from, line_to):
-    """Two transmission gates sharing the middle column, their halves on split gates.
-
-    The select reaches its nMOS half at one gate and its pMOS half at the other
-    through a low pad with a Via1 drop and a high pad on the bus; the inverted
-    select runs as one poly line that enters the other two halves. Returns the
-    column centres, the drop's x and the high pad's x.
-    """
-    columns = [left + k * PAIR_PITCH for k in range(3)]
-    gates = [left + (k + 0.5) * PAIR_PITCH for k in range(2)]
-    canvas.diffusion(columns[0] - EDGE, columns[2] + EDGE, N_LOW, N_HIGH)
-    canvas.diffusion(columns[0] - EDGE, columns[2] + EDGE, P_LOW, P_HIGH)
-    for x in columns:
-        through_strap(canvas, x, *column(canvas, x, N_HIGH, P_LOW))
-
-    drop, high = (gates[1], gates[0]) if select_low_at_right else (gates[0], gates[1])
-    bottom, top = N_LOW - GATE_ENDCAP, P_HIGH + GATE_ENDCAP
-    half = GATE_LENGTH / 2
-
-    # Select: nMOS half to a low pad and Via1, pMOS half from a high pad
-    canvas.rect("GatPoly", drop - half, bottom, drop + half, LOW_PAD_Y)
-    canvas.poly_landing(drop, LOW_PAD_Y)
-    canvas.via1_upright(drop, LOW_PAD_Y, area=True, downwards=True)
-    canvas.rect("GatPoly", high - half, HIGH_PAD_Y, high + half, top)
-    canvas.poly_landing(high, HIGH_PAD_Y)
-    canvas.via1_upright(high, BUS_VIA_Y)
-    canvas.rect("Metal1", high - VIA / 2 - VIA_M1_SIDE, HIGH_PAD_Y - CONT / 2 - CONT_M1_END,
-                high + VIA / 2 + VIA_M1_SIDE, BUS_VIA_Y)
-
-    # Inverted select: nMOS half under the high pad, pMOS half over the drop, joined by the line
-    canvas.rect("GatPoly", high - half, bottom, high + half, LINE_HIGH)
-    canvas.rect("GatPoly", drop - half, LINE_LOW, drop + half, top)
-    canvas.rect("GatPoly", min(line_from, *gates) - half, LINE_LOW, max(line_to, *gates) + half, LINE_HIGH)
-    return columns, drop, high
+def m1(canvas, x1, y1, x2, y2):
+    canvas.rect("Metal1", x1, y1, x2, y2)
 
 
-# SELECT INVERTER
-
-def select_inverter(canvas, left, output_at_right, pad_offset):
-    """Supply column and output column around one gate; the gate's pad is high, beside the supply."""
-    supply, output = (left, left + PITCH) if output_at_right else (left + PITCH, left)
-    gate = left + PITCH / 2
-    canvas.diffusion(left - EDGE, left + PITCH + EDGE, N_LOW, N_HIGH)
-    canvas.diffusion(left - EDGE, left + PITCH + EDGE, P_LOW, P_HIGH)
-    canvas.gate(gate, N_LOW - GATE_ENDCAP, P_HIGH + GATE_ENDCAP)
-    supply_straps(canvas, supply, *column(canvas, supply, N_HIGH, P_LOW, p_contacts=SUPPLY_CONTACTS_P))
-    through_strap(canvas, output, *column(canvas, output, N_HIGH, P_LOW))
-
-    pad = gate + pad_offset
-    canvas.poly_landing(pad, HIGH_PAD_Y)
-    canvas.via1_upright(pad, BUS_VIA_Y)
-    canvas.rect("Metal1", pad - VIA / 2 - VIA_M1_SIDE, HIGH_PAD_Y - CONT / 2 - CONT_M1_END,
-                pad + VIA / 2 + VIA_M1_SIDE, BUS_VIA_Y)
-    return output, pad
+def m2_line(canvas, x1, x2, y):
+    """Horizontal Metal2 between two via centres, with an endcap past each."""
+    canvas.rect("Metal2", min(x1, x2) - M2_END, y - HALF_M2, max(x1, x2) + M2_END, y + HALF_M2)
 
 
-def select_line_contact(canvas, x, strap_x):
-    """Poly contact on the inverted-select line, tied by Metal1 to the inverter's output strap."""
-    canvas.poly_landing(x, LINE_Y)
-    canvas.rect("Metal1", min(x, strap_x) - CONT / 2 - CONT_M1_END, LINE_Y - CONT / 2,
-                max(x, strap_x) + CONT / 2 + CONT_M1_END, LINE_Y + CONT / 2)
+def m2_path(canvas, points, start_via=True, end_via=True):
+    """Metal2 of minimum width through the points; an end with a Via1 gets an endcap along its segment."""
+    for k, ((x1, y1), (x2, y2)) in enumerate(zip(points, points[1:])):
+        ends = [HALF_M2, HALF_M2]
+        if k == 0 and start_via:
+            ends[0] = M2_END
+        if k == len(points) - 2 and end_via:
+            ends[1] = M2_END
+        if y1 == y2:
+            (xa, ea), (xb, eb) = sorted([(x1, ends[0]), (x2, ends[1])])
+            canvas.rect("Metal2", xa - ea, y1 - HALF_M2, xb + eb, y1 + HALF_M2)
+        else:
+            (ya, ea), (yb, eb) = sorted([(y1, ends[0]), (y2, ends[1])])
+            canvas.rect("Metal2", x1 - HALF_M2, ya - ea, x1 + HALF_M2, yb + eb)
+
+
+def m2_landing(canvas, x, y):
+    """Metal2 over a Via1 with its endcaps above and below, for a line that leaves sideways."""
+    canvas.rect("Metal2", x - HALF_M2, y - M2_END, x + HALF_M2, y + M2_END)
+
+
+def m2_drop(canvas, x, y1, y2):
+    """Vertical Metal2 between two via centres."""
+    canvas.rect("Metal2", x - HALF_M2, min(y1, y2) - M2_END, x + HALF_M2, max(y1, y2) + M2_END)
+
+
+def via(canvas, x, y):
+    """Via1 with an upright Metal1 landing (endcaps above and below)."""
+    canvas.via1_upright(x, y)
+
+
+def gate(canvas, x, bottom):
+    canvas.gate(x, bottom - GATE_ENDCAP, GATE_TOP)
+
+
+def poly_pad(canvas, x, y, gate_x):
+    """Poly contact at (x, y) with a bar to the gate at gate_x."""
+    canvas.poly_landing(x, y)
+    half = POLY_PAD / 2
+    canvas.rect("GatPoly", min(x, gate_x - GATE_LENGTH / 2), y - half, max(x, gate_x + GATE_LENGTH / 2), y + half)
+
+
+def pad_with_via(canvas, x, y, gate_x, via_y=None, downwards=False, via_x=None, leftwards=False):
+    """Poly contact with a Via1 stacked on it (or just above it), Metal1 stretched up, down or left to the
+    M1.d area."""
+    poly_pad(canvas, x, y, gate_x)
+    via_y = y if via_y is None else via_y
+    via_x = x if via_x is None else via_x
+    canvas.square("Via1", via_x, via_y, VIA)
+    width = VIA + 2 * VIA_M1_SIDE
+    bottom = min(y - CONT / 2 - CONT_M1_END, via_y - VIA / 2 - VIA_M1_END)
+    top = max(y + CONT / 2 + CONT_M1_END, via_y + VIA / 2 + VIA_M1_END)
+    left, right = min(x, via_x) - width / 2, max(x, via_x) + width / 2
+    if leftwards:
+        left = min(left, right - grid_up(tech.rule("M1.d") / (top - bottom)))
+    elif downwards:
+        bottom = min(bottom, top - grid_up(tech.rule("M1.d") / width))
+    else:
+        top = max(top, bottom + grid_up(tech.rule("M1.d") / width))
+    m1(canvas, left, bottom, right, top)
+
+
+def pad_metal1(canvas, x, y):
+    """Metal1 of a bare poly contact: contact width, endcaps above and below."""
+    m1(canvas, x - CONT / 2, y - CONT / 2 - CONT_M1_END, x + CONT / 2, y + CONT / 2 + CONT_M1_END)
+
+
+def arm(canvas, gate_x, x, y):
+    """Poly from a gate to a contact under a neighbour's output strap, with the Metal1 that joins them."""
+    poly_pad(canvas, x, y, gate_x)
+    pad_metal1(canvas, x, y)
+
+
+# LEVEL-ONE STAGE
+
+def level_one(canvas, c, p_row, pad_y, p_contacts_c0, q_rise=None, upright=False, pad_via_shift=0.0):
+    """A level-one stage, gate pad at the left, P stub to the right; returns the gate positions.
+
+    With q_rise = (x, y), Q's Metal2 steps up to y at x and meets its pMOS column there, so that a pin
+    can sit under it beside the stage."""
+    g0, g1 = c["c1"] - PITCH / 2, c["c1"] + PITCH / 2
+    canvas.diffusion(c["c0"] - EDGE, c["c2"] + EDGE, *N_ROW)
+    canvas.diffusion(c["c0"] - EDGE, c["c2"] + EDGE, *p_row)
+    for x in (g0, g1):
+        gate(canvas, x, N_ROW[0])
+    n_ys, p_ys = contact_ys(*N_ROW), contact_ys(*p_row)
+
+    # Q: nMOS at c0, pMOS at c2, joined in Metal2
+    contacts(canvas, c["c0"], n_ys)
+    strap(canvas, c["c0"], below(n_ys[0]), Q1)
+    via(canvas, c["c0"], Q1)
+    contacts(canvas, c["c2"], p_ys)
+    q_end = c["c2"] + VIA_SHIFT
+    q_x, q_y = q_rise or (q_end, Q1)
+    strap(canvas, c["c2"], q_y, above(p_ys[-1]))
+    via(canvas, q_end, q_y)
+    if upright:
+        m2_landing(canvas, c["c0"], Q1)
+    m2_path(canvas, [(c["c0"], Q1), (q_x, Q1), (q_x, q_y), (q_end, q_y)], start_via=not upright)
+
+    # P: nMOS at c2, spare column, top of the pMOS row, pMOS at c0
+    contacts(canvas, c["c2"], n_ys)
+    strap(canvas, c["c2"], STUB[0], above(n_ys[-1]))
+    m1(canvas, c["xv"] - WIRE / 2, JOG[0], c["c2"] + WIRE / 2, JOG[1])
+    strap(canvas, c["xv"], JOG[0], CHANNEL[1])
+    m1(canvas, c["c0"] - WIRE / 2, CHANNEL[0], c["xv"] + WIRE / 2, CHANNEL[1])
+    contacts(canvas, c["c0"], p_contacts_c0)
+    strap(canvas, c["c0"], below(p_contacts_c0[0]), max(CHANNEL[1], above(p_contacts_c0[-1])))
+
+    # Middle node, kept under the Metal1 along the pMOS row
+    middle_p = [y for y in p_ys if above(y) <= CHANNEL[0] - tech.rule("M1.b")]
+    contacts(canvas, c["c1"], n_ys + middle_p)
+    strap(canvas, c["c1"], below(n_ys[0]), above(middle_p[-1]))
+
+    # Gate pad at c0
+    pad_with_via(canvas, c["c0"], pad_y, g0, via_x=c["c0"] + pad_via_shift)
+    return g0, g1
+
+
+def stub_pin(canvas, c2, pin_x):
+    """Metal1 from P's nMOS column to a pin Via1 low in the row."""
+    end = VIA / 2 + VIA_M1_END
+    m1(canvas, min(c2 - WIRE / 2, pin_x - end), STUB[0], max(c2 + WIRE / 2, pin_x + end), STUB[1])
+    canvas.square("Via1", pin_x, PIN_LOW, VIA)
+    m2_line(canvas, pin_x, pin_x, PIN_LOW)
 
 
 def draw(layout):
     canvas = Canvas(layout, "zd_tgmux4_1")
+    pins = []
 
-    # LEVEL ONE AND THE S0 INVERTER
-    s0b, s0_pad = select_inverter(canvas, INV0, True, -0.11)
-    left_contact, right_contact = INV0 - SELECT_CONTACT, s0b + SELECT_CONTACT
-    select_line_contact(canvas, left_contact, s0b)
-    select_line_contact(canvas, right_contact, s0b)
-    a01, a01_drop, a01_high = pair(canvas, L1A, True, L1A + PAIR_PITCH / 2, left_contact)
-    a23, a23_drop, a23_high = pair(canvas, L1B, False, right_contact, L1B + 1.5 * PAIR_PITCH)
+    # LEVEL ONE
+    y_p = [3.15]  # P's pMOS contact under the S0 pad strip
+    y0, y1 = level_one(canvas, L1Y, P_ROW_A01, L1Y_PAD, y_p, (2 * tech.SITE, Q1_RISE))
+    x_p = [2.67, 3.01]
+    x0, x1 = level_one(canvas, L1X, P_ROW_A23, L1X_PAD, x_p, upright=True, pad_via_shift=S0B_SHIFT)
 
-    # LEVEL TWO AND THE S1 INVERTER
-    s1b, s1_pad = select_inverter(canvas, INV1, False, 0.11)
-    level2_contact = s1b - SELECT_CONTACT
-    select_line_contact(canvas, level2_contact, s1b)
-    tree, tree_drop, tree_high = pair(canvas, L2, False, L2 + PAIR_PITCH / 2, level2_contact)
+    # S0b reaches the A23 stage's left pad and, through a poly bar, the A01 stage's right gate
+    canvas.rect("GatPoly", y1 - GATE_LENGTH / 2, L1X_PAD - POLY_PAD / 2, x0, L1X_PAD + POLY_PAD / 2)
+
+    # n01 and n23 taps
+    for c in (L1Y, L1X):
+        via(canvas, c["c1"] - TAP_SHIFT, N23_Y)
+        m1(canvas, c["c1"] - WIRE / 2, 2.50, c["c1"] + WIRE / 2, N23_Y)
+
+    # Data pins: Q on its Metal2, P from a low Metal1 stub
+    stub_pin(canvas, L1Y["c2"], 3 * tech.SITE)
+    stub_pin(canvas, L1X["c2"], 8 * tech.SITE)
+    pins += [("A1", 1, *tech.pin_band(2)), ("A0", 3, *STUB_PIN),
+             ("A2", 6, *tech.pin_band(2)), ("A3", 8, *STUB_PIN)]
+
+    # SELECT INVERTERS
+    c0, sup, c2 = SEL["c0"], SEL["sup"], SEL["c2"]
+    canvas.diffusion(c0 - EDGE, sup + STEP, *SEL_N0)
+    canvas.diffusion(sup - STEP, c2 + EDGE, *SEL_N1)
+    canvas.diffusion(c0 - EDGE, sup + STEP, *SEL_P0)
+    canvas.diffusion(sup - STEP, c2 + EDGE, *SEL_P1)
+    g_s0, g_s1 = c0 + PITCH / 2, sup + PITCH / 2
+    gate(canvas, g_s0, SEL_N0[0])
+    gate(canvas, g_s1, SEL_N1[0])
+
+    n0, p0 = contact_ys(*SEL_N0), contact_ys(*SEL_P0)
+    contacts(canvas, c0, n0 + p0)
+    strap(canvas, c0, below(n0[0]), above(p0[-1]))
+    common_n = contact_ys(SEL_N0[0], SEL_N1[1])
+    contacts(canvas, sup, common_n + [p0[-1]])
+    strap(canvas, sup, 0, above(common_n[-1]))
+    strap(canvas, sup, below(p0[-1]), tech.PITCH)
+    n1, p1 = contact_ys(*SEL_N1), contact_ys(*SEL_P1)
+    contacts(canvas, c2, n1 + p1)
+    strap(canvas, c2, below(n1[0]), above(p1[-1]))
+
+    pad_with_via(canvas, sup - PAD_OFFSET, S0_PAD_Y, g_s0, S0_Y)
+    pad_with_via(canvas, sup + PAD_OFFSET, SEL_S1_PAD, g_s1, downwards=True)
+    via(canvas, c0, S0B_VIA)
+
+    # S0 through a poly bar to the A23 stage's right gate, S1b to level two's left gate
+    canvas.rect("GatPoly", x1 - GATE_LENGTH / 2, JOIN_S0 - GATE_LENGTH / 2, g_s0, JOIN_S0 + GATE_LENGTH / 2)
+    arm(canvas, L2["c1"] - PITCH / 2, c2 + ARM_OFFSET, ARM_S1B)
+
+    # LEVEL TWO
+    c = L2
+    canvas.diffusion(c["c0"] - EDGE, c["c2"] + EDGE, *L2_N)
+    canvas.diffusion(c["c0"] - EDGE, c["c2"] + EDGE, *L2_P)
+    l2g0, l2g1 = c["c1"] - PITCH / 2, c["c1"] + PITCH / 2
+    for x in (l2g0, l2g1):
+        gate(canvas, x, L2_N[0])
+    n_ys, p_ys = contact_ys(*L2_N), contact_ys(*L2_P)
+
+    # n01 (P): nMOS at c0, spare column, top of the pMOS row, pMOS at c2
+    contacts(canvas, c["c0"], n_ys)
+    strap(canvas, c["c0"], below(n_ys[0]), L2_JOG[1])
+    m1(canvas, c["c0"] - WIRE / 2, L2_JOG[0], c["xv"] + WIRE / 2, L2_JOG[1])
+    strap(canvas, c["xv"], L2_JOG[0], CHANNEL[1])
+    m1(canvas, c["xv"] - WIRE / 2, CHANNEL[0], c["c2"] + WIRE / 2, CHANNEL[1])
+    contacts(canvas, c["c2"], p_ys)
+    strap(canvas, c["c2"], below(p_ys[0]), CHANNEL[1])
+    via(canvas, c["xv"], N01_Y)
+
+    # n23 (Q): nMOS at c2, pMOS at c0, joined in Metal2
+    contacts(canvas, c["c2"], n_ys)
+    strap(canvas, c["c2"], below(n_ys[0]), Q2)
+    via(canvas, c["c2"], Q2)
+    contacts(canvas, c["c0"], p_ys)
+    strap(canvas, c["c0"], Q2, above(p_ys[-1]))
+    via(canvas, c["c0"], Q2)
+    via(canvas, c["c0"], N23_Y)
+    m2_line(canvas, c["c0"], c["c2"], Q2)
+
+    # Tree node
+    tree_p = [y for y in p_ys if above(y) <= CHANNEL[0] - tech.rule("M1.b")]
+    contacts(canvas, c["c1"], n_ys + tree_p)
+    strap(canvas, c["c1"], below(n_ys[0]), above(tree_p[-1]))
+    via(canvas, c["c1"], TREE_Y)
+
+    # S1 pad at c2
+    pad_with_via(canvas, c["c2"], L2_PAD, l2g1)
 
     # OUTPUT STAGE
-    # X inverter and inner inverter share the supply column, where the diffusion steps down.
-    canvas.diffusion(OUT - EDGE, OUT_STEP, N_LOW, X_N_HIGH)
-    canvas.diffusion(OUT - EDGE, OUT_STEP, X_P_LOW, P_HIGH)
-    canvas.diffusion(OUT_STEP, OUT_XB + EDGE, N_LOW, XB_N_HIGH)
-    canvas.diffusion(OUT_STEP, OUT_XB + EDGE, XB_P_LOW, P_HIGH)
-    for x in OUT_GATES:
-        canvas.gate(x, N_LOW - GATE_ENDCAP, P_HIGH + GATE_ENDCAP)
-    through_strap(canvas, OUT, *column(canvas, OUT, X_N_HIGH, X_P_LOW))
-    supply_straps(canvas, OUT_STEP, *column(canvas, OUT_STEP, XB_N_HIGH, XB_P_LOW))
-    through_strap(canvas, OUT_XB, *column(canvas, OUT_XB, XB_N_HIGH, XB_P_LOW))
+    c0, sup, c2 = OUT["c0"], OUT["sup"], OUT["c2"]
+    canvas.diffusion(c0 - EDGE, c2 + EDGE, *N_ROW)
+    canvas.diffusion(c0 - EDGE, sup + STEP, *OUT_P_INNER)
+    canvas.diffusion(sup - STEP, c2 + EDGE, *OUT_P_X)
+    g_tree, g_xb = c0 + PITCH / 2, sup + PITCH / 2
+    for x in (g_tree, g_xb):
+        gate(canvas, x, N_ROW[0])
+    n_ys, pi_ys, px_ys = contact_ys(*N_ROW), contact_ys(*OUT_P_INNER), contact_ys(*OUT_P_X)
+    contacts(canvas, c0, n_ys + pi_ys)
+    strap(canvas, c0, below(n_ys[0]), above(pi_ys[-1]))
+    contacts(canvas, sup, n_ys + pi_ys)
+    strap(canvas, sup, 0, above(n_ys[-1]))
+    strap(canvas, sup, below(pi_ys[0]), tech.PITCH)
+    contacts(canvas, c2, n_ys + px_ys)
+    strap(canvas, c2, below(n_ys[0]), above(px_ys[-1]))
 
-    # Inner node to the output gate, pad high and left-aligned on its contact
-    xb_pad = OUT + 0.08 + tech.rule("M1.b") + CONT / 2
-    xb_y = 1.94
-    canvas.poly_landing(xb_pad, xb_y)
-    canvas.rect("Metal1", xb_pad - CONT / 2, xb_y - CONT / 2 - CONT_M1_END, xb_pad + CONT / 2,
-                xb_y + CONT / 2 + CONT_M1_END)
-    canvas.rect("Metal1", xb_pad - CONT / 2, xb_y - CONT / 2, OUT_XB, xb_y + CONT / 2)
+    pad_with_via(canvas, sup - PAD_OFFSET, OUT_TREE_PAD, g_tree)
+    poly_pad(canvas, sup + PAD_OFFSET, OUT_XB_PAD, g_xb)
+    pad_metal1(canvas, sup + PAD_OFFSET, OUT_XB_PAD)
+    m1(canvas, c0 - WIRE / 2, OUT_XB_PAD - CONT / 2, sup + PAD_OFFSET + CONT / 2, OUT_XB_PAD + CONT / 2)
 
-    # Tree node to the inner inverter's gate, pad low and clear of the inner node's strap
-    tree_pad = OUT_XB - 0.08 - tech.rule("M1.b") - VIA / 2 - VIA_M1_SIDE
-    tree_y = 1.44
-    canvas.poly_landing(tree_pad, tree_y)
-    canvas.via1_upright(tree_pad, tree_y, area=True, downwards=True)
+    x_pin = 17 * tech.SITE
+    via(canvas, x_pin, X_VIA)
+    m1(canvas, c2 - WIRE / 2, X_VIA - VIA / 2 - VIA_M1_END, x_pin, X_VIA + VIA / 2 + VIA_M1_END)
 
     # METAL2 NETS
-    metal2_line(canvas, a01_high, a23_high, BUS)
-    metal2_drop(canvas, a01_drop, LOW_PAD_Y, BUS_VIA_Y)
-    metal2_drop(canvas, a23_drop, LOW_PAD_Y, BUS_VIA_Y)
-    metal2_line(canvas, tree_drop, s1_pad, BUS)
-    metal2_drop(canvas, tree_drop, LOW_PAD_Y, BUS_VIA_Y)
+    s0_pin = tech.SITE
+    m2_path(canvas, [(L1Y["c0"], L1Y_PAD), (s0_pin, L1Y_PAD), (s0_pin, S0_Y), (SEL["sup"] - PAD_OFFSET, S0_Y)])
+    m2_line(canvas, L1X["c0"] + S0B_SHIFT, SEL["c0"], S0B_Y)
+    canvas.rect("Metal2", SEL["c0"] - HALF_M2, S0B_VIA - M2_END, SEL["c0"] + HALF_M2, S0B_Y)
+    n01_jog = 4 * tech.SITE
+    m2_line(canvas, L1Y["c1"] - TAP_SHIFT, n01_jog, N23_Y)
+    canvas.rect("Metal2", n01_jog - HALF_M2, N23_Y - HALF_M2, n01_jog + HALF_M2, N01_Y + HALF_M2)
+    m2_line(canvas, n01_jog, L2["xv"], N01_Y)
+    m2_line(canvas, L1X["c1"] - TAP_SHIFT, L2["c0"], N23_Y)
+    m2_line(canvas, SEL["sup"] + PAD_OFFSET, L2["c2"], S1_Y)
+    m2_line(canvas, L2["c1"], OUT["sup"] - PAD_OFFSET, TREE_Y)
+    m2_drop(canvas, OUT["sup"] - PAD_OFFSET, OUT_TREE_PAD, TREE_Y)
 
-    n01, n23 = a01[1], a23[1]
-    for x, y in ((n01, sum(N01_LINE) / 2), (tree[2], sum(N01_LINE) / 2),
-                 (n23, sum(N23_LINE) / 2), (tree[0], sum(N23_LINE) / 2),
-                 (tree[1], sum(TREE_LINE) / 2)):
-        canvas.via1_upright(x, y)
-    metal2_line(canvas, n01, tree[2], N01_LINE)
-    metal2_line(canvas, n23, tree[0], N23_LINE)
-    metal2_line(canvas, tree[1], tree_pad, TREE_LINE)
-    metal2_drop(canvas, tree_pad, sum(TREE_LINE) / 2, tree_y)
-
-    # PINS
-    pins = []
-    for port, strap_x, track in (("A0", a01[0], 1), ("A1", a01[2], 4), ("A3", a23[0], 8), ("A2", a23[2], 11)):
-        pin_x = tech.pin_x(track, SITES)
-        canvas.square("Via1", pin_x, DATA_VIA_Y, VIA)
-        canvas.rect("Metal1", min(pin_x - VIA / 2 - VIA_M1_SIDE, strap_x - 0.08), DATA_VIA_Y - VIA / 2 - VIA_M1_END,
-                    max(pin_x + VIA / 2 + VIA_M1_SIDE, strap_x + 0.08), DATA_VIA_Y + VIA / 2 + VIA_M1_END)
-        pins.append((port, track, *DATA_PIN))
-
-    x_pin = tech.pin_x(12, SITES)
-    canvas.square("Via1", x_pin, OUTPUT_VIA_Y, VIA)
-    canvas.rect("Metal1", x_pin - VIA / 2 - VIA_M1_SIDE, OUTPUT_VIA_Y - VIA / 2 - VIA_M1_END,
-                OUT + 0.08, OUTPUT_VIA_Y + VIA / 2 + VIA_M1_END)
-    pins += [("S0", 6, *MIDDLE_PIN), ("X", 12, *MIDDLE_PIN), ("S1", 21, *MIDDLE_PIN)]
+    pins += [("S0", 1, *tech.pin_band(5)), ("S1", 11, *tech.pin_band(4)), ("X", 17, *tech.pin_band(4))]
     return canvas, SITES, pins
