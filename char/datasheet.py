@@ -119,28 +119,48 @@ def summary(rows):
     return lines
 
 
-GOAL = 0.05  # pin capacitance and P2 delay against the same-drive kit cell
+GOAL = 0.05  # pin capacitance and delay may lie this far above the same-drive kit cell
 
 
 def deviation(ours, theirs):
     return ours / theirs - 1
 
 
+def goal_misses(mine, kit):
+    """What lies above its one-sided goal beside the same-drive kit cell: pins and delays more than 5 % above
+    the kit cell's (delays at P1, P2 and P3), energy per transition at P2 and mean leakage above it."""
+    pins = []
+    for pin in mine.data["inputs"]:
+        value = deviation(mine.capacitance(pin), kit.capacitance(pin))
+        if value > GOAL:
+            pins.append(f"{pin} {signed(value)}")
+
+    delays = []
+    for pin, output, edge in mine.arcs():
+        for position in POINTS:
+            value = deviation(mine.timing(pin, output, edge, "delay", position),
+                              kit.timing(pin, output, edge, "delay", position))
+            if value > GOAL:
+                delays.append(f"{pin} to {output} {edge} at {position[0]} {signed(value)}")
+
+    # Energy and leakage are compared as the tables state them, to 0.01 fJ and 0.1 pW.
+    energies = []
+    for pin, output in sorted({(pin, output) for pin, output, _ in mine.arcs()}):
+        ours, theirs = (round(figures.energy(pin, output) * 1000, 2) for figures in (mine, kit))
+        if ours > theirs:
+            energies.append(f"{pin} {ours:.2f} fJ against {theirs:.2f} fJ")
+
+    leak, kit_leak = (round(mean(figures.leakage()), 1) for figures in (mine, kit))
+    leakage = [f"{leak:.1f} pW against {kit_leak:.1f} pW"] if leak > kit_leak else []
+    return pins, delays, energies, leakage
+
+
 def goal_rows(rows):
-    """Every input pin and every arc edge at P2 beside the same-drive kit cell; the ones past 5 % are named."""
-    lines = ["| slice | kit cell | corner | pins past 5 % | arcs past 5 % at P2 | worst pin | worst arc |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| slice | kit cell | corner | pins above +5 % | delays above +5 % | energy per transition above the kit's "
+             "| leakage above the kit's |", "|---|---|---|---|---|---|---|"]
     for corner, mine, kit in rows:
-        pins = [(deviation(mine.capacitance(pin), kit.capacitance(pin)), pin) for pin in mine.data["inputs"]]
-        arcs = [(deviation(mine.timing(*arc, "delay", POINTS[1]), kit.timing(*arc, "delay", POINTS[1])),
-                 f"{arc[0]} to {arc[1]} {arc[2]}") for arc in mine.arcs()]
-        past_pins = [f"{name} {signed(value)}" for value, name in pins if abs(value) > GOAL]
-        past_arcs = [f"{name} {signed(value)}" for value, name in arcs if abs(value) > GOAL]
-        worst_pin = max(pins, key=lambda pair: (abs(pair[0]), pair[1]))
-        worst_arc = max(arcs, key=lambda pair: (abs(pair[0]), pair[1]))
-        lines.append(f"| {mine.name} | {kit.name} | {corner} | {', '.join(past_pins) or 'none'} | "
-                     f"{', '.join(past_arcs) or 'none'} | {worst_pin[1]} {signed(worst_pin[0])} | "
-                     f"{worst_arc[1]} {signed(worst_arc[0])} |")
+        cells_text = [", ".join(items) or "none" for items in goal_misses(mine, kit)]
+        lines.append(f"| {mine.name} | {kit.name} | {corner} | {' | '.join(cells_text)} |")
     return lines
 
 
@@ -255,8 +275,9 @@ def generate(runs):
     lines = [BEGIN, "", "Figures were made by these characterisation runs:", "", *runs_named(used), "",
              "Slice against kit cell, both from our bench (slice over kit, less one, means over pins and arcs):", "",
              *summary(summary_rows), "",
-             "Each input pin's capacitance and each arc edge's delay at P2 against the same-drive kit cell, "
-             "with the goal of 5 %:", "", *goal_rows(goal_table_rows),
+             "Against the same-drive kit cell, each input pin's capacitance and each arc edge's delay at P1, P2 and "
+             "P3 may lie at most 5 % above the kit cell's, and the energy per transition at P2 and the mean leakage "
+             "at most at the kit cell's. Only what lies above its goal is named:", "", *goal_rows(goal_table_rows),
              *body, "", END]
     return "\n".join(lines) + "\n"
 

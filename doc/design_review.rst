@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, and the findings below carry the review's IDs (DR1 to DR11). A second review of the plan added the cases S1 to S6, and a review of the changes for the central set, the block, the column and the deck core added DR12 to DR16. Each row gives the failing case, its severity, the fix that the plan takes, and the test or run that covers it. Where the part is not built yet, the row names its line in ``signoff/pending``.
+The plan was reviewed once before any design work, and the findings below carry the review's IDs (DR1 to DR11). A second review of the plan added the cases S1 to S6, a review of the changes for the central set, the block, the column and the deck core added DR12 to DR16, and a review of the changes for the tree select, rules a and d and the dense block added DR17 to DR21. Each row gives the failing case, its severity, the fix that the plan takes, and the test or run that covers it. Where the part is not built yet, the row names its line in ``signoff/pending``.
 
 First review
 ------------
@@ -64,7 +64,7 @@ First review
      - Pins at 0.24 + k 0.48 um miss the tech LEF's Metal2 tracks, and slice Metal2 near the rails clashes with the power grid's 2.2 x 0.44 um Metal2 pads (Mn.e).
      - blocks
      - Pins at k 0.48 um with 1 <= k <= n - 1, and no Metal2 within 0.46 um of a rail centre line.
-     - ``zonedeck/template.py`` with the cases ``pin_off_track`` (5 nm off), ``m2_near_vss`` and ``m2_near_vdd`` (0.455 um from the rail centre) and ``pin_track_zero`` and ``pin_track_n`` in ``tests/test_template.py``. The routed block's DRC is not built yet: ``plan:block``.
+     - ``zonedeck/template.py`` with the cases ``pin_off_track`` (5 nm off), ``m2_near_vss`` and ``m2_near_vdd`` (0.455 um from the rail centre) and ``pin_track_zero`` and ``pin_track_n`` in ``tests/test_template.py``. The routed block's DRC is signoff's routed check (DR13).
    * - DR11
      - An enumeration bound of 6 sends zd_npmux4_1 to z3 alone, so the two engines are never compared on the only slice with a restorer loop.
      - wrong result
@@ -99,7 +99,7 @@ These cases were found by reading the plan. Every one of them held for the plan 
    * - S4
      - Select-to-output arcs of both tree selects are measured with ideal sources on the data pins, so the data driver's resistance (about 22 ps for 4 kohm and 8 fF) is never in the Liberty.
      - Select arcs hold the data pins through the weakest driver the datasheet allows, and the datasheet states it. Where signoff's arcs check cannot do the same, a row starting with 'tool:' stays open.
-     - zd_tgmux4_1: its Liberty keeps the select arcs as signoff's arcs check re-simulates them (ideal sources), and ``python -m char.select_driver`` gives the extra delay with every data pin held by sg13g2_inv_1 at the middle grid point at both corners, in ``doc/datasheet.md``. The extra is 12.5 ps to 62.8 ps, within 0.87 to 1.07 times ln 2 R_drive C_node, and ``tests/test_select_driver.py`` holds it within 0.6 to 1.6 times the estimate. The 'tool:' row and zd_npmux4_1's bench are ``plan:characterisation:select_driver``.
+     - zd_tgmux4_1: its Liberty keeps the select arcs as signoff's arcs check re-simulates them (ideal sources), and ``python -m char.select_driver`` gives the extra delay with every data pin held by sg13g2_inv_1 at the middle grid point at both corners, in ``doc/datasheet.md``. In the run that ``doc/datasheet.md`` names, the extra is 10.8 ps to 48.3 ps, within 0.68 to 1.09 times ln 2 R_drive C_node, and ``tests/test_select_driver.py`` holds it within 0.6 to 1.6 times the estimate. The 'tool:' row and zd_npmux4_1's bench are ``plan:characterisation:select_driver``.
    * - S5
      - The deck cannot be told that select ports are complementary or one-hot, so correct shared-select cells fail rule c and rule b at the users.
      - Deck settings declare complementary and one-hot input ports. Both engines judge only vectors that meet the declarations, and the report prints them.
@@ -145,4 +145,42 @@ Review of the changes for the central set
      - Short pins alone cannot bring the input capacitance within 5 % of the kit cell's, and the pins cannot move apart at the kit's width.
      - costly
      - Short pins staggered in y, one staggered pin measured before the rest are redrawn, and a miss kept on the pending list with its figures.
-     - One staggered pin was measured first (zd_inv_2's A at 1.11 um to 1.83 um, Y at 1.95 um to 2.67 um): 6.05 fF against sg13g2_inv_2's 5.98 fF at typical, from 6.65 fF with full-height pins. The same-bench pin capacitance of all six central slices beside their kit cells is in ``doc/datasheet.md``, from the run it names. zd_inv_2, zd_nand4_1 and zd_buf_2 are within 3.3 %. The misses are ``plan:pins:zd_nor4_1:capacitance``, ``plan:pins:zd_aoi22_1:capacitance`` (both below the kit cell) and ``plan:pins:zd_tgmux4_1:capacitance``.
+     - One staggered pin was measured first (zd_inv_2's A at 1.11 um to 1.83 um, Y at 1.95 um to 2.67 um): 6.05 fF against sg13g2_inv_2's 5.98 fF at typical, from 6.65 fF with full-height pins. The same-bench pin capacitance of all six central slices beside their kit cells is in ``doc/datasheet.md``, from the run it names. The goal is one-sided, and only zd_tgmux4_1's data pins, which drive pass-gate channels, lie more than 5 % above the kit cell's: ``plan:pins:zd_tgmux4_1:capacitance``.
+
+Review of the changes for the tree select, rules a and d, and the dense block
+-----------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR17
+     - The chain lock has three corners but the switch table only tt and ss, so the estimates at ff come out 27 % to 47 % high and no chain agrees there.
+     - blocks
+     - The switch bench runs at every corner of the chain lock, and ``zonedeck/data/switch.csv`` has a row set for each.
+     - Not built yet: ``plan:bench:switch``, ``plan:bench:chain``.
+   * - DR18
+     - R_eq from one switch's step response, the single-pole factor 0.69 and t_buf of a sharp-edged buffer make a 16-stage rise 22 % fast at tt and 24 % at ss, outside the locked 20 % tolerance.
+     - blocks
+     - R_eq per edge at mid-swing, the driver's resistance as the first term of the sum, t_buf of a buffer fed by a chain end, and six chains a corner.
+     - Not built yet: ``plan:bench:chain``, ``plan:deck:rule_d``.
+   * - DR19
+     - A pass-VOH bench of a bare sg13_lv_nmos instantiates none of the configuration's cells, and signoff stops with an error.
+     - blocks
+     - The pass switch drives sg13g2_inv_1, which also gives rule a's static current in the same run.
+     - Not built yet: ``plan:bench:passvoh``.
+   * - DR20
+     - The floorplan hook stops when no zd_ instance exists, so the kit twin of the block cannot run, and without dont_touch the flow strips the twin's buffers and resizes its kit cells.
+     - blocks
+     - The generator writes the list of swapped instances, the hook sets dont_touch on it in both builds and fails only on an empty list, and each routed netlist is checked for every listed instance.
+     - Not built yet: ``plan:block:generated``, ``plan:block:kit_twin``. Today's block keeps the hook of DR13.
+   * - DR21
+     - chain16_buf buffered every round(m_opt) leaves a short last segment, so dropping the last pair gives a segment that rule d passes and the fault escapes.
+     - wrong result
+     - The fault drops an interior pair that joins two full segments, and a test drops every interior pair and holds the joined segment above n_max at tt and ss.
+     - Not built yet: ``plan:fault:chain16_buffer_dropped``.

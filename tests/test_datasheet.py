@@ -48,36 +48,79 @@ def test_runs_are_named_once_each():
 
 # GOAL TABLE
 
-def fake(name, capacitances, delays, output="Y"):
-    """A bench result with one arc per pin to the output, the P2 delay of each edge given, and the pin capacitances."""
-    table = lambda value: [[value] * 5 for _ in range(5)]
-    arcs = {f"{pin}-{output}": {"rise": {"delay": table(rise)}, "fall": {"delay": table(fall)}}
-            for pin, (rise, fall) in delays.items()}
+def fake(name, capacitances, delays, output="Y", energy=0.01, leakage=100.0, p1=None):
+    """A bench result with one arc per pin to the output: each edge's delay over the whole grid (or, with p1,
+    a different delay at P1 only), one internal energy in pJ everywhere, the pin capacitances in pF and one
+    leakage state in pW."""
+    def table(value, first=None):
+        rows = [[value] * 5 for _ in range(5)]
+        if first is not None:
+            rows[0][0] = first
+        return rows
+    arcs = {f"{pin}-{output}": {edge: {"delay": table(value, (p1 or {}).get((pin, edge))), "energy": table(energy)}
+                                for edge, value in zip(("rise", "fall"), pair)}
+            for pin, pair in delays.items()}
     return datasheet.Figures({"cell": name, "inputs": list(capacitances), "arcs": arcs, "functions": {output: ""},
-                              "pins": {pin: {"capacitance": value} for pin, value in capacitances.items()}},
-                             datasheet.BENCH)
+                              "pins": {pin: {"capacitance": value} for pin, value in capacitances.items()},
+                              "leakage": [{"value_pw": leakage}]}, datasheet.BENCH)
 
 
 def goal_line(mine, kit):
     return datasheet.goal_rows([("typ_1p20V_25C", mine, kit)])[2]
 
 
-def test_goal_just_past_five_percent_is_named():
-    kit = fake("kit", {"A": 1.0}, {"A": (0.1, 0.1)})
+KIT = fake("kit", {"A": 1.0}, {"A": (0.1, 0.1)})
+
+
+def test_goal_inside_every_limit_names_nothing():
     inside = fake("ours", {"A": 1.049}, {"A": (0.1049, 0.0951)})
-    past = fake("ours", {"A": 1.051}, {"A": (0.1, 0.0949)})
-    assert "| none | none |" in goal_line(inside, kit)
-    line = goal_line(past, kit)
-    assert "| A +5.1 % |" in line and "A to Y fall -5.1 %" in line
+    assert goal_line(inside, KIT) == "| ours | kit | typ_1p20V_25C | none | none | none | none |"
+
+
+def test_goal_just_past_five_percent_is_named():
+    past = fake("ours", {"A": 1.051}, {"A": (0.1051, 0.1)})
+    line = goal_line(past, KIT)
+    assert "| A +5.1 % |" in line
+    assert "A to Y rise at P1 +5.1 %, A to Y rise at P2 +5.1 %, A to Y rise at P3 +5.1 %" in line
+    assert "fall" not in line
+
+
+def test_lighter_pins_and_faster_arcs_are_no_miss():
+    lighter = fake("ours", {"A": 0.5}, {"A": (0.05, 0.07)})
+    assert goal_line(lighter, KIT) == "| ours | kit | typ_1p20V_25C | none | none | none | none |"
+
+
+def test_delay_is_judged_at_every_point_of_the_datasheet():
+    slow_at_p1 = fake("ours", {"A": 1.0}, {"A": (0.1, 0.1)}, p1={("A", "fall"): 0.106})
+    line = goal_line(slow_at_p1, KIT)
+    assert "A to Y fall at P1 +6.0 %" in line and "P2" not in line and "P3" not in line
+
+
+def test_energy_and_leakage_just_above_the_kit_are_named():
+    equal = fake("ours", {"A": 1.0}, {"A": (0.1, 0.1)}, energy=0.010004, leakage=100.04)
+    assert goal_line(equal, KIT).endswith("| none | none |")
+    above = fake("ours", {"A": 1.0}, {"A": (0.1, 0.1)}, energy=0.0101, leakage=100.1)
+    assert goal_line(above, KIT).endswith("| A 10.10 fJ against 10.00 fJ | 100.1 pW against 100.0 pW |")
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_pin_and_arc_in_either_order(order):
-    pins = list({"A": 1.02, "B": 0.90}.items())[::order]
-    delays = list({"A": (0.101, 0.1), "B": (0.1, 0.108)}.items())[::order]
+def test_every_pin_past_the_goal_is_named_in_either_order(order):
+    pins = list({"A": 1.08, "B": 1.06}.items())[::order]
     kit = fake("kit", {"A": 1.0, "B": 1.0}, {"A": (0.1, 0.1), "B": (0.1, 0.1)})
-    line = goal_line(fake("ours", dict(pins), dict(delays)), kit)
-    assert "| B -10.0 % |" in line and "| B to Y fall +8.0 % |" in line
+    line = goal_line(fake("ours", dict(pins), {"A": (0.1, 0.1), "B": (0.1, 0.1)}), kit)
+    assert "A +8.0 %" in line and "B +6.0 %" in line
+
+
+def test_garbled_characterisation_fails(tmp_path, capsys):
+    page = tmp_path / "datasheet.md"
+    page.write_text(f"# Datasheet\n\n{datasheet.BEGIN}\n{datasheet.END}\n")
+    for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
+        folder = tmp_path / "runs" / corner
+        folder.mkdir(parents=True)
+        for name in ("zd_inv_2", "sg13g2_inv_2", "sg13g2_inv_1"):
+            (folder / f"{name}.json").write_text('{"cell": "' + name + '"}')
+    assert datasheet.main(["--datasheet", str(page), "--runs", str(tmp_path / "runs")]) == 1
+    assert "char.datasheet" in capsys.readouterr().err
 
 
 def test_select_driver_part_without_a_bench_fails(tmp_path):
@@ -97,7 +140,7 @@ def test_cell_with_another_output_name_is_compared_at_its_own_output():
     buffer = fake("buffer", {"A": 1.0}, {"A": (0.2, 0.3)}, output="X")
     inverter = fake("inverter", {"A": 1.0}, {"A": (0.1, 0.4)})
     assert inverter.timing("A", "X", "rise", "delay", datasheet.POINTS[1]) == 0.1
-    assert "A to X rise +100.0 %" in goal_line(buffer, inverter)
+    assert "A to X rise at P2 +100.0 %" in goal_line(buffer, inverter)
 
 
 def test_cell_with_two_other_outputs_fails():

@@ -252,13 +252,23 @@ def test_input_with_gate_and_diffusion_gets_both(built, tmp_path):
 
 
 def test_tgmux_data_pins_carry_their_diffusion(built):
-    # A0: the outer column of its pass-gate pair, from the diffusion edge to the gate, on both rows
-    width = devices.CONT / 2 + 0.07 + mux.PAIR_PITCH / 2 - devices.GATE_LENGTH / 2  # 0.455
-    hand = width * ((mux.N_HIGH - mux.N_LOW) + (mux.P_HIGH - mux.P_LOW))
-    assert hand == pytest.approx(0.455 * 1.58, rel=1e-9)  # 0.7189
+    # Each data net holds one outer column of a level-one stage in each row: at c0 from the diffusion edge
+    # to the gate beside it, at c2 from the gate to the diffusion edge
+    def outer(stage):
+        left = stage["c1"] - mux.PITCH / 2 - devices.GATE_LENGTH / 2 - (stage["c0"] - mux.EDGE)
+        right = stage["c2"] + mux.EDGE - (stage["c1"] + mux.PITCH / 2 + devices.GATE_LENGTH / 2)
+        return left, right
+
+    n = mux.N_ROW[1] - mux.N_ROW[0]
+    p01, p23 = (row[1] - row[0] for row in (mux.P_ROW_A01, mux.P_ROW_A23))
+    (y_left, y_right), (x_left, x_right) = outer(mux.L1Y), outer(mux.L1X)
+    hand = {"A0": y_right * n + y_left * p01, "A1": y_left * n + y_right * p01,
+            "A2": x_left * n + x_right * p23, "A3": x_right * n + x_left * p23}
+    assert hand == pytest.approx({"A0": 0.51 * 0.74 + 0.54 * 0.98, "A1": 0.54 * 0.74 + 0.51 * 0.98,
+                                  "A2": 0.34 * 0.74 + 0.51 * 1.12, "A3": 0.51 * 0.74 + 0.34 * 1.12}, rel=1e-9)
     _, pins, _ = parse(lef_text(built["zd_tgmux4_1"], "zd_tgmux4_1"))
-    for port in ("A0", "A1", "A2", "A3"):
-        assert f"ANTENNADIFFAREA {lef.area_text(hand)} LAYER Metal2 ;" in pins[port][0]
+    for port, area in hand.items():
+        assert f"ANTENNADIFFAREA {lef.area_text(area)} LAYER Metal2 ;" in pins[port][0]
         assert not any(line.startswith(("ANTENNAGATEAREA", "ANTENNAMODEL")) for line in pins[port][0])
     for port in ("S0", "S1"):
         assert any(line.startswith("ANTENNAGATEAREA") for line in pins[port][0])

@@ -11,7 +11,7 @@ Each slice is a row cell on the kit's CoreSite (3.78 um high, a whole number of 
 | zd_nor4_1 | Y = !(A \| B \| C \| D) | 2.88 um (6 sites) | sg13g2_nor4_1 |
 | zd_aoi22_1 | Y = !((A1 & A2) \| (B1 & B2)) | 2.88 um (6 sites) | sg13g2_a22oi_1 |
 | zd_buf_2 | X = A | 2.40 um (5 sites) | sg13g2_buf_2 (and sg13g2_inv_1) |
-| zd_tgmux4_1 | X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0), transmission-gate tree | 10.56 um (22 sites) | sg13g2_mux4_1 |
+| zd_tgmux4_1 | X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0), transmission-gate tree | 8.64 um (18 sites) | sg13g2_mux4_1 |
 
 These are the six central slices of the plan. They are characterised at typ_1p20V_25C and slow_1p08V_125C by our own ngspice runs, and `doc/datasheet.md` sets them beside the kit's cells.
 

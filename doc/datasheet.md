@@ -19,14 +19,16 @@ The slice figures in the last column are signoff's `CELL.area_um2`, from `signof
 | sg13g2_a22oi_1 | 2.88 | 6 | 10.886 | | |
 | zd_buf_2 | 2.40 | 5 | 9.072 | 10.887 | 9.072 |
 | sg13g2_buf_2 | 2.40 | 5 | 9.072 | | |
-| zd_tgmux4_1 | 10.56 | 22 | 39.917 | 39.917 | 39.917 |
+| zd_tgmux4_1 | 8.64 | 18 | 32.659 | 39.917 | 32.659 |
 | sg13g2_mux4_1 | 10.08 | 21 | 38.102 | | |
 
-Five slices come out at their kit cell's width, one site inside their area bar. zd_tgmux4_1 is 22 sites wide, exactly its bar and one site wider than sg13g2_mux4_1, where the plan aimed at 16 sites. Each transmission gate has its nMOS and pMOS halves on split gates with complementary selects, so every pair of gates needs a poly pad with a Via1 landing between two full-height straps, and that needs a pitch of 0.74 um instead of the contacted 0.51 um. The inverted selects run as poly lines, and each select inverter needs a 0.78 um break beside it for the poly contact that ties its output to that line. With three such breaks, two pass-gate pairs at level one and one at level two, the slice takes 22 sites. Moving the S0 inverter to the outer end of the level-one pairs would drop one break (0.27 um), and the pass-gate pitch could shrink to 0.73 um (0.06 um in all), which together is still not a whole site. A narrower tree needs another arrangement of the split gates, which is left open.
+Five slices come out at their kit cell's width, one site inside their area bar. zd_tgmux4_1 is 18 sites wide, three sites narrower than sg13g2_mux4_1, but two sites over the aim of 16 sites, and `signoff/pending` keeps the row `plan:area:zd_tgmux4_1` for it.
+
+The tree select is drawn with straight select poly. Each of its three two-input stages has the columns data | gate | middle | gate | data, and the nMOS and pMOS of one transmission gate sit on different gates, so each data net has its nMOS at one outer column and its pMOS at the other. The two data nets of a stage must cross each other and the middle node's strap. With two metal layers that takes a third vertical path beside the middle node: one data net (Q) crosses in Metal2, and the other (P) runs in Metal1 from its nMOS column to a spare column between the middle and the outer column, up that column and along the top of the pMOS row to its pMOS column. Ten gate columns at the contacted pitch of 0.51 um with four diffusion breaks of 0.51 um span 7.14 um between the outer contact columns, which with the diffusion ends and 0.105 um to each cell edge is 7.65 um, the 16 sites of the plan. The spare columns add 0.17 um to each level-one stage (0.34 um on each side of a Metal1 line, M1.b) and 0.22 um to level two, whose spare column also holds n01's Via1 (0.365 um on each side of a Via1 landing). The A01 stage keeps 0.71 um instead of 0.51 um between its left and middle columns, so that n01's Via1 on the middle node stays Mn.b away from the S0 pin on track 1. The columns then span 7.90 um, and the cell needs 8.41 um, which rounds up to 18 sites.
 
 ## Pins
 
-Pins are 0.72 um to 0.74 um long, each holding two Via2 landings on neighbouring Metal3 tracks (y = 0.42 j). Pins on neighbouring tracks, and an input beside the output, do not overlap in y. Every output joins its nMOS and pMOS drains in Metal1, so the output pin needs no more length than its access.
+Pins are 0.72 um to 0.95 um long, each holding two Via2 landings on neighbouring Metal3 tracks (y = 0.42 j). Pins on neighbouring tracks, and an input beside the output, do not overlap in y. Every output joins its nMOS and pMOS drains in Metal1, so the output pin needs no more length than its access.
 
 | slice | pin | direction | Metal2 track k | x (um) | y (um) |
 |---|---|---|---|---|---|
@@ -49,21 +51,21 @@ Pins are 0.72 um to 0.74 um long, each holding two Via2 landings on neighbouring
 | zd_aoi22_1 | B2 | input | 5 | 2.40 | 1.11 to 1.83 |
 | zd_buf_2 | A | input | 2 | 0.96 | 1.53 to 2.25 |
 | zd_buf_2 | X | output | 3 | 1.44 | 0.69 to 1.41 |
-| zd_tgmux4_1 | A0 | input | 1 | 0.48 | 0.67 to 1.41 |
-| zd_tgmux4_1 | A1 | input | 4 | 1.92 | 0.67 to 1.41 |
-| zd_tgmux4_1 | S0 | input | 6 | 2.88 | 1.53 to 2.25 |
-| zd_tgmux4_1 | A3 | input | 8 | 3.84 | 0.67 to 1.41 |
-| zd_tgmux4_1 | A2 | input | 11 | 5.28 | 0.67 to 1.41 |
-| zd_tgmux4_1 | X | output | 12 | 5.76 | 1.53 to 2.25 |
-| zd_tgmux4_1 | S1 | input | 21 | 10.08 | 1.53 to 2.25 |
+| zd_tgmux4_1 | A1 | input | 1 | 0.48 | 0.69 to 1.41 |
+| zd_tgmux4_1 | S0 | input | 1 | 0.48 | 1.95 to 2.67 |
+| zd_tgmux4_1 | A0 | input | 3 | 1.44 | 0.46 to 1.41 |
+| zd_tgmux4_1 | A2 | input | 6 | 2.88 | 0.69 to 1.41 |
+| zd_tgmux4_1 | A3 | input | 8 | 3.84 | 0.46 to 1.41 |
+| zd_tgmux4_1 | S1 | input | 11 | 5.28 | 1.53 to 2.25 |
+| zd_tgmux4_1 | X | output | 17 | 8.16 | 1.53 to 2.25 |
 
 In zd_nand4_1 input A drives the nMOS next to the output and D the one next to VSS. In zd_nor4_1 A drives the pMOS at the VDD end of the stack and D the one next to the output, as in sg13g2_nor4_1, so that each arc is set beside the same stack position. In zd_aoi22_1, A1 and B1 drive the nMOS next to the output.
 
-zd_tgmux4_1 carries more Metal2 than its pins. The select S0 reaches its four pass gates through a Metal2 bus at y = 2.15 um to 2.35 um with drops to the nMOS halves, and S1 has a bus of its own. The inner nodes n01 and n23 run to level two at y = 3.03 um and 2.62 um, and the tree node runs to the output stage at y = 0.60 um. The LEF lists all of it as obstruction. The data pins sit below these wires and the select and output pins between them.
+zd_tgmux4_1 carries more Metal2 than its pins. Each level-one stage joins its Q data net across the stage at y = 1.45 um (the A01 stage steps up to 1.72 um past the A1 pin), and level two joins n23 at y = 1.085 um. s0b runs from its inverter to the A23 stage's gate pad at y = 1.95 um, S0 from its pin to the select inverter at 2.36 um, n23 to level two at 2.77 um, n01 at 2.77 um and then 3.19 um, S1 from its inverter to level two's gate pad at 1.72 um, and the tree node to the output stage at 2.36 um. The LEF lists all of it as obstruction. Two pins share track 1: A1 sits low, under its stage's Q line, and S0 above it. The P data nets A0 and A3 reach their pins through Metal1 low in the nMOS row, and their pins start at 0.46 um, so that the Via1 lies below both Via2 landings.
 
 ### Antenna figures of the tree select's data pins
 
-The data pins A0 to A3 of zd_tgmux4_1 drive transistor channels and no gate. `layout/lef.py` writes an input's gate area from the schematic where it drives gates, and the diffusion area on its net, traced from its Metal2 label in the layout, where it reaches diffusion. A0 to A3 therefore carry `ANTENNADIFFAREA 0.7189` (the pass gates' source and drain on each pin, 0.455 um by 0.60 um plus 0.98 um) and no `ANTENNAGATEAREA`. The router's antenna check then sees a diode on the pin, which is what the layout has, and no gate oxide on it. An input that reaches neither a gate nor diffusion is refused. `tests/test_lef.py` checks the figure against the hand calculation and the refusal.
+The data pins A0 to A3 of zd_tgmux4_1 drive transistor channels and no gate. `layout/lef.py` writes an input's gate area from the schematic where it drives gates, and the diffusion area on its net, traced from its Metal2 label in the layout, where it reaches diffusion. A0 to A3 therefore carry `ANTENNADIFFAREA` 0.9066, 0.8994, 0.8228 and 0.7582 and no `ANTENNAGATEAREA`. Each data net holds one outer column of its level-one stage in each row: 0.54 um (A01 stage) or 0.34 um (A23 stage) from the diffusion edge to the gate at the left column, and 0.51 um from the gate to the diffusion edge at the right column, times the row's width (0.74 um nMOS, 0.98 um or 1.12 um pMOS). The router's antenna check then sees a diode on the pin, which is what the layout has, and no gate oxide on it. An input that reaches neither a gate nor diffusion is refused. `tests/test_lef.py` checks the figure against the hand calculation and the refusal.
 
 ## Devices
 
@@ -74,11 +76,17 @@ The data pins A0 to A3 of zd_tgmux4_1 drive transistor channels and no gate. `la
 | zd_nor4_1 | 4 x 0.74 um / 0.13 um in parallel | 4 x 1.12 um / 0.13 um in series |
 | zd_aoi22_1 | 2 stacks of 2 x 0.74 um / 0.13 um | 2 parallel pairs of 1.12 um / 0.13 um in series |
 | zd_buf_2 | 0.64 um, then 2 x 0.74 um / 0.13 um | 1.00 um, then 2 x 1.12 um / 0.13 um |
-| zd_tgmux4_1 | select inverters and pass gates 0.60 um, inner inverter 0.42 um, output inverter 0.74 um, all / 0.13 um | select inverters and pass gates 0.98 um, inner inverter 0.64 um, output inverter 1.12 um, all / 0.13 um |
+| zd_tgmux4_1 | S0 inverter 0.32 um, S1 inverter 0.62 um, level one 0.74 um, level two 0.42 um, inner inverter 0.74 um, output inverter 0.74 um, all / 0.13 um | S0 inverter 0.50 um, S1 inverter 0.84 um, level one 0.98 um (A0, A1) and 1.12 um (A2, A3), level two 0.88 um, inner inverter 0.76 um, output inverter 1.12 um, all / 0.13 um |
 
 The devices are sg13_lv_nmos and sg13_lv_pmos. The first five slices are sized as their kit cells.
 
-zd_tgmux4_1's sizing is ours. Its output inverter has the drive of sg13g2_mux4_1's output stage (0.74 um / 1.12 um), so the two cells' load tables are comparable. The pass gates are as wide as the rows allow once the gap between them holds a low poly pad, the inverted-select poly line and a high poly pad (1.23 um of the 2.82 um between the rows' outer edges), which leaves 0.60 um and 0.98 um. Wider pass gates would speed the tree but load the select inverters and the data drivers more. The inner inverter (0.42 um / 0.64 um) is kept small, so that the tree node carries little gate capacitance. The select inverters match the pass gates, which they drive.
+zd_tgmux4_1's sizing is ours. Its output inverter has the drive of sg13g2_mux4_1's output stage (0.74 um / 1.12 um), so the two cells' load tables are comparable. With straight select poly no poly pad sits between the rows, so the devices may use the full row height (0.74 um nMOS, 1.12 um pMOS), and the other sizes were chosen by a sweep of schematic netlists on our bench, then checked on the extraction. The select arcs are the reason for each size:
+
+- The S1 arcs wait for s1b to turn off the old path and turn on the new one, and then for the tree node to charge through level two and two inverters. The S1 inverter (0.62 um / 0.84 um) and the inner inverter (0.74 um / 0.76 um) are as large as S1's pin capacitance and the tree node allow, and level two is small in nMOS (0.42 um / 0.88 um), which keeps the tree node light: the tree rises through the pMOS on the S1 rise arcs.
+- Level one uses the full row for its nMOS (0.74 um), and the A23 stage also for its pMOS (1.12 um). n01 and n23 then hold more charge, which the tree node shares when level two switches, and the data arcs stay 9 % to 19 % faster than the kit cell's at P2.
+- The S0 inverter is small (0.32 um / 0.50 um). S0 and s0b switch against each other across the inverter's gate and through the long S0 and s0b wires, so each fF of that inverter's gate counts nearly twice in S0's pin capacitance, and the S0 arcs have the margin for a slower s0b.
+
+The sizes, the drawing and the wiring together leave S1 to X at P1 10 % to 13 % slower than the kit cell's, which the row `plan:delay:zd_tgmux4_1` keeps open. The kit cell's level two drives its output inverter directly, and ours has the inner inverter between the tree node and the output inverter; no size within the rows made up for that stage in the sweep.
 
 ## Select arcs
 
@@ -118,14 +126,14 @@ Internal energy per edge follows the definition above, which gives the output fa
 
 ## Timing, pins, leakage and energy
 
-The figures below come from the run that they name, and the second generated table states for each slice where it is within 5 % of its same-drive kit cell and where not.
+The figures below come from the run that they name. The goals beside the same-drive kit cell are one-sided: input capacitance and delay at most 5 % above the kit cell's, at P1, P2 and P3, and energy per transition and leakage at or under it. A lighter pin or a faster arc is no miss, and no wiring was added to move toward the kit's figure. The second generated table names only what lies above its goal.
 
-- zd_inv_2, zd_nand4_1 and zd_buf_2 meet the goal at both corners: every input pin within 3.3 % and every arc within 3.1 % at P2. Their short, staggered pins brought zd_inv_2's A from 11 % over sg13g2_inv_2 to 1 %, and zd_nand4_1's pins from 24 % to 31 % over sg13g2_nand4_1 to -2 % to +3 % (design review DR16).
-- zd_nor4_1's arcs are within 1 %, and pins A to C within 3 %, but pin D draws 9 % less than sg13g2_nor4_1's. In the extractions the kit cell's D couples about twice as much wiring capacitance to its output as ours (0.30 fF against 0.15 fF), and the output swings against D.
-- zd_aoi22_1's arcs are within 2 %, and A2 and B1 within 3 %, but A1 draws 28 % and B2 12 % less than sg13g2_a22oi_1's. The kit cell's A1 pin runs across the cell in Metal1.
-- zd_tgmux4_1 is a different circuit from sg13g2_mux4_1, whose data inputs drive gates. Our data pins drive pass-gate channels, so their capacitance is the charge of the tree nodes on the selected path, 12.9 fF to 13.7 fF against 2.6 fF to 3.0 fF. S0 is within 3 % and S1 8 % over. The data arcs are 4 % to 18 % faster than the kit cell's, the select arcs 18 % faster to 5.5 % slower, and the energy per transition about half.
+- zd_inv_2, zd_nor4_1 and zd_buf_2 meet every goal at both corners. Their short, staggered pins brought zd_inv_2's A from 11 % over sg13g2_inv_2 to 1 % (design review DR16).
+- zd_nand4_1's pins lie within 3 % (from 24 % to 31 % over sg13g2_nand4_1 before the pins were shortened) and its arcs within 5 %, except B and D to Y fall at P1 at the slow corner (5.5 % and 5.0 % over). Its energy per transition lies 5 % to 7 % above the kit cell's on every pin at both corners.
+- zd_aoi22_1's pins and its arcs at P2 and P3 lie within the goal, but B2 to Y is 6 % to 7 % slower at P1, and the energy per transition of A2 (1 %) and B2 (8 % to 10 %) lies above the kit cell's.
+- zd_tgmux4_1 is a different circuit from sg13g2_mux4_1, whose data inputs drive gates. Our data pins drive pass-gate channels, so their capacitance is the charge of the tree nodes on the selected path, 13.8 fF to 15.3 fF against 2.6 fF to 3.0 fF. S0 and S1 lie within the goal, the data arcs are faster than the kit cell's, and S1 to X is 10 % to 13 % slower at P1. It leaks 21 % (typical) and 7 % (slow) less than sg13g2_mux4_1, and its energy per transition is about half.
 
-The misses stay open in `signoff/pending` (`plan:pins:*` and `plan:delay:zd_tgmux4_1`). Being below the kit cell's capacitance or delay is outside the goal as it is written, but no wiring was added to move toward the kit's figure. Leakage is within 1 % of the kit cell's for the five slices of the kit's sizes, and zd_tgmux4_1 leaks 19 % (typical) and 4 % (slow) less than sg13g2_mux4_1.
+The misses stay open in `signoff/pending` (`plan:pins:zd_tgmux4_1:capacitance`, the `plan:delay:*` rows and the `plan:energy:*` rows).
 
 sg13g2_inv_1 is shown at its own grid points, which have the same slews and half the loads of the drive-2 cells, so it sees the same electrical effort. zd_buf_2 is set beside it edge by edge at the output, so its rise is compared with the inverter's rise.
 
@@ -135,7 +143,7 @@ On our bench the kit cells come out mostly faster than the kit's own tables. The
 
 Figures were made by these characterisation runs:
 
-- `python -m char zd_inv_2 zd_nand4_1 zd_nor4_1 zd_aoi22_1 zd_buf_2 zd_tgmux4_1 sg13g2_inv_1 sg13g2_inv_2 sg13g2_nand4_1 sg13g2_nor4_1 sg13g2_a22oi_1 sg13g2_buf_2 sg13g2_mux4_1 --jobs 6`, started 2026-12-20 08:34 UTC on commit 7994cb8-dirty: zd_inv_2 (typ_1p20V_25C), sg13g2_inv_2 (typ_1p20V_25C), sg13g2_inv_1 (typ_1p20V_25C), zd_inv_2 (slow_1p08V_125C), sg13g2_inv_2 (slow_1p08V_125C), sg13g2_inv_1 (slow_1p08V_125C), zd_nand4_1 (typ_1p20V_25C), sg13g2_nand4_1 (typ_1p20V_25C), zd_nand4_1 (slow_1p08V_125C), sg13g2_nand4_1 (slow_1p08V_125C), zd_nor4_1 (typ_1p20V_25C), sg13g2_nor4_1 (typ_1p20V_25C), zd_nor4_1 (slow_1p08V_125C), sg13g2_nor4_1 (slow_1p08V_125C), zd_aoi22_1 (typ_1p20V_25C), sg13g2_a22oi_1 (typ_1p20V_25C), zd_aoi22_1 (slow_1p08V_125C), sg13g2_a22oi_1 (slow_1p08V_125C), zd_buf_2 (typ_1p20V_25C), sg13g2_buf_2 (typ_1p20V_25C), sg13g2_inv_1 (typ_1p20V_25C), zd_buf_2 (slow_1p08V_125C), sg13g2_buf_2 (slow_1p08V_125C), sg13g2_inv_1 (slow_1p08V_125C), zd_tgmux4_1 (typ_1p20V_25C), sg13g2_mux4_1 (typ_1p20V_25C), zd_tgmux4_1 (slow_1p08V_125C), sg13g2_mux4_1 (slow_1p08V_125C)
+- `python -m char zd_inv_2 zd_nand4_1 zd_nor4_1 zd_aoi22_1 zd_buf_2 zd_tgmux4_1 sg13g2_inv_1 sg13g2_inv_2 sg13g2_nand4_1 sg13g2_nor4_1 sg13g2_a22oi_1 sg13g2_buf_2 sg13g2_mux4_1 --jobs 6`, started 2026-12-20 17:08 UTC on commit ebbb9c2-dirty: zd_inv_2 (typ_1p20V_25C), sg13g2_inv_2 (typ_1p20V_25C), sg13g2_inv_1 (typ_1p20V_25C), zd_inv_2 (slow_1p08V_125C), sg13g2_inv_2 (slow_1p08V_125C), sg13g2_inv_1 (slow_1p08V_125C), zd_nand4_1 (typ_1p20V_25C), sg13g2_nand4_1 (typ_1p20V_25C), zd_nand4_1 (slow_1p08V_125C), sg13g2_nand4_1 (slow_1p08V_125C), zd_nor4_1 (typ_1p20V_25C), sg13g2_nor4_1 (typ_1p20V_25C), zd_nor4_1 (slow_1p08V_125C), sg13g2_nor4_1 (slow_1p08V_125C), zd_aoi22_1 (typ_1p20V_25C), sg13g2_a22oi_1 (typ_1p20V_25C), zd_aoi22_1 (slow_1p08V_125C), sg13g2_a22oi_1 (slow_1p08V_125C), zd_buf_2 (typ_1p20V_25C), sg13g2_buf_2 (typ_1p20V_25C), sg13g2_inv_1 (typ_1p20V_25C), zd_buf_2 (slow_1p08V_125C), sg13g2_buf_2 (slow_1p08V_125C), sg13g2_inv_1 (slow_1p08V_125C), zd_tgmux4_1 (typ_1p20V_25C), sg13g2_mux4_1 (typ_1p20V_25C), zd_tgmux4_1 (slow_1p08V_125C), sg13g2_mux4_1 (slow_1p08V_125C)
 
 Slice against kit cell, both from our bench (slice over kit, less one, means over pins and arcs):
 
@@ -155,25 +163,25 @@ Slice against kit cell, both from our bench (slice over kit, less one, means ove
 | zd_buf_2 | sg13g2_inv_1 | typ_1p20V_25C | -1 % | 0 % | +188 % | +403 % |
 | zd_buf_2 | sg13g2_buf_2 | slow_1p08V_125C | -2 % | +2 % | 0 % | -11 % |
 | zd_buf_2 | sg13g2_inv_1 | slow_1p08V_125C | +9 % | 0 % | +188 % | +380 % |
-| zd_tgmux4_1 | sg13g2_mux4_1 | typ_1p20V_25C | -9 % | +194 % | -19 % | -47 % |
-| zd_tgmux4_1 | sg13g2_mux4_1 | slow_1p08V_125C | -11 % | +203 % | -4 % | -47 % |
+| zd_tgmux4_1 | sg13g2_mux4_1 | typ_1p20V_25C | -9 % | +213 % | -21 % | -46 % |
+| zd_tgmux4_1 | sg13g2_mux4_1 | slow_1p08V_125C | -12 % | +223 % | -7 % | -50 % |
 
-Each input pin's capacitance and each arc edge's delay at P2 against the same-drive kit cell, with the goal of 5 %:
+Against the same-drive kit cell, each input pin's capacitance and each arc edge's delay at P1, P2 and P3 may lie at most 5 % above the kit cell's, and the energy per transition at P2 and the mean leakage at most at the kit cell's. Only what lies above its goal is named:
 
-| slice | kit cell | corner | pins past 5 % | arcs past 5 % at P2 | worst pin | worst arc |
+| slice | kit cell | corner | pins above +5 % | delays above +5 % | energy per transition above the kit's | leakage above the kit's |
 |---|---|---|---|---|---|---|
-| zd_inv_2 | sg13g2_inv_2 | typ_1p20V_25C | none | none | A +1.2 % | A to Y rise -0.1 % |
-| zd_inv_2 | sg13g2_inv_2 | slow_1p08V_125C | none | none | A +1.3 % | A to Y rise -0.1 % |
-| zd_nand4_1 | sg13g2_nand4_1 | typ_1p20V_25C | none | none | D +3.2 % | D to Y fall +0.5 % |
-| zd_nand4_1 | sg13g2_nand4_1 | slow_1p08V_125C | none | none | D +3.3 % | D to Y fall +0.6 % |
-| zd_nor4_1 | sg13g2_nor4_1 | typ_1p20V_25C | D -8.9 % | none | D -8.9 % | D to Y rise -0.5 % |
-| zd_nor4_1 | sg13g2_nor4_1 | slow_1p08V_125C | D -9.2 % | none | D -9.2 % | D to Y rise -0.6 % |
-| zd_aoi22_1 | sg13g2_a22oi_1 | typ_1p20V_25C | A1 -27.8 %, B2 -11.6 % | none | A1 -27.8 % | B2 to Y fall -1.8 % |
-| zd_aoi22_1 | sg13g2_a22oi_1 | slow_1p08V_125C | A1 -28.7 %, B2 -12.0 % | none | A1 -28.7 % | B1 to Y rise -1.7 % |
-| zd_buf_2 | sg13g2_buf_2 | typ_1p20V_25C | none | none | A +2.0 % | A to X fall -3.1 % |
-| zd_buf_2 | sg13g2_buf_2 | slow_1p08V_125C | none | none | A +2.0 % | A to X fall -2.7 % |
-| zd_tgmux4_1 | sg13g2_mux4_1 | typ_1p20V_25C | A0 +395.9 %, A1 +357.6 %, A2 +352.9 %, A3 +339.2 %, S1 +7.6 % | A0 to X fall -13.1 %, A1 to X fall -13.5 %, A2 to X rise -5.6 %, A2 to X fall -15.3 %, A3 to X fall -15.5 %, S0 to X rise -7.4 %, S0 to X fall -17.0 %, S1 to X rise +5.5 %, S1 to X fall -6.3 % | A0 +395.9 % | S0 to X fall -17.0 % |
-| zd_tgmux4_1 | sg13g2_mux4_1 | slow_1p08V_125C | A0 +424.6 %, A1 +382.2 %, A2 +378.2 %, A3 +362.4 %, S1 +7.9 % | A0 to X rise -7.0 %, A0 to X fall -15.4 %, A1 to X rise -6.4 %, A1 to X fall -15.9 %, A2 to X rise -8.5 %, A2 to X fall -17.9 %, A3 to X rise -7.7 %, A3 to X fall -18.3 %, S0 to X rise -9.1 %, S0 to X fall -18.1 %, S1 to X fall -5.5 % | A0 +424.6 % | A3 to X fall -18.3 % |
+| zd_inv_2 | sg13g2_inv_2 | typ_1p20V_25C | none | none | none | none |
+| zd_inv_2 | sg13g2_inv_2 | slow_1p08V_125C | none | none | none | none |
+| zd_nand4_1 | sg13g2_nand4_1 | typ_1p20V_25C | none | none | A 3.72 fJ against 3.51 fJ, B 4.29 fJ against 4.05 fJ, C 4.82 fJ against 4.60 fJ, D 5.35 fJ against 5.11 fJ | none |
+| zd_nand4_1 | sg13g2_nand4_1 | slow_1p08V_125C | none | B to Y fall at P1 +5.5 %, D to Y fall at P1 +5.0 % | A 3.08 fJ against 2.89 fJ, B 3.53 fJ against 3.31 fJ, C 3.93 fJ against 3.73 fJ, D 4.34 fJ against 4.11 fJ | none |
+| zd_nor4_1 | sg13g2_nor4_1 | typ_1p20V_25C | none | none | none | none |
+| zd_nor4_1 | sg13g2_nor4_1 | slow_1p08V_125C | none | none | none | none |
+| zd_aoi22_1 | sg13g2_a22oi_1 | typ_1p20V_25C | none | B2 to Y rise at P1 +7.4 %, B2 to Y fall at P1 +7.2 % | A2 5.72 fJ against 5.64 fJ, B2 3.91 fJ against 3.57 fJ | none |
+| zd_aoi22_1 | sg13g2_a22oi_1 | slow_1p08V_125C | none | B2 to Y rise at P1 +6.3 %, B2 to Y fall at P1 +5.9 % | A2 4.61 fJ against 4.56 fJ, B2 3.14 fJ against 2.91 fJ | none |
+| zd_buf_2 | sg13g2_buf_2 | typ_1p20V_25C | none | none | none | none |
+| zd_buf_2 | sg13g2_buf_2 | slow_1p08V_125C | none | none | none | none |
+| zd_tgmux4_1 | sg13g2_mux4_1 | typ_1p20V_25C | A0 +409.8 %, A1 +385.8 %, A2 +435.1 %, A3 +387.1 % | S1 to X rise at P1 +12.8 %, S1 to X fall at P1 +10.5 % | none | none |
+| zd_tgmux4_1 | sg13g2_mux4_1 | slow_1p08V_125C | A0 +434.3 %, A1 +407.1 %, A2 +459.0 %, A3 +407.7 % | S1 to X rise at P1 +11.4 %, S1 to X fall at P1 +11.0 % | none | none |
 
 ### zd_inv_2 beside sg13g2_inv_2 and sg13g2_inv_1
 
@@ -699,40 +707,40 @@ Delay and output slew (ns):
 
 | arc | cell | from | delay P1 | delay P2 | delay P3 | slew P1 | slew P2 | slew P3 |
 |---|---|---|---|---|---|---|---|---|
-| A0 to X rise | zd_tgmux4_1 | our bench | 0.1210 | 0.4240 | 0.6469 | 0.0195 | 0.2701 | 0.7300 |
+| A0 to X rise | zd_tgmux4_1 | our bench | 0.1039 | 0.3987 | 0.6284 | 0.0161 | 0.2682 | 0.7281 |
 | A0 to X rise | sg13g2_mux4_1 | our bench | 0.1409 | 0.4429 | 0.6833 | 0.0290 | 0.2737 | 0.7321 |
 | A0 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1375 | 0.4429 | 0.6879 | 0.0270 | 0.2756 | 0.7376 |
-| A0 to X fall | zd_tgmux4_1 | our bench | 0.1189 | 0.3865 | 0.5462 | 0.0179 | 0.2033 | 0.5446 |
+| A0 to X fall | zd_tgmux4_1 | our bench | 0.1140 | 0.3811 | 0.5406 | 0.0165 | 0.2020 | 0.5432 |
 | A0 to X fall | sg13g2_mux4_1 | our bench | 0.1683 | 0.4450 | 0.6303 | 0.0340 | 0.2163 | 0.5502 |
 | A0 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1601 | 0.4405 | 0.6279 | 0.0315 | 0.2172 | 0.5548 |
-| A1 to X rise | zd_tgmux4_1 | our bench | 0.1237 | 0.4248 | 0.6483 | 0.0195 | 0.2700 | 0.7300 |
+| A1 to X rise | zd_tgmux4_1 | our bench | 0.1104 | 0.4025 | 0.6326 | 0.0161 | 0.2682 | 0.7281 |
 | A1 to X rise | sg13g2_mux4_1 | our bench | 0.1376 | 0.4416 | 0.6807 | 0.0286 | 0.2736 | 0.7320 |
 | A1 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1331 | 0.4414 | 0.6855 | 0.0266 | 0.2754 | 0.7375 |
-| A1 to X fall | zd_tgmux4_1 | our bench | 0.1155 | 0.3853 | 0.5443 | 0.0179 | 0.2033 | 0.5446 |
+| A1 to X fall | zd_tgmux4_1 | our bench | 0.1093 | 0.3805 | 0.5384 | 0.0164 | 0.2019 | 0.5432 |
 | A1 to X fall | sg13g2_mux4_1 | our bench | 0.1715 | 0.4456 | 0.6321 | 0.0341 | 0.2164 | 0.5503 |
 | A1 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1618 | 0.4401 | 0.6285 | 0.0317 | 0.2173 | 0.5547 |
-| A2 to X rise | zd_tgmux4_1 | our bench | 0.1213 | 0.4240 | 0.6461 | 0.0196 | 0.2701 | 0.7300 |
+| A2 to X rise | zd_tgmux4_1 | our bench | 0.1056 | 0.4011 | 0.6304 | 0.0160 | 0.2682 | 0.7281 |
 | A2 to X rise | sg13g2_mux4_1 | our bench | 0.1445 | 0.4489 | 0.6882 | 0.0296 | 0.2740 | 0.7320 |
 | A2 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1425 | 0.4526 | 0.6949 | 0.0276 | 0.2756 | 0.7375 |
-| A2 to X fall | zd_tgmux4_1 | our bench | 0.1161 | 0.3854 | 0.5434 | 0.0179 | 0.2034 | 0.5446 |
+| A2 to X fall | zd_tgmux4_1 | our bench | 0.1195 | 0.3862 | 0.5448 | 0.0165 | 0.2020 | 0.5432 |
 | A2 to X fall | sg13g2_mux4_1 | our bench | 0.1765 | 0.4549 | 0.6404 | 0.0346 | 0.2173 | 0.5505 |
 | A2 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1699 | 0.4543 | 0.6405 | 0.0324 | 0.2183 | 0.5546 |
-| A3 to X rise | zd_tgmux4_1 | our bench | 0.1242 | 0.4257 | 0.6487 | 0.0196 | 0.2701 | 0.7300 |
+| A3 to X rise | zd_tgmux4_1 | our bench | 0.1110 | 0.4015 | 0.6325 | 0.0160 | 0.2682 | 0.7281 |
 | A3 to X rise | sg13g2_mux4_1 | our bench | 0.1416 | 0.4475 | 0.6857 | 0.0292 | 0.2739 | 0.7320 |
 | A3 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1384 | 0.4506 | 0.6923 | 0.0273 | 0.2756 | 0.7374 |
-| A3 to X fall | zd_tgmux4_1 | our bench | 0.1129 | 0.3850 | 0.5427 | 0.0179 | 0.2034 | 0.5446 |
+| A3 to X fall | zd_tgmux4_1 | our bench | 0.1092 | 0.3818 | 0.5388 | 0.0165 | 0.2020 | 0.5432 |
 | A3 to X fall | sg13g2_mux4_1 | our bench | 0.1796 | 0.4558 | 0.6423 | 0.0347 | 0.2173 | 0.5505 |
 | A3 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1716 | 0.4535 | 0.6409 | 0.0324 | 0.2182 | 0.5546 |
-| S0 to X rise | zd_tgmux4_1 | our bench | 0.1542 | 0.4464 | 0.6867 | 0.0194 | 0.2699 | 0.7300 |
+| S0 to X rise | zd_tgmux4_1 | our bench | 0.1705 | 0.4830 | 0.7008 | 0.0162 | 0.2680 | 0.7281 |
 | S0 to X rise | sg13g2_mux4_1 | our bench | 0.1838 | 0.4820 | 0.7327 | 0.0296 | 0.2738 | 0.7320 |
 | S0 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1205 | 0.4360 | 0.6772 | 0.0272 | 0.2763 | 0.7375 |
-| S0 to X fall | zd_tgmux4_1 | our bench | 0.1557 | 0.4087 | 0.5891 | 0.0179 | 0.2031 | 0.5446 |
+| S0 to X fall | zd_tgmux4_1 | our bench | 0.1893 | 0.4661 | 0.6219 | 0.0166 | 0.2017 | 0.5432 |
 | S0 to X fall | sg13g2_mux4_1 | our bench | 0.2087 | 0.4924 | 0.6799 | 0.0347 | 0.2170 | 0.5505 |
 | S0 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1478 | 0.4406 | 0.6205 | 0.0323 | 0.2194 | 0.5544 |
-| S1 to X rise | zd_tgmux4_1 | our bench | 0.1227 | 0.3927 | 0.6522 | 0.0196 | 0.2699 | 0.7300 |
+| S1 to X rise | zd_tgmux4_1 | our bench | 0.1059 | 0.3682 | 0.6330 | 0.0159 | 0.2680 | 0.7281 |
 | S1 to X rise | sg13g2_mux4_1 | our bench | 0.0939 | 0.3724 | 0.6376 | 0.0271 | 0.2723 | 0.7318 |
 | S1 to X rise | sg13g2_mux4_1 | kit Liberty | 0.0713 | 0.3544 | 0.6207 | 0.0247 | 0.2767 | 0.7375 |
-| S1 to X fall | zd_tgmux4_1 | our bench | 0.1177 | 0.3490 | 0.5489 | 0.0178 | 0.2029 | 0.5446 |
+| S1 to X fall | zd_tgmux4_1 | our bench | 0.1183 | 0.3562 | 0.5508 | 0.0164 | 0.2016 | 0.5432 |
 | S1 to X fall | sg13g2_mux4_1 | our bench | 0.1071 | 0.3724 | 0.5735 | 0.0325 | 0.2150 | 0.5501 |
 | S1 to X fall | sg13g2_mux4_1 | kit Liberty | 0.0871 | 0.3485 | 0.5502 | 0.0287 | 0.2193 | 0.5541 |
 
@@ -740,22 +748,22 @@ Input pins:
 
 | pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
 |---|---|---|---|---|
-| A0 | zd_tgmux4_1 | our bench | 13.37 | 5.95 |
+| A0 | zd_tgmux4_1 | our bench | 13.75 | 6.32 |
 | A0 | sg13g2_mux4_1 | our bench | 2.70 | 12.76 |
 | A0 | sg13g2_mux4_1 | kit Liberty | 2.78 | 15.36 |
-| A1 | zd_tgmux4_1 | our bench | 13.50 | 5.95 |
+| A1 | zd_tgmux4_1 | our bench | 14.33 | 6.31 |
 | A1 | sg13g2_mux4_1 | our bench | 2.95 | 12.68 |
 | A1 | sg13g2_mux4_1 | kit Liberty | 2.76 | 15.86 |
-| A2 | zd_tgmux4_1 | our bench | 12.92 | 6.02 |
+| A2 | zd_tgmux4_1 | our bench | 15.27 | 6.32 |
 | A2 | sg13g2_mux4_1 | our bench | 2.85 | 13.27 |
 | A2 | sg13g2_mux4_1 | kit Liberty | 2.78 | 18.64 |
-| A3 | zd_tgmux4_1 | our bench | 13.26 | 5.95 |
+| A3 | zd_tgmux4_1 | our bench | 14.71 | 6.31 |
 | A3 | sg13g2_mux4_1 | our bench | 3.02 | 13.18 |
 | A3 | sg13g2_mux4_1 | kit Liberty | 2.84 | 15.92 |
-| S0 | zd_tgmux4_1 | our bench | 5.84 | 11.66 |
+| S0 | zd_tgmux4_1 | our bench | 5.29 | 11.83 |
 | S0 | sg13g2_mux4_1 | our bench | 5.98 | 20.31 |
 | S0 | sg13g2_mux4_1 | kit Liberty | 8.25 | 3.79 |
-| S1 | zd_tgmux4_1 | our bench | 4.34 | 9.72 |
+| S1 | zd_tgmux4_1 | our bench | 4.14 | 9.34 |
 | S1 | sg13g2_mux4_1 | our bench | 4.03 | 13.31 |
 | S1 | sg13g2_mux4_1 | kit Liberty | 5.02 | 6.80 |
 
@@ -763,7 +771,7 @@ Leakage over every input state:
 
 | cell | from | mean (pW) | lowest state (pW) | highest state (pW) |
 |---|---|---|---|---|
-| zd_tgmux4_1 | our bench | 336.4 | 194.6 | 475.3 |
+| zd_tgmux4_1 | our bench | 328.9 | 195.1 | 454.0 |
 | sg13g2_mux4_1 | our bench | 416.1 | 292.6 | 529.1 |
 | sg13g2_mux4_1 | kit Liberty | 465.0 | 346.8 | 578.4 |
 
@@ -775,40 +783,40 @@ Delay and output slew (ns):
 
 | arc | cell | from | delay P1 | delay P2 | delay P3 | slew P1 | slew P2 | slew P3 |
 |---|---|---|---|---|---|---|---|---|
-| A0 to X rise | zd_tgmux4_1 | our bench | 0.1982 | 0.6133 | 1.0020 | 0.0306 | 0.4177 | 1.1290 |
+| A0 to X rise | zd_tgmux4_1 | our bench | 0.1683 | 0.5788 | 0.9697 | 0.0250 | 0.4146 | 1.1259 |
 | A0 to X rise | sg13g2_mux4_1 | our bench | 0.2322 | 0.6598 | 1.0700 | 0.0465 | 0.4238 | 1.1328 |
 | A0 to X rise | sg13g2_mux4_1 | kit Liberty | 0.2215 | 0.6624 | 1.0658 | 0.0429 | 0.4248 | 1.1384 |
-| A0 to X fall | zd_tgmux4_1 | our bench | 0.1953 | 0.5686 | 0.8850 | 0.0287 | 0.3362 | 0.9031 |
+| A0 to X fall | zd_tgmux4_1 | our bench | 0.1864 | 0.5585 | 0.8752 | 0.0265 | 0.3340 | 0.9009 |
 | A0 to X fall | sg13g2_mux4_1 | our bench | 0.2679 | 0.6724 | 1.0176 | 0.0539 | 0.3541 | 0.9112 |
 | A0 to X fall | sg13g2_mux4_1 | kit Liberty | 0.2486 | 0.6645 | 1.0015 | 0.0492 | 0.3533 | 0.9160 |
-| A1 to X rise | zd_tgmux4_1 | our bench | 0.2028 | 0.6148 | 1.0049 | 0.0307 | 0.4177 | 1.1290 |
+| A1 to X rise | zd_tgmux4_1 | our bench | 0.1794 | 0.5850 | 0.9774 | 0.0251 | 0.4145 | 1.1259 |
 | A1 to X rise | sg13g2_mux4_1 | our bench | 0.2268 | 0.6568 | 1.0651 | 0.0459 | 0.4235 | 1.1325 |
 | A1 to X rise | sg13g2_mux4_1 | kit Liberty | 0.2120 | 0.6591 | 1.0602 | 0.0424 | 0.4246 | 1.1381 |
-| A1 to X fall | zd_tgmux4_1 | our bench | 0.1894 | 0.5665 | 0.8813 | 0.0287 | 0.3362 | 0.9031 |
+| A1 to X fall | zd_tgmux4_1 | our bench | 0.1777 | 0.5569 | 0.8702 | 0.0265 | 0.3340 | 0.9009 |
 | A1 to X fall | sg13g2_mux4_1 | our bench | 0.2732 | 0.6738 | 1.0211 | 0.0541 | 0.3543 | 0.9115 |
 | A1 to X fall | sg13g2_mux4_1 | kit Liberty | 0.2520 | 0.6647 | 1.0036 | 0.0496 | 0.3535 | 0.9162 |
-| A2 to X rise | zd_tgmux4_1 | our bench | 0.1986 | 0.6129 | 1.0009 | 0.0308 | 0.4177 | 1.1290 |
+| A2 to X rise | zd_tgmux4_1 | our bench | 0.1706 | 0.5825 | 0.9727 | 0.0249 | 0.4146 | 1.1259 |
 | A2 to X rise | sg13g2_mux4_1 | our bench | 0.2398 | 0.6701 | 1.0798 | 0.0475 | 0.4242 | 1.1326 |
 | A2 to X rise | sg13g2_mux4_1 | kit Liberty | 0.2315 | 0.6780 | 1.0789 | 0.0440 | 0.4251 | 1.1382 |
-| A2 to X fall | zd_tgmux4_1 | our bench | 0.1908 | 0.5659 | 0.8799 | 0.0289 | 0.3363 | 0.9031 |
+| A2 to X fall | zd_tgmux4_1 | our bench | 0.1963 | 0.5657 | 0.8827 | 0.0266 | 0.3341 | 0.9009 |
 | A2 to X fall | sg13g2_mux4_1 | our bench | 0.2826 | 0.6893 | 1.0354 | 0.0551 | 0.3558 | 0.9116 |
 | A2 to X fall | sg13g2_mux4_1 | kit Liberty | 0.2674 | 0.6871 | 1.0237 | 0.0508 | 0.3550 | 0.9155 |
-| A3 to X rise | zd_tgmux4_1 | our bench | 0.2037 | 0.6154 | 1.0055 | 0.0308 | 0.4177 | 1.1290 |
+| A3 to X rise | zd_tgmux4_1 | our bench | 0.1806 | 0.5839 | 0.9777 | 0.0249 | 0.4145 | 1.1259 |
 | A3 to X rise | sg13g2_mux4_1 | our bench | 0.2354 | 0.6670 | 1.0753 | 0.0470 | 0.4240 | 1.1325 |
 | A3 to X rise | sg13g2_mux4_1 | kit Liberty | 0.2232 | 0.6742 | 1.0735 | 0.0434 | 0.4249 | 1.1381 |
-| A3 to X fall | zd_tgmux4_1 | our bench | 0.1851 | 0.5650 | 0.8780 | 0.0288 | 0.3363 | 0.9031 |
+| A3 to X fall | zd_tgmux4_1 | our bench | 0.1780 | 0.5588 | 0.8708 | 0.0265 | 0.3341 | 0.9009 |
 | A3 to X fall | sg13g2_mux4_1 | our bench | 0.2877 | 0.6914 | 1.0390 | 0.0552 | 0.3558 | 0.9116 |
 | A3 to X fall | sg13g2_mux4_1 | kit Liberty | 0.2693 | 0.6866 | 1.0247 | 0.0510 | 0.3549 | 0.9154 |
-| S0 to X rise | zd_tgmux4_1 | our bench | 0.2546 | 0.6705 | 1.0686 | 0.0309 | 0.4177 | 1.1290 |
+| S0 to X rise | zd_tgmux4_1 | our bench | 0.2821 | 0.7079 | 1.0928 | 0.0250 | 0.4146 | 1.1259 |
 | S0 to X rise | sg13g2_mux4_1 | our bench | 0.3011 | 0.7373 | 1.1455 | 0.0475 | 0.4242 | 1.1326 |
 | S0 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1953 | 0.6483 | 1.0466 | 0.0432 | 0.4252 | 1.1381 |
-| S0 to X fall | zd_tgmux4_1 | our bench | 0.2501 | 0.6254 | 0.9508 | 0.0287 | 0.3362 | 0.9031 |
+| S0 to X fall | zd_tgmux4_1 | our bench | 0.3029 | 0.6903 | 1.0024 | 0.0267 | 0.3341 | 0.9009 |
 | S0 to X fall | sg13g2_mux4_1 | our bench | 0.3511 | 0.7632 | 1.1083 | 0.0552 | 0.3558 | 0.9116 |
 | S0 to X fall | sg13g2_mux4_1 | kit Liberty | 0.2338 | 0.6601 | 0.9896 | 0.0507 | 0.3556 | 0.9160 |
-| S1 to X rise | zd_tgmux4_1 | our bench | 0.1968 | 0.5937 | 1.0101 | 0.0309 | 0.4177 | 1.1290 |
+| S1 to X rise | zd_tgmux4_1 | our bench | 0.1674 | 0.5560 | 0.9780 | 0.0248 | 0.4145 | 1.1259 |
 | S1 to X rise | sg13g2_mux4_1 | our bench | 0.1503 | 0.5658 | 0.9878 | 0.0436 | 0.4229 | 1.1320 |
 | S1 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1112 | 0.5320 | 0.9557 | 0.0394 | 0.4259 | 1.1377 |
-| S1 to X fall | zd_tgmux4_1 | our bench | 0.1873 | 0.5414 | 0.8875 | 0.0287 | 0.3362 | 0.9031 |
+| S1 to X fall | zd_tgmux4_1 | our bench | 0.1883 | 0.5497 | 0.8886 | 0.0265 | 0.3341 | 0.9009 |
 | S1 to X fall | sg13g2_mux4_1 | our bench | 0.1696 | 0.5729 | 0.9234 | 0.0519 | 0.3545 | 0.9109 |
 | S1 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1654 | 0.5687 | 0.9245 | 0.0483 | 0.3532 | 0.9148 |
 
@@ -816,22 +824,22 @@ Input pins:
 
 | pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
 |---|---|---|---|---|
-| A0 | zd_tgmux4_1 | our bench | 13.57 | 4.61 |
+| A0 | zd_tgmux4_1 | our bench | 13.82 | 4.76 |
 | A0 | sg13g2_mux4_1 | our bench | 2.59 | 10.32 |
 | A0 | sg13g2_mux4_1 | kit Liberty | 2.56 | 12.22 |
-| A1 | zd_tgmux4_1 | our bench | 13.70 | 4.61 |
+| A1 | zd_tgmux4_1 | our bench | 14.41 | 4.75 |
 | A1 | sg13g2_mux4_1 | our bench | 2.84 | 10.25 |
 | A1 | sg13g2_mux4_1 | kit Liberty | 2.54 | 9.79 |
-| A2 | zd_tgmux4_1 | our bench | 13.12 | 4.68 |
+| A2 | zd_tgmux4_1 | our bench | 15.34 | 4.75 |
 | A2 | sg13g2_mux4_1 | our bench | 2.74 | 10.78 |
 | A2 | sg13g2_mux4_1 | kit Liberty | 2.56 | 12.59 |
-| A3 | zd_tgmux4_1 | our bench | 13.46 | 4.60 |
+| A3 | zd_tgmux4_1 | our bench | 14.78 | 4.75 |
 | A3 | sg13g2_mux4_1 | our bench | 2.91 | 10.70 |
 | A3 | sg13g2_mux4_1 | kit Liberty | 2.62 | 10.05 |
-| S0 | zd_tgmux4_1 | our bench | 6.34 | 10.83 |
+| S0 | zd_tgmux4_1 | our bench | 6.44 | 8.90 |
 | S0 | sg13g2_mux4_1 | our bench | 6.29 | 17.58 |
 | S0 | sg13g2_mux4_1 | kit Liberty | 7.82 | 5.36 |
-| S1 | zd_tgmux4_1 | our bench | 4.23 | 7.52 |
+| S1 | zd_tgmux4_1 | our bench | 4.04 | 7.23 |
 | S1 | sg13g2_mux4_1 | our bench | 3.92 | 10.17 |
 | S1 | sg13g2_mux4_1 | kit Liberty | 4.73 | 5.37 |
 
@@ -839,22 +847,22 @@ Leakage over every input state:
 
 | cell | from | mean (pW) | lowest state (pW) | highest state (pW) |
 |---|---|---|---|---|
-| zd_tgmux4_1 | our bench | 2236.5 | 619.7 | 3326.6 |
+| zd_tgmux4_1 | our bench | 2165.2 | 621.1 | 3177.3 |
 | sg13g2_mux4_1 | our bench | 2322.7 | 966.1 | 3394.4 |
 | sg13g2_mux4_1 | kit Liberty | 2353.5 | 997.6 | 3423.6 |
 
-Select arcs with every data pin held by sg13g2_inv_1 instead of an ideal source, at slew 329.4 ps and load 64.8 fF, from `python -m char.select_driver`, started 2026-12-20 08:35 UTC on commit 7994cb8-dirty:
+Select arcs with every data pin held by sg13g2_inv_1 instead of an ideal source, at slew 329.4 ps and load 64.8 fF, from `python -m char.select_driver`, started 2026-12-20 17:08 UTC on commit ebbb9c2-dirty:
 
 | corner | arc | newly selected pin | ideal sources (ps) | held by the driver (ps) | extra (ps) | R_drive (kohm) | C_node (fF) | ln 2 R_drive C_node (ps) | extra over estimate |
 |---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | S0 to X, X fall | A1 | 391.4 | 420.9 | 29.5 | 3.37 | 11.87 | 27.7 | 1.07 |
-| typ_1p20V_25C | S0 to X, X rise | A1 | 445.8 | 484.2 | 38.4 | 4.14 | 13.46 | 38.6 | 0.99 |
-| typ_1p20V_25C | S1 to X, X fall | A2 | 333.6 | 346.1 | 12.5 | 3.37 | 5.45 | 12.7 | 0.99 |
-| typ_1p20V_25C | S1 to X, X rise | A2 | 392.7 | 409.3 | 16.5 | 4.14 | 6.60 | 19.0 | 0.87 |
-| slow_1p08V_125C | S0 to X, X fall | A1 | 588.7 | 635.4 | 46.7 | 5.48 | 11.88 | 45.1 | 1.04 |
-| slow_1p08V_125C | S0 to X, X rise | A1 | 669.9 | 732.7 | 62.8 | 6.43 | 13.26 | 59.1 | 1.06 |
-| slow_1p08V_125C | S1 to X, X fall | A2 | 513.5 | 532.7 | 19.2 | 5.48 | 5.29 | 20.1 | 0.96 |
-| slow_1p08V_125C | S1 to X, X rise | A2 | 593.7 | 620.6 | 26.9 | 6.43 | 6.36 | 28.4 | 0.95 |
+| typ_1p20V_25C | S0 to X, X fall | A1 | 372.6 | 403.1 | 30.6 | 3.37 | 11.99 | 28.0 | 1.09 |
+| typ_1p20V_25C | S0 to X, X rise | A1 | 481.1 | 511.8 | 30.7 | 4.14 | 15.84 | 45.5 | 0.68 |
+| typ_1p20V_25C | S1 to X, X fall | A2 | 350.5 | 361.4 | 10.8 | 3.37 | 5.56 | 13.0 | 0.84 |
+| typ_1p20V_25C | S1 to X, X rise | A2 | 368.2 | 382.0 | 13.8 | 4.14 | 6.54 | 18.8 | 0.73 |
+| slow_1p08V_125C | S0 to X, X fall | A1 | 564.9 | 611.1 | 46.3 | 5.48 | 11.81 | 44.9 | 1.03 |
+| slow_1p08V_125C | S0 to X, X rise | A1 | 705.3 | 753.6 | 48.3 | 6.43 | 15.47 | 69.0 | 0.70 |
+| slow_1p08V_125C | S1 to X, X fall | A2 | 530.9 | 547.6 | 16.8 | 5.48 | 5.36 | 20.4 | 0.82 |
+| slow_1p08V_125C | S1 to X, X rise | A2 | 556.0 | 578.0 | 22.0 | 6.43 | 6.28 | 28.0 | 0.79 |
 
 <!-- End of the generated part. -->
 
