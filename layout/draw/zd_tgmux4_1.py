@@ -4,18 +4,32 @@ from layout.draw.devices import (CONT, CONT_M1_END, GATE_ENDCAP, GATE_LENGTH, PO
 SITES = 18
 
 # STAGES
-# Each two-input stage has straight select poly over both rows. Its crossed data
-# nets are P (nMOS at the right column, pMOS at the left) and Q (nMOS left, pMOS
-# right). P runs in Metal1 through a spare column beside the middle and along the
-# top of the pMOS row; Q crosses the middle in Metal2. The column with the free
-# gap holds the poly contact of the gate beside it.
-PITCH = 0.51  # contacted gate pitch
-SPARE = 0.34  # middle column to the spare Metal1 column, Metal1 space on both sides
-L1Y = {"c0": 0.27, "c1": 0.98, "xv": 1.32, "c2": 1.66}  # A0, A1 to n01; c0 to c1 clears the S0 pin
-L1X = {"c0": 2.17, "c1": 2.68, "xv": 3.02, "c2": 3.36}  # A2, A3 to n23
-SEL = {"c0": 3.87, "sup": 4.38, "c2": 4.89}  # select inverters
-L2 = {"c0": 5.40, "xv": 5.765, "c1": 6.13, "c2": 6.64}  # n01, n23 to the tree node
-OUT = {"c0": 7.15, "sup": 7.66, "c2": 8.17}  # inner and output inverters
+# Each two-input stage has straight select poly over both rows, so each of its two
+# data nets has its nMOS at one outer column and its pMOS at the other. P (nMOS at
+# the right) runs in Metal1 through a spare column beside the middle node and along
+# the top of the pMOS row; Q (nMOS at the left) crosses the middle in Metal2. The
+# left column's gap holds the poly contact of the gate beside it.
+PITCH = 0.51  # contacted gate pitch, and outer columns of two diffusions
+WIRE = tech.rule("M1.a")
+SPARE = WIRE + tech.rule("M1.b")  # middle to spare column, a Metal1 line between two straps
+SPARE_VIA = WIRE / 2 + tech.rule("M1.b") + VIA / 2 + VIA_M1_SIDE  # the same with a Via1 on the spare column
+A01_GAP = 0.71  # n01's Via1 on the middle node keeps Mn.b from the S0 pin on track 1
+
+
+def columns(c0, **steps):
+    """Column centres from c0 on, each step the distance from the column before."""
+    x, placed = c0, {"c0": round(c0, 4)}
+    for name, step in steps.items():
+        x += step
+        placed[name] = round(x, 4)
+    return placed
+
+
+L1Y = columns(0.27, c1=A01_GAP, xv=SPARE, c2=SPARE)  # A0, A1 to n01
+L1X = columns(L1Y["c2"] + PITCH, c1=PITCH, xv=SPARE, c2=SPARE)  # A2, A3 to n23
+SEL = columns(L1X["c2"] + PITCH, sup=PITCH, c2=PITCH)  # select inverters
+L2 = columns(SEL["c2"] + PITCH, xv=SPARE_VIA, c1=SPARE_VIA, c2=PITCH)  # n01, n23 to the tree node
+OUT = columns(L2["c2"] + PITCH, sup=PITCH, c2=PITCH)  # inner and output inverters
 
 # DEVICE ROWS (nMOS, pMOS)
 N_ROW = (0.48, 1.22)
@@ -34,7 +48,6 @@ CHANNEL = (3.10, 3.26)  # P along the top of the pMOS row
 JOG = (0.95, 1.11)  # P from its nMOS column to the spare column
 STUB = (0.455, 0.665)  # P of a level-one stage out to its pin
 L2_JOG = (0.60, 0.76)
-WIRE = tech.rule("M1.a")
 
 # METAL2 TRACKS
 Q1 = 1.45  # level-one Q
@@ -42,7 +55,8 @@ Q1_RISE = 1.72  # the A01 stage's Q past the A1 pin, over the A0 pin
 Q2 = 1.085  # level-two Q
 S0B_Y = 1.95
 S0_Y, S0_PAD_Y = 2.36, 2.20
-N23_Y = 2.77
+MIDDLE_Y = 2.77  # n01 and n23 leave their stages
+N23_Y = MIDDLE_Y
 N01_Y = 3.19
 S1_Y = 1.72
 TREE_Y = 2.36
@@ -64,14 +78,6 @@ S0B_SHIFT = 0.02  # s0b's Via1 on the A23 stage's pad, clear of the A01 stage's 
 
 HALF_M2 = tech.PIN_MIN_WIDTH / 2
 M2_END = VIA / 2 + tech.rule("Vn.c1")
-
-
-def contacts(canvas, x, ys):
-    canvas.contact_column(x, ys)
-
-
-def strap(canvas, x, y1, y2):
-    canvas.strap(x, y1, y2)
 
 
 def m1(canvas, x1, y1, x2, y2):
@@ -125,9 +131,8 @@ def poly_pad(canvas, x, y, gate_x):
     canvas.rect("GatPoly", min(x, gate_x - GATE_LENGTH / 2), y - half, max(x, gate_x + GATE_LENGTH / 2), y + half)
 
 
-def pad_with_via(canvas, x, y, gate_x, via_y=None, downwards=False, via_x=None, leftwards=False):
-    """Poly contact with a Via1 stacked on it (or just above it), Metal1 stretched up, down or left to the
-    M1.d area."""
+def pad_with_via(canvas, x, y, gate_x, via_y=None, downwards=False, via_x=None):
+    """Poly contact with a Via1 stacked on it (or just beside it), Metal1 stretched up (or down) to the M1.d area."""
     poly_pad(canvas, x, y, gate_x)
     via_y = y if via_y is None else via_y
     via_x = x if via_x is None else via_x
@@ -135,14 +140,11 @@ def pad_with_via(canvas, x, y, gate_x, via_y=None, downwards=False, via_x=None, 
     width = VIA + 2 * VIA_M1_SIDE
     bottom = min(y - CONT / 2 - CONT_M1_END, via_y - VIA / 2 - VIA_M1_END)
     top = max(y + CONT / 2 + CONT_M1_END, via_y + VIA / 2 + VIA_M1_END)
-    left, right = min(x, via_x) - width / 2, max(x, via_x) + width / 2
-    if leftwards:
-        left = min(left, right - grid_up(tech.rule("M1.d") / (top - bottom)))
-    elif downwards:
+    if downwards:
         bottom = min(bottom, top - grid_up(tech.rule("M1.d") / width))
     else:
         top = max(top, bottom + grid_up(tech.rule("M1.d") / width))
-    m1(canvas, left, bottom, right, top)
+    m1(canvas, min(x, via_x) - width / 2, bottom, max(x, via_x) + width / 2, top)
 
 
 def pad_metal1(canvas, x, y):
@@ -159,7 +161,7 @@ def arm(canvas, gate_x, x, y):
 # LEVEL-ONE STAGE
 
 def level_one(canvas, c, p_row, pad_y, p_contacts_c0, q_rise=None, upright=False, pad_via_shift=0.0):
-    """A level-one stage, gate pad at the left, P stub to the right; returns the gate positions.
+    """A level-one stage with its gate pad at the left and its middle node's Via1; returns the gate positions.
 
     With q_rise = (x, y), Q's Metal2 steps up to y at x and meets its pMOS column there, so that a pin
     can sit under it beside the stage."""
@@ -171,31 +173,32 @@ def level_one(canvas, c, p_row, pad_y, p_contacts_c0, q_rise=None, upright=False
     n_ys, p_ys = contact_ys(*N_ROW), contact_ys(*p_row)
 
     # Q: nMOS at c0, pMOS at c2, joined in Metal2
-    contacts(canvas, c["c0"], n_ys)
-    strap(canvas, c["c0"], below(n_ys[0]), Q1)
+    canvas.contact_column(c["c0"], n_ys)
+    canvas.strap(c["c0"], below(n_ys[0]), Q1)
     via(canvas, c["c0"], Q1)
-    contacts(canvas, c["c2"], p_ys)
+    canvas.contact_column(c["c2"], p_ys)
     q_end = c["c2"] + VIA_SHIFT
     q_x, q_y = q_rise or (q_end, Q1)
-    strap(canvas, c["c2"], q_y, above(p_ys[-1]))
+    canvas.strap(c["c2"], q_y, above(p_ys[-1]))
     via(canvas, q_end, q_y)
     if upright:
         m2_landing(canvas, c["c0"], Q1)
     m2_path(canvas, [(c["c0"], Q1), (q_x, Q1), (q_x, q_y), (q_end, q_y)], start_via=not upright)
 
     # P: nMOS at c2, spare column, top of the pMOS row, pMOS at c0
-    contacts(canvas, c["c2"], n_ys)
-    strap(canvas, c["c2"], STUB[0], above(n_ys[-1]))
+    canvas.contact_column(c["c2"], n_ys)
+    canvas.strap(c["c2"], STUB[0], above(n_ys[-1]))
     m1(canvas, c["xv"] - WIRE / 2, JOG[0], c["c2"] + WIRE / 2, JOG[1])
-    strap(canvas, c["xv"], JOG[0], CHANNEL[1])
+    canvas.strap(c["xv"], JOG[0], CHANNEL[1])
     m1(canvas, c["c0"] - WIRE / 2, CHANNEL[0], c["xv"] + WIRE / 2, CHANNEL[1])
-    contacts(canvas, c["c0"], p_contacts_c0)
-    strap(canvas, c["c0"], below(p_contacts_c0[0]), max(CHANNEL[1], above(p_contacts_c0[-1])))
+    canvas.contact_column(c["c0"], p_contacts_c0)
+    canvas.strap(c["c0"], below(p_contacts_c0[0]), max(CHANNEL[1], above(p_contacts_c0[-1])))
 
-    # Middle node, kept under the Metal1 along the pMOS row
+    # Middle node, kept under the Metal1 along the pMOS row, with its Via1 off the spare column
     middle_p = [y for y in p_ys if above(y) <= CHANNEL[0] - tech.rule("M1.b")]
-    contacts(canvas, c["c1"], n_ys + middle_p)
-    strap(canvas, c["c1"], below(n_ys[0]), above(middle_p[-1]))
+    canvas.contact_column(c["c1"], n_ys + middle_p)
+    canvas.strap(c["c1"], below(n_ys[0]), max(above(middle_p[-1]), MIDDLE_Y))
+    via(canvas, c["c1"] - TAP_SHIFT, MIDDLE_Y)
 
     # Gate pad at c0
     pad_with_via(canvas, c["c0"], pad_y, g0, via_x=c["c0"] + pad_via_shift)
@@ -215,18 +218,12 @@ def draw(layout):
     pins = []
 
     # LEVEL ONE
-    y_p = [3.15]  # P's pMOS contact under the S0 pad strip
-    y0, y1 = level_one(canvas, L1Y, P_ROW_A01, L1Y_PAD, y_p, (2 * tech.SITE, Q1_RISE))
-    x_p = [2.67, 3.01]
-    x0, x1 = level_one(canvas, L1X, P_ROW_A23, L1X_PAD, x_p, upright=True, pad_via_shift=S0B_SHIFT)
+    # P's pMOS contacts at the left column stay clear of the gate pad's Metal1
+    _, y1 = level_one(canvas, L1Y, P_ROW_A01, L1Y_PAD, [3.15], (2 * tech.SITE, Q1_RISE))
+    x0, x1 = level_one(canvas, L1X, P_ROW_A23, L1X_PAD, [2.67, 3.01], upright=True, pad_via_shift=S0B_SHIFT)
 
     # S0b reaches the A23 stage's left pad and, through a poly bar, the A01 stage's right gate
     canvas.rect("GatPoly", y1 - GATE_LENGTH / 2, L1X_PAD - POLY_PAD / 2, x0, L1X_PAD + POLY_PAD / 2)
-
-    # n01 and n23 taps
-    for c in (L1Y, L1X):
-        via(canvas, c["c1"] - TAP_SHIFT, N23_Y)
-        m1(canvas, c["c1"] - WIRE / 2, 2.50, c["c1"] + WIRE / 2, N23_Y)
 
     # Data pins: Q on its Metal2, P from a low Metal1 stub
     stub_pin(canvas, L1Y["c2"], 3 * tech.SITE)
@@ -245,15 +242,15 @@ def draw(layout):
     gate(canvas, g_s1, SEL_N1[0])
 
     n0, p0 = contact_ys(*SEL_N0), contact_ys(*SEL_P0)
-    contacts(canvas, c0, n0 + p0)
-    strap(canvas, c0, below(n0[0]), above(p0[-1]))
+    canvas.contact_column(c0, n0 + p0)
+    canvas.strap(c0, below(n0[0]), above(p0[-1]))
     common_n = contact_ys(SEL_N0[0], SEL_N1[1])
-    contacts(canvas, sup, common_n + [p0[-1]])
-    strap(canvas, sup, 0, above(common_n[-1]))
-    strap(canvas, sup, below(p0[-1]), tech.PITCH)
+    canvas.contact_column(sup, common_n + [p0[-1]])
+    canvas.strap(sup, 0, above(common_n[-1]))
+    canvas.strap(sup, below(p0[-1]), tech.PITCH)
     n1, p1 = contact_ys(*SEL_N1), contact_ys(*SEL_P1)
-    contacts(canvas, c2, n1 + p1)
-    strap(canvas, c2, below(n1[0]), above(p1[-1]))
+    canvas.contact_column(c2, n1 + p1)
+    canvas.strap(c2, below(n1[0]), above(p1[-1]))
 
     pad_with_via(canvas, sup - PAD_OFFSET, S0_PAD_Y, g_s0, S0_Y)
     pad_with_via(canvas, sup + PAD_OFFSET, SEL_S1_PAD, g_s1, downwards=True)
@@ -273,29 +270,29 @@ def draw(layout):
     n_ys, p_ys = contact_ys(*L2_N), contact_ys(*L2_P)
 
     # n01 (P): nMOS at c0, spare column, top of the pMOS row, pMOS at c2
-    contacts(canvas, c["c0"], n_ys)
-    strap(canvas, c["c0"], below(n_ys[0]), L2_JOG[1])
+    canvas.contact_column(c["c0"], n_ys)
+    canvas.strap(c["c0"], below(n_ys[0]), L2_JOG[1])
     m1(canvas, c["c0"] - WIRE / 2, L2_JOG[0], c["xv"] + WIRE / 2, L2_JOG[1])
-    strap(canvas, c["xv"], L2_JOG[0], CHANNEL[1])
+    canvas.strap(c["xv"], L2_JOG[0], CHANNEL[1])
     m1(canvas, c["xv"] - WIRE / 2, CHANNEL[0], c["c2"] + WIRE / 2, CHANNEL[1])
-    contacts(canvas, c["c2"], p_ys)
-    strap(canvas, c["c2"], below(p_ys[0]), CHANNEL[1])
+    canvas.contact_column(c["c2"], p_ys)
+    canvas.strap(c["c2"], below(p_ys[0]), CHANNEL[1])
     via(canvas, c["xv"], N01_Y)
 
     # n23 (Q): nMOS at c2, pMOS at c0, joined in Metal2
-    contacts(canvas, c["c2"], n_ys)
-    strap(canvas, c["c2"], below(n_ys[0]), Q2)
+    canvas.contact_column(c["c2"], n_ys)
+    canvas.strap(c["c2"], below(n_ys[0]), Q2)
     via(canvas, c["c2"], Q2)
-    contacts(canvas, c["c0"], p_ys)
-    strap(canvas, c["c0"], Q2, above(p_ys[-1]))
+    canvas.contact_column(c["c0"], p_ys)
+    canvas.strap(c["c0"], Q2, above(p_ys[-1]))
     via(canvas, c["c0"], Q2)
     via(canvas, c["c0"], N23_Y)
     m2_line(canvas, c["c0"], c["c2"], Q2)
 
     # Tree node
     tree_p = [y for y in p_ys if above(y) <= CHANNEL[0] - tech.rule("M1.b")]
-    contacts(canvas, c["c1"], n_ys + tree_p)
-    strap(canvas, c["c1"], below(n_ys[0]), above(tree_p[-1]))
+    canvas.contact_column(c["c1"], n_ys + tree_p)
+    canvas.strap(c["c1"], below(n_ys[0]), above(tree_p[-1]))
     via(canvas, c["c1"], TREE_Y)
 
     # S1 pad at c2
@@ -310,13 +307,13 @@ def draw(layout):
     for x in (g_tree, g_xb):
         gate(canvas, x, N_ROW[0])
     n_ys, pi_ys, px_ys = contact_ys(*N_ROW), contact_ys(*OUT_P_INNER), contact_ys(*OUT_P_X)
-    contacts(canvas, c0, n_ys + pi_ys)
-    strap(canvas, c0, below(n_ys[0]), above(pi_ys[-1]))
-    contacts(canvas, sup, n_ys + pi_ys)
-    strap(canvas, sup, 0, above(n_ys[-1]))
-    strap(canvas, sup, below(pi_ys[0]), tech.PITCH)
-    contacts(canvas, c2, n_ys + px_ys)
-    strap(canvas, c2, below(n_ys[0]), above(px_ys[-1]))
+    canvas.contact_column(c0, n_ys + pi_ys)
+    canvas.strap(c0, below(n_ys[0]), above(pi_ys[-1]))
+    canvas.contact_column(sup, n_ys + pi_ys)
+    canvas.strap(sup, 0, above(n_ys[-1]))
+    canvas.strap(sup, below(pi_ys[0]), tech.PITCH)
+    canvas.contact_column(c2, n_ys + px_ys)
+    canvas.strap(c2, below(n_ys[0]), above(px_ys[-1]))
 
     pad_with_via(canvas, sup - PAD_OFFSET, OUT_TREE_PAD, g_tree)
     poly_pad(canvas, sup + PAD_OFFSET, OUT_XB_PAD, g_xb)
@@ -333,8 +330,8 @@ def draw(layout):
     m2_line(canvas, L1X["c0"] + S0B_SHIFT, SEL["c0"], S0B_Y)
     canvas.rect("Metal2", SEL["c0"] - HALF_M2, S0B_VIA - M2_END, SEL["c0"] + HALF_M2, S0B_Y)
     n01_jog = 4 * tech.SITE
-    m2_line(canvas, L1Y["c1"] - TAP_SHIFT, n01_jog, N23_Y)
-    canvas.rect("Metal2", n01_jog - HALF_M2, N23_Y - HALF_M2, n01_jog + HALF_M2, N01_Y + HALF_M2)
+    m2_line(canvas, L1Y["c1"] - TAP_SHIFT, n01_jog, MIDDLE_Y)
+    canvas.rect("Metal2", n01_jog - HALF_M2, MIDDLE_Y - HALF_M2, n01_jog + HALF_M2, N01_Y + HALF_M2)
     m2_line(canvas, n01_jog, L2["xv"], N01_Y)
     m2_line(canvas, L1X["c1"] - TAP_SHIFT, L2["c0"], N23_Y)
     m2_line(canvas, SEL["sup"] + PAD_OFFSET, L2["c2"], S1_Y)

@@ -51,4 +51,4 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, two commands do ev
 | tests/ | pytest tests, with the inputs that we write in `tests/cases/` and the fault patches in `tests/faults/` |
 | doc/ | datasheet, column, block, layout paths, design review |
 
-The locked part of the specification, `signoff/zonedeck.limits.toml`, is a copy kept equal to the locked original and is never edited here.
+The locked part of the specification, `signoff/*.limits.toml`, is a set of copies kept equal to the locked originals and never edited here. `signoff/zd_chains.limits.toml` waits for the chain cases of rule d.

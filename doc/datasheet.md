@@ -4,7 +4,7 @@ zonedeck's slices are row cells on the kit's CoreSite, 3.78 um high and a whole 
 
 ## Area
 
-The slice figures in the last column are signoff's `CELL.area_um2`, from `signoff run signoff/zonedeck.toml` in the clean-clone CI run of commit 26edd7a on 2026-12-20. The kit cells' widths are read from `sg13g2_stdcell.lef`, and their areas are width times 3.78 um.
+The slice figures in the last column are signoff's `CELL.area_um2`, from `signoff run signoff/zonedeck.toml` on commit 9d24a23 on 2026-12-20. The kit cells' widths are read from `sg13g2_stdcell.lef`, and their areas are width times 3.78 um.
 
 | cell | width (um) | sites | area (um2) | area bar (um2) | signoff area figure (um2) |
 |---|---|---|---|---|---|
