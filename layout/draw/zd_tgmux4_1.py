@@ -58,15 +58,15 @@ S0_Y, S0_PAD_Y = 2.36, 2.20
 MIDDLE_Y = 2.77  # n01 and n23 leave their stages
 N23_Y = MIDDLE_Y
 N01_Y = 3.19
-S1_Y = 1.72
+S1_Y = 1.60  # a Via2 landing on the S1 pin's upper Metal3 track keeps Mn.b from this line
 TREE_Y = 2.36
 PIN_LOW = 0.56  # Via1 of a pin fed from the Metal1 stub
 STUB_PIN = (0.46, 1.41)  # the stub's Via1 and Via2 landings on Metal3 tracks 2 and 3
 
 # GAP PADS
-L1Y_PAD, L1X_PAD, L2_PAD = 1.96, 1.95, 1.72
+L1Y_PAD, L1X_PAD, L2_PAD = 1.96, 1.95, 1.60
 JOIN_S0, ARM_S1B = 1.60, 1.50
-SEL_S1_PAD = 1.72
+SEL_S1_PAD = 1.60
 OUT_TREE_PAD, OUT_XB_PAD = 1.94, 1.46
 PAD_OFFSET = 0.145  # a select or inverter pad's shift from the supply column, for M1.b to the output strap
 ARM_OFFSET = 0.14  # an arm's contact beside an inverter output column, for Gat.b to that inverter's gate
@@ -338,5 +338,5 @@ def draw(layout):
     m2_line(canvas, L2["c1"], OUT["sup"] - PAD_OFFSET, TREE_Y)
     m2_drop(canvas, OUT["sup"] - PAD_OFFSET, OUT_TREE_PAD, TREE_Y)
 
-    pins += [("S0", 1, *tech.pin_band(5)), ("S1", 11, *tech.pin_band(4)), ("X", 17, *tech.pin_band(4))]
+    pins += [("S0", 1, *tech.pin_band(6)), ("S1", 11, *tech.pin_band(4)), ("X", 17, *tech.pin_band(4))]
     return canvas, SITES, pins

@@ -52,7 +52,7 @@ Pins are 0.72 um to 0.95 um long, each holding two Via2 landings on neighbouring
 | zd_buf_2 | A | input | 2 | 0.96 | 1.53 to 2.25 |
 | zd_buf_2 | X | output | 3 | 1.44 | 0.69 to 1.41 |
 | zd_tgmux4_1 | A1 | input | 1 | 0.48 | 0.69 to 1.41 |
-| zd_tgmux4_1 | S0 | input | 1 | 0.48 | 1.95 to 2.67 |
+| zd_tgmux4_1 | S0 | input | 1 | 0.48 | 2.37 to 3.09 |
 | zd_tgmux4_1 | A0 | input | 3 | 1.44 | 0.46 to 1.41 |
 | zd_tgmux4_1 | A2 | input | 6 | 2.88 | 0.69 to 1.41 |
 | zd_tgmux4_1 | A3 | input | 8 | 3.84 | 0.46 to 1.41 |
@@ -61,7 +61,7 @@ Pins are 0.72 um to 0.95 um long, each holding two Via2 landings on neighbouring
 
 In zd_nand4_1 input A drives the nMOS next to the output and D the one next to VSS. In zd_nor4_1 A drives the pMOS at the VDD end of the stack and D the one next to the output, as in sg13g2_nor4_1, so that each arc is set beside the same stack position. In zd_aoi22_1, A1 and B1 drive the nMOS next to the output.
 
-zd_tgmux4_1 carries more Metal2 than its pins. Each level-one stage joins its Q data net across the stage at y = 1.45 um (the A01 stage steps up to 1.72 um past the A1 pin), and level two joins n23 at y = 1.085 um. s0b runs from its inverter to the A23 stage's gate pad at y = 1.95 um, S0 from its pin to the select inverter at 2.36 um, n23 to level two at 2.77 um, n01 at 2.77 um and then 3.19 um, S1 from its inverter to level two's gate pad at 1.72 um, and the tree node to the output stage at 2.36 um. The LEF lists all of it as obstruction. Two pins share track 1: A1 sits low, under its stage's Q line, and S0 above it. The P data nets A0 and A3 reach their pins through Metal1 low in the nMOS row, and their pins start at 0.46 um, so that the Via1 lies below both Via2 landings.
+zd_tgmux4_1 carries more Metal2 than its pins. Each level-one stage joins its Q data net across the stage at y = 1.45 um (the A01 stage steps up to 1.72 um past the A1 pin), and level two joins n23 at y = 1.085 um. s0b runs from its inverter to the A23 stage's gate pad at y = 1.95 um, S0 from its pin to the select inverter at 2.36 um, n23 to level two at 2.77 um, n01 at 2.77 um and then 3.19 um, S1 from its inverter to level two's gate pad at 1.60 um, and the tree node to the output stage at 2.36 um. The LEF lists all of it as obstruction. Two pins share track 1: A1 sits low, under its stage's Q line, and S0 above it. S0 sits at the top of its track and the S1 line runs at 1.60 um, so that the upper Via2 landing of each select pin keeps Mn.b from the Metal2 beside it and the router reaches both pins straight. The P data nets A0 and A3 reach their pins through Metal1 low in the nMOS row, and their pins start at 0.46 um, so that the Via1 lies below both Via2 landings.
 
 ### Antenna figures of the tree select's data pins
 
@@ -143,7 +143,7 @@ On our bench the kit cells come out mostly faster than the kit's own tables. The
 
 Figures were made by these characterisation runs:
 
-- `python -m char zd_inv_2 zd_nand4_1 zd_nor4_1 zd_aoi22_1 zd_buf_2 zd_tgmux4_1 sg13g2_inv_1 sg13g2_inv_2 sg13g2_nand4_1 sg13g2_nor4_1 sg13g2_a22oi_1 sg13g2_buf_2 sg13g2_mux4_1 --jobs 6`, started 2026-12-20 17:08 UTC on commit ebbb9c2-dirty: zd_inv_2 (typ_1p20V_25C), sg13g2_inv_2 (typ_1p20V_25C), sg13g2_inv_1 (typ_1p20V_25C), zd_inv_2 (slow_1p08V_125C), sg13g2_inv_2 (slow_1p08V_125C), sg13g2_inv_1 (slow_1p08V_125C), zd_nand4_1 (typ_1p20V_25C), sg13g2_nand4_1 (typ_1p20V_25C), zd_nand4_1 (slow_1p08V_125C), sg13g2_nand4_1 (slow_1p08V_125C), zd_nor4_1 (typ_1p20V_25C), sg13g2_nor4_1 (typ_1p20V_25C), zd_nor4_1 (slow_1p08V_125C), sg13g2_nor4_1 (slow_1p08V_125C), zd_aoi22_1 (typ_1p20V_25C), sg13g2_a22oi_1 (typ_1p20V_25C), zd_aoi22_1 (slow_1p08V_125C), sg13g2_a22oi_1 (slow_1p08V_125C), zd_buf_2 (typ_1p20V_25C), sg13g2_buf_2 (typ_1p20V_25C), sg13g2_inv_1 (typ_1p20V_25C), zd_buf_2 (slow_1p08V_125C), sg13g2_buf_2 (slow_1p08V_125C), sg13g2_inv_1 (slow_1p08V_125C), zd_tgmux4_1 (typ_1p20V_25C), sg13g2_mux4_1 (typ_1p20V_25C), zd_tgmux4_1 (slow_1p08V_125C), sg13g2_mux4_1 (slow_1p08V_125C)
+- `python -m char zd_inv_2 zd_nand4_1 zd_nor4_1 zd_aoi22_1 zd_buf_2 zd_tgmux4_1 sg13g2_inv_1 sg13g2_inv_2 sg13g2_nand4_1 sg13g2_nor4_1 sg13g2_a22oi_1 sg13g2_buf_2 sg13g2_mux4_1 --jobs 6`, started 2026-12-20 17:39 UTC on commit 845b5c0-dirty: zd_inv_2 (typ_1p20V_25C), sg13g2_inv_2 (typ_1p20V_25C), sg13g2_inv_1 (typ_1p20V_25C), zd_inv_2 (slow_1p08V_125C), sg13g2_inv_2 (slow_1p08V_125C), sg13g2_inv_1 (slow_1p08V_125C), zd_nand4_1 (typ_1p20V_25C), sg13g2_nand4_1 (typ_1p20V_25C), zd_nand4_1 (slow_1p08V_125C), sg13g2_nand4_1 (slow_1p08V_125C), zd_nor4_1 (typ_1p20V_25C), sg13g2_nor4_1 (typ_1p20V_25C), zd_nor4_1 (slow_1p08V_125C), sg13g2_nor4_1 (slow_1p08V_125C), zd_aoi22_1 (typ_1p20V_25C), sg13g2_a22oi_1 (typ_1p20V_25C), zd_aoi22_1 (slow_1p08V_125C), sg13g2_a22oi_1 (slow_1p08V_125C), zd_buf_2 (typ_1p20V_25C), sg13g2_buf_2 (typ_1p20V_25C), sg13g2_inv_1 (typ_1p20V_25C), zd_buf_2 (slow_1p08V_125C), sg13g2_buf_2 (slow_1p08V_125C), sg13g2_inv_1 (slow_1p08V_125C), zd_tgmux4_1 (typ_1p20V_25C), sg13g2_mux4_1 (typ_1p20V_25C), zd_tgmux4_1 (slow_1p08V_125C), sg13g2_mux4_1 (slow_1p08V_125C)
 
 Slice against kit cell, both from our bench (slice over kit, less one, means over pins and arcs):
 
@@ -163,8 +163,8 @@ Slice against kit cell, both from our bench (slice over kit, less one, means ove
 | zd_buf_2 | sg13g2_inv_1 | typ_1p20V_25C | -1 % | 0 % | +188 % | +403 % |
 | zd_buf_2 | sg13g2_buf_2 | slow_1p08V_125C | -2 % | +2 % | 0 % | -11 % |
 | zd_buf_2 | sg13g2_inv_1 | slow_1p08V_125C | +9 % | 0 % | +188 % | +380 % |
-| zd_tgmux4_1 | sg13g2_mux4_1 | typ_1p20V_25C | -9 % | +213 % | -21 % | -46 % |
-| zd_tgmux4_1 | sg13g2_mux4_1 | slow_1p08V_125C | -12 % | +223 % | -7 % | -50 % |
+| zd_tgmux4_1 | sg13g2_mux4_1 | typ_1p20V_25C | -9 % | +214 % | -21 % | -46 % |
+| zd_tgmux4_1 | sg13g2_mux4_1 | slow_1p08V_125C | -12 % | +225 % | -7 % | -50 % |
 
 Against the same-drive kit cell, each input pin's capacitance and each arc edge's delay at P1, P2 and P3 may lie at most 5 % above the kit cell's, and the energy per transition at P2 and the mean leakage at most at the kit cell's. Only what lies above its goal is named:
 
@@ -180,8 +180,8 @@ Against the same-drive kit cell, each input pin's capacitance and each arc edge'
 | zd_aoi22_1 | sg13g2_a22oi_1 | slow_1p08V_125C | none | B2 to Y rise at P1 +6.3 %, B2 to Y fall at P1 +5.9 % | A2 4.61 fJ against 4.56 fJ, B2 3.14 fJ against 2.91 fJ | none |
 | zd_buf_2 | sg13g2_buf_2 | typ_1p20V_25C | none | none | none | none |
 | zd_buf_2 | sg13g2_buf_2 | slow_1p08V_125C | none | none | none | none |
-| zd_tgmux4_1 | sg13g2_mux4_1 | typ_1p20V_25C | A0 +409.8 %, A1 +385.8 %, A2 +435.1 %, A3 +387.1 % | S1 to X rise at P1 +12.8 %, S1 to X fall at P1 +10.5 % | none | none |
-| zd_tgmux4_1 | sg13g2_mux4_1 | slow_1p08V_125C | A0 +434.3 %, A1 +407.1 %, A2 +459.0 %, A3 +407.7 % | S1 to X rise at P1 +11.4 %, S1 to X fall at P1 +11.0 % | none | none |
+| zd_tgmux4_1 | sg13g2_mux4_1 | typ_1p20V_25C | A0 +410.8 %, A1 +386.4 %, A2 +436.8 %, A3 +388.8 % | S1 to X rise at P1 +12.6 %, S1 to X fall at P1 +10.3 % | none | none |
+| zd_tgmux4_1 | sg13g2_mux4_1 | slow_1p08V_125C | A0 +435.3 %, A1 +407.8 %, A2 +460.9 %, A3 +409.4 % | S1 to X rise at P1 +11.2 %, S1 to X fall at P1 +10.9 % | none | none |
 
 ### zd_inv_2 beside sg13g2_inv_2 and sg13g2_inv_1
 
@@ -719,28 +719,28 @@ Delay and output slew (ns):
 | A1 to X fall | zd_tgmux4_1 | our bench | 0.1093 | 0.3805 | 0.5384 | 0.0164 | 0.2019 | 0.5432 |
 | A1 to X fall | sg13g2_mux4_1 | our bench | 0.1715 | 0.4456 | 0.6321 | 0.0341 | 0.2164 | 0.5503 |
 | A1 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1618 | 0.4401 | 0.6285 | 0.0317 | 0.2173 | 0.5547 |
-| A2 to X rise | zd_tgmux4_1 | our bench | 0.1056 | 0.4011 | 0.6304 | 0.0160 | 0.2682 | 0.7281 |
+| A2 to X rise | zd_tgmux4_1 | our bench | 0.1057 | 0.4012 | 0.6305 | 0.0159 | 0.2681 | 0.7281 |
 | A2 to X rise | sg13g2_mux4_1 | our bench | 0.1445 | 0.4489 | 0.6882 | 0.0296 | 0.2740 | 0.7320 |
 | A2 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1425 | 0.4526 | 0.6949 | 0.0276 | 0.2756 | 0.7375 |
-| A2 to X fall | zd_tgmux4_1 | our bench | 0.1195 | 0.3862 | 0.5448 | 0.0165 | 0.2020 | 0.5432 |
+| A2 to X fall | zd_tgmux4_1 | our bench | 0.1196 | 0.3863 | 0.5449 | 0.0165 | 0.2020 | 0.5432 |
 | A2 to X fall | sg13g2_mux4_1 | our bench | 0.1765 | 0.4549 | 0.6404 | 0.0346 | 0.2173 | 0.5505 |
 | A2 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1699 | 0.4543 | 0.6405 | 0.0324 | 0.2183 | 0.5546 |
-| A3 to X rise | zd_tgmux4_1 | our bench | 0.1110 | 0.4015 | 0.6325 | 0.0160 | 0.2682 | 0.7281 |
+| A3 to X rise | zd_tgmux4_1 | our bench | 0.1112 | 0.4016 | 0.6326 | 0.0160 | 0.2682 | 0.7281 |
 | A3 to X rise | sg13g2_mux4_1 | our bench | 0.1416 | 0.4475 | 0.6857 | 0.0292 | 0.2739 | 0.7320 |
 | A3 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1384 | 0.4506 | 0.6923 | 0.0273 | 0.2756 | 0.7374 |
-| A3 to X fall | zd_tgmux4_1 | our bench | 0.1092 | 0.3818 | 0.5388 | 0.0165 | 0.2020 | 0.5432 |
+| A3 to X fall | zd_tgmux4_1 | our bench | 0.1092 | 0.3819 | 0.5389 | 0.0165 | 0.2020 | 0.5432 |
 | A3 to X fall | sg13g2_mux4_1 | our bench | 0.1796 | 0.4558 | 0.6423 | 0.0347 | 0.2173 | 0.5505 |
 | A3 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1716 | 0.4535 | 0.6409 | 0.0324 | 0.2182 | 0.5546 |
-| S0 to X rise | zd_tgmux4_1 | our bench | 0.1705 | 0.4830 | 0.7008 | 0.0162 | 0.2680 | 0.7281 |
+| S0 to X rise | zd_tgmux4_1 | our bench | 0.1704 | 0.4828 | 0.7008 | 0.0162 | 0.2680 | 0.7281 |
 | S0 to X rise | sg13g2_mux4_1 | our bench | 0.1838 | 0.4820 | 0.7327 | 0.0296 | 0.2738 | 0.7320 |
 | S0 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1205 | 0.4360 | 0.6772 | 0.0272 | 0.2763 | 0.7375 |
-| S0 to X fall | zd_tgmux4_1 | our bench | 0.1893 | 0.4661 | 0.6219 | 0.0166 | 0.2017 | 0.5432 |
+| S0 to X fall | zd_tgmux4_1 | our bench | 0.1892 | 0.4659 | 0.6218 | 0.0166 | 0.2017 | 0.5432 |
 | S0 to X fall | sg13g2_mux4_1 | our bench | 0.2087 | 0.4924 | 0.6799 | 0.0347 | 0.2170 | 0.5505 |
 | S0 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1478 | 0.4406 | 0.6205 | 0.0323 | 0.2194 | 0.5544 |
-| S1 to X rise | zd_tgmux4_1 | our bench | 0.1059 | 0.3682 | 0.6330 | 0.0159 | 0.2680 | 0.7281 |
+| S1 to X rise | zd_tgmux4_1 | our bench | 0.1057 | 0.3680 | 0.6328 | 0.0159 | 0.2680 | 0.7281 |
 | S1 to X rise | sg13g2_mux4_1 | our bench | 0.0939 | 0.3724 | 0.6376 | 0.0271 | 0.2723 | 0.7318 |
 | S1 to X rise | sg13g2_mux4_1 | kit Liberty | 0.0713 | 0.3544 | 0.6207 | 0.0247 | 0.2767 | 0.7375 |
-| S1 to X fall | zd_tgmux4_1 | our bench | 0.1183 | 0.3562 | 0.5508 | 0.0164 | 0.2016 | 0.5432 |
+| S1 to X fall | zd_tgmux4_1 | our bench | 0.1182 | 0.3560 | 0.5506 | 0.0164 | 0.2016 | 0.5432 |
 | S1 to X fall | sg13g2_mux4_1 | our bench | 0.1071 | 0.3724 | 0.5735 | 0.0325 | 0.2150 | 0.5501 |
 | S1 to X fall | sg13g2_mux4_1 | kit Liberty | 0.0871 | 0.3485 | 0.5502 | 0.0287 | 0.2193 | 0.5541 |
 
@@ -748,22 +748,22 @@ Input pins:
 
 | pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
 |---|---|---|---|---|
-| A0 | zd_tgmux4_1 | our bench | 13.75 | 6.32 |
+| A0 | zd_tgmux4_1 | our bench | 13.77 | 6.32 |
 | A0 | sg13g2_mux4_1 | our bench | 2.70 | 12.76 |
 | A0 | sg13g2_mux4_1 | kit Liberty | 2.78 | 15.36 |
-| A1 | zd_tgmux4_1 | our bench | 14.33 | 6.31 |
+| A1 | zd_tgmux4_1 | our bench | 14.35 | 6.32 |
 | A1 | sg13g2_mux4_1 | our bench | 2.95 | 12.68 |
 | A1 | sg13g2_mux4_1 | kit Liberty | 2.76 | 15.86 |
-| A2 | zd_tgmux4_1 | our bench | 15.27 | 6.32 |
+| A2 | zd_tgmux4_1 | our bench | 15.32 | 6.32 |
 | A2 | sg13g2_mux4_1 | our bench | 2.85 | 13.27 |
 | A2 | sg13g2_mux4_1 | kit Liberty | 2.78 | 18.64 |
-| A3 | zd_tgmux4_1 | our bench | 14.71 | 6.31 |
+| A3 | zd_tgmux4_1 | our bench | 14.76 | 6.31 |
 | A3 | sg13g2_mux4_1 | our bench | 3.02 | 13.18 |
 | A3 | sg13g2_mux4_1 | kit Liberty | 2.84 | 15.92 |
-| S0 | zd_tgmux4_1 | our bench | 5.29 | 11.83 |
+| S0 | zd_tgmux4_1 | our bench | 5.31 | 11.83 |
 | S0 | sg13g2_mux4_1 | our bench | 5.98 | 20.31 |
 | S0 | sg13g2_mux4_1 | kit Liberty | 8.25 | 3.79 |
-| S1 | zd_tgmux4_1 | our bench | 4.14 | 9.34 |
+| S1 | zd_tgmux4_1 | our bench | 4.21 | 9.34 |
 | S1 | sg13g2_mux4_1 | our bench | 4.03 | 13.31 |
 | S1 | sg13g2_mux4_1 | kit Liberty | 5.02 | 6.80 |
 
@@ -786,7 +786,7 @@ Delay and output slew (ns):
 | A0 to X rise | zd_tgmux4_1 | our bench | 0.1683 | 0.5788 | 0.9697 | 0.0250 | 0.4146 | 1.1259 |
 | A0 to X rise | sg13g2_mux4_1 | our bench | 0.2322 | 0.6598 | 1.0700 | 0.0465 | 0.4238 | 1.1328 |
 | A0 to X rise | sg13g2_mux4_1 | kit Liberty | 0.2215 | 0.6624 | 1.0658 | 0.0429 | 0.4248 | 1.1384 |
-| A0 to X fall | zd_tgmux4_1 | our bench | 0.1864 | 0.5585 | 0.8752 | 0.0265 | 0.3340 | 0.9009 |
+| A0 to X fall | zd_tgmux4_1 | our bench | 0.1864 | 0.5585 | 0.8751 | 0.0265 | 0.3340 | 0.9009 |
 | A0 to X fall | sg13g2_mux4_1 | our bench | 0.2679 | 0.6724 | 1.0176 | 0.0539 | 0.3541 | 0.9112 |
 | A0 to X fall | sg13g2_mux4_1 | kit Liberty | 0.2486 | 0.6645 | 1.0015 | 0.0492 | 0.3533 | 0.9160 |
 | A1 to X rise | zd_tgmux4_1 | our bench | 0.1794 | 0.5850 | 0.9774 | 0.0251 | 0.4145 | 1.1259 |
@@ -795,28 +795,28 @@ Delay and output slew (ns):
 | A1 to X fall | zd_tgmux4_1 | our bench | 0.1777 | 0.5569 | 0.8702 | 0.0265 | 0.3340 | 0.9009 |
 | A1 to X fall | sg13g2_mux4_1 | our bench | 0.2732 | 0.6738 | 1.0211 | 0.0541 | 0.3543 | 0.9115 |
 | A1 to X fall | sg13g2_mux4_1 | kit Liberty | 0.2520 | 0.6647 | 1.0036 | 0.0496 | 0.3535 | 0.9162 |
-| A2 to X rise | zd_tgmux4_1 | our bench | 0.1706 | 0.5825 | 0.9727 | 0.0249 | 0.4146 | 1.1259 |
+| A2 to X rise | zd_tgmux4_1 | our bench | 0.1708 | 0.5827 | 0.9728 | 0.0249 | 0.4146 | 1.1259 |
 | A2 to X rise | sg13g2_mux4_1 | our bench | 0.2398 | 0.6701 | 1.0798 | 0.0475 | 0.4242 | 1.1326 |
 | A2 to X rise | sg13g2_mux4_1 | kit Liberty | 0.2315 | 0.6780 | 1.0789 | 0.0440 | 0.4251 | 1.1382 |
-| A2 to X fall | zd_tgmux4_1 | our bench | 0.1963 | 0.5657 | 0.8827 | 0.0266 | 0.3341 | 0.9009 |
+| A2 to X fall | zd_tgmux4_1 | our bench | 0.1964 | 0.5658 | 0.8829 | 0.0266 | 0.3341 | 0.9009 |
 | A2 to X fall | sg13g2_mux4_1 | our bench | 0.2826 | 0.6893 | 1.0354 | 0.0551 | 0.3558 | 0.9116 |
 | A2 to X fall | sg13g2_mux4_1 | kit Liberty | 0.2674 | 0.6871 | 1.0237 | 0.0508 | 0.3550 | 0.9155 |
-| A3 to X rise | zd_tgmux4_1 | our bench | 0.1806 | 0.5839 | 0.9777 | 0.0249 | 0.4145 | 1.1259 |
+| A3 to X rise | zd_tgmux4_1 | our bench | 0.1807 | 0.5841 | 0.9779 | 0.0249 | 0.4145 | 1.1259 |
 | A3 to X rise | sg13g2_mux4_1 | our bench | 0.2354 | 0.6670 | 1.0753 | 0.0470 | 0.4240 | 1.1325 |
 | A3 to X rise | sg13g2_mux4_1 | kit Liberty | 0.2232 | 0.6742 | 1.0735 | 0.0434 | 0.4249 | 1.1381 |
-| A3 to X fall | zd_tgmux4_1 | our bench | 0.1780 | 0.5588 | 0.8708 | 0.0265 | 0.3341 | 0.9009 |
+| A3 to X fall | zd_tgmux4_1 | our bench | 0.1781 | 0.5589 | 0.8710 | 0.0265 | 0.3341 | 0.9009 |
 | A3 to X fall | sg13g2_mux4_1 | our bench | 0.2877 | 0.6914 | 1.0390 | 0.0552 | 0.3558 | 0.9116 |
 | A3 to X fall | sg13g2_mux4_1 | kit Liberty | 0.2693 | 0.6866 | 1.0247 | 0.0510 | 0.3549 | 0.9154 |
-| S0 to X rise | zd_tgmux4_1 | our bench | 0.2821 | 0.7079 | 1.0928 | 0.0250 | 0.4146 | 1.1259 |
+| S0 to X rise | zd_tgmux4_1 | our bench | 0.2822 | 0.7081 | 1.0929 | 0.0250 | 0.4146 | 1.1259 |
 | S0 to X rise | sg13g2_mux4_1 | our bench | 0.3011 | 0.7373 | 1.1455 | 0.0475 | 0.4242 | 1.1326 |
 | S0 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1953 | 0.6483 | 1.0466 | 0.0432 | 0.4252 | 1.1381 |
-| S0 to X fall | zd_tgmux4_1 | our bench | 0.3029 | 0.6903 | 1.0024 | 0.0267 | 0.3341 | 0.9009 |
+| S0 to X fall | zd_tgmux4_1 | our bench | 0.3029 | 0.6904 | 1.0024 | 0.0267 | 0.3341 | 0.9009 |
 | S0 to X fall | sg13g2_mux4_1 | our bench | 0.3511 | 0.7632 | 1.1083 | 0.0552 | 0.3558 | 0.9116 |
 | S0 to X fall | sg13g2_mux4_1 | kit Liberty | 0.2338 | 0.6601 | 0.9896 | 0.0507 | 0.3556 | 0.9160 |
-| S1 to X rise | zd_tgmux4_1 | our bench | 0.1674 | 0.5560 | 0.9780 | 0.0248 | 0.4145 | 1.1259 |
+| S1 to X rise | zd_tgmux4_1 | our bench | 0.1671 | 0.5557 | 0.9777 | 0.0248 | 0.4145 | 1.1259 |
 | S1 to X rise | sg13g2_mux4_1 | our bench | 0.1503 | 0.5658 | 0.9878 | 0.0436 | 0.4229 | 1.1320 |
 | S1 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1112 | 0.5320 | 0.9557 | 0.0394 | 0.4259 | 1.1377 |
-| S1 to X fall | zd_tgmux4_1 | our bench | 0.1883 | 0.5497 | 0.8886 | 0.0265 | 0.3341 | 0.9009 |
+| S1 to X fall | zd_tgmux4_1 | our bench | 0.1880 | 0.5495 | 0.8883 | 0.0264 | 0.3341 | 0.9009 |
 | S1 to X fall | sg13g2_mux4_1 | our bench | 0.1696 | 0.5729 | 0.9234 | 0.0519 | 0.3545 | 0.9109 |
 | S1 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1654 | 0.5687 | 0.9245 | 0.0483 | 0.3532 | 0.9148 |
 
@@ -824,22 +824,22 @@ Input pins:
 
 | pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
 |---|---|---|---|---|
-| A0 | zd_tgmux4_1 | our bench | 13.82 | 4.76 |
+| A0 | zd_tgmux4_1 | our bench | 13.85 | 4.76 |
 | A0 | sg13g2_mux4_1 | our bench | 2.59 | 10.32 |
 | A0 | sg13g2_mux4_1 | kit Liberty | 2.56 | 12.22 |
-| A1 | zd_tgmux4_1 | our bench | 14.41 | 4.75 |
+| A1 | zd_tgmux4_1 | our bench | 14.43 | 4.75 |
 | A1 | sg13g2_mux4_1 | our bench | 2.84 | 10.25 |
 | A1 | sg13g2_mux4_1 | kit Liberty | 2.54 | 9.79 |
-| A2 | zd_tgmux4_1 | our bench | 15.34 | 4.75 |
+| A2 | zd_tgmux4_1 | our bench | 15.39 | 4.75 |
 | A2 | sg13g2_mux4_1 | our bench | 2.74 | 10.78 |
 | A2 | sg13g2_mux4_1 | kit Liberty | 2.56 | 12.59 |
-| A3 | zd_tgmux4_1 | our bench | 14.78 | 4.75 |
+| A3 | zd_tgmux4_1 | our bench | 14.83 | 4.75 |
 | A3 | sg13g2_mux4_1 | our bench | 2.91 | 10.70 |
 | A3 | sg13g2_mux4_1 | kit Liberty | 2.62 | 10.05 |
-| S0 | zd_tgmux4_1 | our bench | 6.44 | 8.90 |
+| S0 | zd_tgmux4_1 | our bench | 6.52 | 8.90 |
 | S0 | sg13g2_mux4_1 | our bench | 6.29 | 17.58 |
 | S0 | sg13g2_mux4_1 | kit Liberty | 7.82 | 5.36 |
-| S1 | zd_tgmux4_1 | our bench | 4.04 | 7.23 |
+| S1 | zd_tgmux4_1 | our bench | 4.11 | 7.24 |
 | S1 | sg13g2_mux4_1 | our bench | 3.92 | 10.17 |
 | S1 | sg13g2_mux4_1 | kit Liberty | 4.73 | 5.37 |
 
@@ -851,18 +851,18 @@ Leakage over every input state:
 | sg13g2_mux4_1 | our bench | 2322.7 | 966.1 | 3394.4 |
 | sg13g2_mux4_1 | kit Liberty | 2353.5 | 997.6 | 3423.6 |
 
-Select arcs with every data pin held by sg13g2_inv_1 instead of an ideal source, at slew 329.4 ps and load 64.8 fF, from `python -m char.select_driver`, started 2026-12-20 17:08 UTC on commit ebbb9c2-dirty:
+Select arcs with every data pin held by sg13g2_inv_1 instead of an ideal source, at slew 329.4 ps and load 64.8 fF, from `python -m char.select_driver`, started 2026-12-20 17:39 UTC on commit 845b5c0-dirty:
 
 | corner | arc | newly selected pin | ideal sources (ps) | held by the driver (ps) | extra (ps) | R_drive (kohm) | C_node (fF) | ln 2 R_drive C_node (ps) | extra over estimate |
 |---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | S0 to X, X fall | A1 | 372.6 | 403.1 | 30.6 | 3.37 | 11.99 | 28.0 | 1.09 |
-| typ_1p20V_25C | S0 to X, X rise | A1 | 481.1 | 511.8 | 30.7 | 4.14 | 15.84 | 45.5 | 0.68 |
-| typ_1p20V_25C | S1 to X, X fall | A2 | 350.5 | 361.4 | 10.8 | 3.37 | 5.56 | 13.0 | 0.84 |
-| typ_1p20V_25C | S1 to X, X rise | A2 | 368.2 | 382.0 | 13.8 | 4.14 | 6.54 | 18.8 | 0.73 |
-| slow_1p08V_125C | S0 to X, X fall | A1 | 564.9 | 611.1 | 46.3 | 5.48 | 11.81 | 44.9 | 1.03 |
-| slow_1p08V_125C | S0 to X, X rise | A1 | 705.3 | 753.6 | 48.3 | 6.43 | 15.47 | 69.0 | 0.70 |
-| slow_1p08V_125C | S1 to X, X fall | A2 | 530.9 | 547.6 | 16.8 | 5.48 | 5.36 | 20.4 | 0.82 |
-| slow_1p08V_125C | S1 to X, X rise | A2 | 556.0 | 578.0 | 22.0 | 6.43 | 6.28 | 28.0 | 0.79 |
+| typ_1p20V_25C | S0 to X, X fall | A1 | 372.8 | 403.6 | 30.7 | 3.37 | 12.04 | 28.1 | 1.09 |
+| typ_1p20V_25C | S0 to X, X rise | A1 | 480.9 | 511.6 | 30.7 | 4.14 | 15.83 | 45.5 | 0.68 |
+| typ_1p20V_25C | S1 to X, X fall | A2 | 350.1 | 361.0 | 10.8 | 3.37 | 5.61 | 13.1 | 0.83 |
+| typ_1p20V_25C | S1 to X, X rise | A2 | 368.0 | 381.7 | 13.7 | 4.14 | 6.46 | 18.5 | 0.74 |
+| slow_1p08V_125C | S0 to X, X fall | A1 | 565.3 | 611.8 | 46.5 | 5.48 | 11.86 | 45.1 | 1.03 |
+| slow_1p08V_125C | S0 to X, X rise | A1 | 705.2 | 753.5 | 48.3 | 6.43 | 15.46 | 69.0 | 0.70 |
+| slow_1p08V_125C | S1 to X, X fall | A2 | 530.3 | 547.1 | 16.8 | 5.48 | 5.40 | 20.5 | 0.82 |
+| slow_1p08V_125C | S1 to X, X rise | A2 | 555.7 | 577.5 | 21.8 | 6.43 | 6.20 | 27.7 | 0.79 |
 
 <!-- End of the generated part. -->
 
