@@ -39,7 +39,7 @@ First review
      - lclayout's single gate grid cannot meet the 0.51 um contacted pitch on the 0.48 um template, so a NAND4 comes out 4.80 um wide.
      - costly
      - An area bar per slice (the kit cell plus one site), judged by signoff's goals. A slice that misses it with lclayout is drawn by a klayout.db script at the kit's pitch, and ``doc/layout_paths.md`` records lclayout's result.
-     - ``signoff run`` goals for zd_inv_2 and zd_nand4_1; ``make paths``. The template deck does not repeat the area bar, because signoff judges it.
+     - ``signoff run`` goals for zd_inv_2 and zd_nand4_1; ``make paths``, in which ``signoff run --only drc,lvs`` judges lclayout's layouts under a configuration of their own (``tests/test_paths.py`` reads its report: a DRC count, an LVS result, garbled reports). The template deck does not repeat the area bar, because signoff judges it.
    * - DR6
      - 7 x 7 tables at two corners with one ngspice process a point do not fit the budget.
      - blocks
@@ -49,7 +49,7 @@ First review
      - One run_lvs.py per kit cell costs 84 start-ups, and without --run_dir two workers share one output file.
      - costly
      - One extraction of a generated top cell holding all kit cells, an own --run_dir per call, and a netlist of the wrong circuit refused.
-     - Not built yet: ``plan:deck:library``, ``plan:ci:kit_extraction``. ``make paths`` already gives every run_lvs.py and run_drc.py call its own run folder.
+     - Not built yet: ``plan:deck:library``, ``plan:ci:kit_extraction``. ``make paths`` no longer calls run_drc.py or run_lvs.py: signoff judges lclayout's layouts.
    * - DR8
      - n_max = floor(2 m_opt) puts the dropped-buffer segment on the limit, so the chain fault escapes for about half of all m_opt.
      - wrong result

@@ -245,24 +245,28 @@ def obstruction_lines(layout, cell, pins, metals):
     return lines
 
 
+def row_cell_head(name, boundary):
+    return [f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
+            f"  SIZE {um(boundary.width())} BY {um(boundary.height())} ;", "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
+
+
 def write_lef(gds, name, schematic):
     layout, cell, boundary = read_cell(gds, name)
     directions = pin_directions(schematic)
     metals = ("Metal1", "Metal2")
     pins = collect_pins(layout, cell, metals, directions)
     gate_area, diffusion_area = antenna_areas(layout, cell, schematic, directions)
-    lines = [
-        f"MACRO {name}",
-        "  CLASS CORE ;",
-        "  ORIGIN 0 0 ;",
-        f"  FOREIGN {name} 0 0 ;",
-        f"  SIZE {um(boundary.width())} BY {um(boundary.height())} ;",
-        "  SYMMETRY X Y ;",
-        "  SITE CoreSite ;",
-    ]
+    lines = row_cell_head(name, boundary)
     lines += pin_lines(pins, directions, gate_area, diffusion_area)
     lines += obstruction_lines(layout, cell, pins, metals)
     lines += [f"END {name}", ""]
+    return HEADER + "\n".join(lines) + "END LIBRARY\n"
+
+
+def write_frame_lef(gds, name):
+    """The frame of a row cell whose pins are not drawn as ours are: its prBoundary's size on CoreSite, no pins."""
+    _, _, boundary = read_cell(gds, name)
+    lines = row_cell_head(name, boundary) + [f"END {name}", ""]
     return HEADER + "\n".join(lines) + "END LIBRARY\n"
 
 

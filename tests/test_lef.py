@@ -299,3 +299,17 @@ def test_committed_lef_is_current(built, tmp_path, name):
     result = run_lef(built[name], name, REPO / "cells" / f"{name}.spice", tmp_path / "out.lef")
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "out.lef").read_text() == (REPO / "lef" / f"{name}.lef").read_text()
+
+
+def test_frame_lef_holds_the_size_and_site_only(built):
+    # zd_inv_2 is 4 sites of 0.48 um (1.92 um) on the 3.78 um slice pitch
+    text = lef.write_frame_lef(built["zd_inv_2"], "zd_inv_2")
+    size, pins, obstructions = parse(text)
+    assert size == pytest.approx((4 * 0.48, 3.78))
+    assert pins == {} and obstructions == {}
+    assert "  SITE CoreSite ;" in text.splitlines()
+
+
+def test_frame_lef_of_a_missing_cell_fails(built):
+    with pytest.raises(SystemExit, match="zd_nokit_1 not in"):
+        lef.write_frame_lef(built["zd_inv_2"], "zd_nokit_1")

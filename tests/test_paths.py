@@ -1,9 +1,10 @@
-import xml.etree.ElementTree as ElementTree
+import json
+import tomllib
+from pathlib import Path
 
 import pytest
 
-from layout import build, paths
-from tests.cases import slice_cases as cases
+from layout import paths
 
 BAR = 2.40
 STEP = 0.005
@@ -78,51 +79,84 @@ def test_garbled_limits_fail(tmp_path, monkeypatch):
         paths.width_bars(["zd_inv_2"])
 
 
-# KIT RUNNERS
+# SIGNOFF'S REPORT
+# tests/cases/paths/report.json is written in the shape of signoff's report.json: zd_inv_2 clean, zd_nand4_1
+# with two drc items of 2 and 3 markers and one lvs finding.
 
-@pytest.fixture(scope="module")
-def inv_2(tmp_path_factory):
-    return build.build("zd_inv_2", tmp_path_factory.mktemp("paths_slices"))
-
-
-def categories(runs):
-    (report,) = (runs / "zd_inv_2" / "drc").glob("*.lyrdb")
-    items = ElementTree.parse(report).getroot().find("items")
-    return [item.findtext("category").strip("'") for item in items.findall("item")]
+CASE = Path(__file__).parent / "cases" / "paths" / "report.json"
+NAMES = ["zd_inv_2", "zd_nand4_1"]
 
 
-@pytest.mark.kit
-def test_drc_of_script_inv_2_is_clean(inv_2, tmp_path):
-    count, _ = paths.count_drc("zd_inv_2", inv_2, runs=tmp_path)
-    assert count == 0
+def report():
+    return json.loads(CASE.read_text())
 
 
-@pytest.mark.kit
-def test_drc_finds_one_planted_metal1_space(inv_2, tmp_path):
-    planted = cases.metal1_spacing(inv_2, "zd_inv_2", tmp_path / "planted.gds")
-    count, _ = paths.count_drc("zd_inv_2", planted, runs=tmp_path / "runs")
-    assert count == 1
-    assert categories(tmp_path / "runs") == ["M1.b"]
+def test_drc_markers_add_up_and_lvs_findings_are_kept():
+    # 0 for the clean slice, 2 + 3 = 5 for the other
+    assert paths.judged(report(), NAMES) == {"zd_inv_2": (0, True, ""),
+                                             "zd_nand4_1": (5, False, "the ports Y and VDD are shorted")}
 
 
-@pytest.mark.kit
-def test_drc_of_garbled_gds_fails(inv_2, tmp_path):
-    garbled = cases.truncated(inv_2, tmp_path / "garbled.gds")
-    with pytest.raises(paths.CheckError, match="kit DRC failed"):
-        paths.count_drc("zd_inv_2", garbled, runs=tmp_path / "runs")
+def test_lvs_finding_without_text_is_no_match():
+    case = report()
+    case["checks"]["lvs"]["items"][2]["text"] = ""
+    assert paths.judged(case, NAMES)["zd_nand4_1"] == (5, False, "zd_nand4_1")
 
 
-@pytest.mark.kit
-def test_lvs_of_script_inv_2_matches(inv_2, tmp_path):
-    matched, counts, _ = paths.count_lvs("zd_inv_2", inv_2, runs=tmp_path)
-    assert matched
-    assert counts == {}
+def test_one_drc_marker_takes_script():
+    case = report()
+    case["checks"]["drc"]["items"][1:] = [{"name": "zd_nand4_1/M1.b", "status": "fail", "text": "KLayout: 1 of 'M1.b'"}]
+    case["checks"]["lvs"]["items"][2] = {"name": "zd_nand4_1", "status": "pass", "text": "match"}
+    errors, matched, _ = paths.judged(case, NAMES)["zd_nand4_1"]
+    assert (errors, matched) == (1, True)
+    assert outcome(drc_errors=errors, lvs_matched=matched).path == "script"
 
 
-@pytest.mark.kit
-def test_lvs_finds_a_moved_gate(inv_2, tmp_path):
-    schematic = cases.schematic("zd_inv_2", tmp_path / "moved.spice", r"^(MN1 Y) A ", r"\1 G1 ")
-    matched, counts, _ = paths.count_lvs("zd_inv_2", inv_2, runs=tmp_path / "runs",
-                                         schematic=schematic)
-    assert not matched
-    assert counts["device"] >= 1
+def garbled(change):
+    case = report()
+    change(case)
+    return case
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda case: case["checks"]["drc"]["items"][1].update(text="2 markers"), "unparsed drc item zd_nand4_1/M1.d"),
+    (lambda case: case["checks"]["drc"]["items"][0].update(status="error"), "drc of zd_inv_2 is error"),
+    (lambda case: case["checks"]["lvs"].update(status="error"), "lvs check is error"),
+    (lambda case: case["checks"].pop("lvs"), "no lvs check"),
+    (lambda case: case["checks"]["drc"].pop("seconds"), "no drc check"),
+    (lambda case: case["checks"]["lvs"]["items"].pop(2), "no lvs item zd_nand4_1, only zd_nand4_1/port_order"),
+    (lambda case: case["checks"]["drc"]["items"].pop(0), "no drc item for zd_inv_2"),
+    (lambda case: case.update(name="zonedeck"), "not that of lclayout_paths"),
+    (lambda case: case.pop("version"), "no version"),
+])
+def test_garbled_report_fails(change, message):
+    with pytest.raises(paths.CheckError, match=message):
+        paths.judged(garbled(change), NAMES)
+
+
+def test_unreadable_report_fails(tmp_path):
+    truncated = tmp_path / "report.json"
+    truncated.write_text(CASE.read_text()[:200])
+    with pytest.raises(paths.CheckError, match="cannot read"):
+        paths.read_report(truncated)
+    with pytest.raises(paths.CheckError, match="cannot read"):
+        paths.read_report(tmp_path / "missing.json")
+
+
+# SIGNOFF'S CONFIGURATION
+
+def test_config_names_each_layout_with_its_schematic_port_order(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "CONFIG", tmp_path / "signoff.toml")
+    paths.write_config(["zd_inv_2", "zd_aoi22_1"])
+    config = tomllib.loads((tmp_path / "signoff.toml").read_text())
+    assert config["name"] == paths.JUDGED
+    assert config["include"] == "signoff/zonedeck.limits.toml"
+    assert config["library"]["layout"] == "build/lclayout/{cell}/{cell}.gds"
+    assert [(cell["name"], cell["ports"]) for cell in config["cell"]] == [
+        ("zd_inv_2", "A Y VDD VSS"), ("zd_aoi22_1", "A1 A2 B1 B2 Y VDD VSS")]
+
+
+def test_config_of_a_slice_without_schematic_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "CONFIG", tmp_path / "signoff.toml")
+    with pytest.raises(paths.CheckError, match="zd_missing_1"):
+        paths.write_config(["zd_missing_1"])

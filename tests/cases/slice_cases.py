@@ -51,22 +51,6 @@ def vss_on_metal2(gds, name, out, x):
     return edited(gds, name, out, change)
 
 
-def metal1_spacing(gds, name, out):
-    """Two 0.16 um Metal1 bars 0.17 um apart, well clear of the slice."""
-    def change(layout, cell):
-        shapes = cell.shapes(layer(layout, "Metal1"))
-        shapes.insert(db.Box(units(4.00), units(1.50), units(4.16), units(2.50)))
-        shapes.insert(db.Box(units(4.33), units(1.50), units(4.49), units(2.50)))
-    return edited(gds, name, out, change)
-
-
-def truncated(gds, out):
-    """The first half of a GDS file."""
-    data = Path(gds).read_bytes()
-    Path(out).write_bytes(data[:len(data) // 2])
-    return out
-
-
 # SCHEMATIC CASES
 
 def schematic(name, out, old=None, new=None, count=1):

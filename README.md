@@ -26,7 +26,7 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, two commands do ev
 | `make` | draws every slice into `build/gds/`, writes its LEF into `build/lef/`, prints the template deck's verdict for each slice, and generates the column's layout, schematic and LEF |
 | `make check` | rebuilds the slices and the column from source, runs `signoff extract`, characterises the slices into `build/lib/` and runs the select-driver bench, checks the committed Verilog models against the committed Liberty, runs the block through the flow (`make block`), runs the tests and the template deck, then `signoff run signoff/zonedeck.toml` and `signoff run signoff/zd_col16.toml`, and writes the wall time of each step to `build/ci_times.txt` |
 
-`make block` runs OpenROAD-flow-scripts (under `$FLOW_HOME`) on `block/` in its own folder `build/block/`, leaves `6_final.odb` and `6_final.gds` there for signoff's routed check, and checks the routing tracks of the floorplan and that every row slice is still in the routed netlist. `make column` generates zd_col16 and validates its signoff configuration. `make paths` runs lclayout on every slice and rewrites `doc/layout_paths.md`. `make views` characterises the slices and their kit cells in one run, runs the select-driver bench of zd_tgmux4_1 (`python -m char.select_driver`) and rewrites `lib/`, the Verilog models in `cells/` and the generated tables of `doc/datasheet.md`. `JOBS` sets how many ngspice processes run at a time (2 by default), each in its own folder under `build/char/`. CI runs `.ci/run`, which installs the system packages it needs, calls `make check` and prints `signoff/pending` and `build/ci_times.txt`.
+`make block` runs OpenROAD-flow-scripts (under `$FLOW_HOME`) on `block/` in its own folder `build/block/`, leaves `6_final.odb` and `6_final.gds` there for signoff's routed check, and checks the routing tracks of the floorplan and that every row slice is still in the routed netlist. `make column` generates zd_col16 and validates its signoff configuration. `make paths` runs lclayout on every slice, has `signoff run --only drc,lvs` judge each layout that lclayout makes under a configuration of their own, and rewrites `doc/layout_paths.md` from signoff's report. `make views` characterises the slices and their kit cells in one run, runs the select-driver bench of zd_tgmux4_1 (`python -m char.select_driver`) and rewrites `lib/`, the Verilog models in `cells/` and the generated tables of `doc/datasheet.md`. `JOBS` sets how many ngspice processes run at a time (2 by default), each in its own folder under `build/char/`. CI runs `.ci/run`, which installs the system packages it needs, calls `make check` and prints `signoff/pending` and `build/ci_times.txt`.
 
 ## Tools the project needs
 
