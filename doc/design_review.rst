@@ -44,7 +44,7 @@ First review
      - 7 x 7 tables at two corners with one ngspice process a point do not fit the budget.
      - blocks
      - 5 x 5 tables on a subset of the kit's index values, one ngspice process a (arc, edge), side states compared at one point.
-     - ``char/``: tables on positions 1, 2, 4, 6 and 7 of the kit's seven index values, one ngspice process per (arc, edge) stepping all 25 points, side states compared at the middle point (``tests/test_char.py`` picks the slowest state in either order). The ``characterise`` line of ``build/ci_times.txt`` gives the wall time of the slices at both corners. For the six central slices it was 329 s with two workers in the clean-clone CI run of commit 274d3bb, for 80 sweeps, 40 side-state comparisons and 2,304 transients, inside the 8-minute budget of the central set. zd_tgmux4_1 alone brings 16 sweeps and up to 16 side states an edge. The four slices still to come (zd_oai22_1, zd_nand3_1, zd_npmux4_1, zd_predec8_1) are, by their inputs and devices, about one more mux and two more four-input gates, so all ten slices are estimated at about 10 min on 2 cores, inside the 12-minute budget but not by much; the figure is measured again when they land.
+     - ``char/``: tables on positions 1, 2, 4, 6 and 7 of the kit's seven index values, one ngspice process per (arc, edge) stepping all 25 points, side states compared at the middle point (``tests/test_char.py`` picks the slowest state in either order). The ``characterise`` line of ``build/ci_times.txt`` gives the wall time of the slices at both corners. For the six central slices it was 329 s with two workers in the clean-clone CI run of commit 274d3bb, for 80 sweeps, 40 side-state comparisons and 2,304 transients, inside the 8-minute budget of the central set. zd_tgmux4_1 alone brings 16 sweeps and up to 16 side states an edge. In the clean-clone CI run of commit 340c91c, held to two cores, the six slices took 327 s, and zd_tgmux4_1 alone, redrawn at 18 sites, took 176 s at both corners with two workers (``python -m char zd_tgmux4_1 --jobs 2`` in the same clone, after the run). The four slices still to come (zd_oai22_1, zd_nand3_1, zd_npmux4_1, zd_predec8_1) are, by their inputs and devices, about one more mux and two more four-input gates, so all ten slices are estimated at about 10 min on 2 cores, inside the 12-minute budget but not by much; the figure is measured again when they land.
    * - DR7
      - One run_lvs.py per kit cell costs 84 start-ups, and without --run_dir two workers share one output file.
      - costly

@@ -40,17 +40,17 @@ The mux data pins drive transmission-gate channels, so every bit line reaches th
 
 ## Results
 
-From the clean-clone CI run of commit 3bd2330 on 2026-12-20: the flow's own reports (`build/block/reports/` and `6_report.json`) and signoff's routed check on the same GDS.
+From the clean-clone CI run of commit 340c91c on 2026-12-20, held to two cores with `taskset -c 0,1` and an empty HOME: the flow's own reports (`build/block/reports/` and `6_report.json`) and signoff's routed check on the same GDS.
 
 | figure | value |
 |---|---|
-| instances | 50 slices, no kit logic cell; 2704 fill cells, no decap |
-| instance area, utilization | 497.1 um2, 4.9 % of the core |
-| worst setup slack | +1.18 ns at the slow corner (read_enable to word_line[4]) |
-| routed check | passes: every row slice used as drawn, kit DRC clean, LVS matched uniquely (274 devices on each side) |
+| instances | 50 slices, no kit logic cell; 2708 fill cells, no decap |
+| instance area, utilization | 482.63 um2, 4.7 % of the core |
+| worst setup slack | +1.17 ns at the slow corner (read_enable to word_line[1]) |
+| routed check | passes: every row slice used as drawn, kit DRC clean, LVS matched (308 devices) |
 
 The flow reports no power, since the block has no activity file.
 
 ## Run time
 
-The budget is 9 minutes on 2 cores. `make block` with JOBS=2 (NUM_CORES=2) took 78 s from an empty `build/block/` in the CI run of commit 3bd2330, and 81 s in a clean-clone CI run of commit 8f6a401 held to two cores with `taskset -c 0,1`. It is the `block` line of `build/ci_times.txt`. signoff's routed check took 36 s and 66 s in those two runs.
+The budget is 9 minutes on 2 cores. `make block` with JOBS=2 (NUM_CORES=2) took 83 s from an empty `build/block/` in the CI run of commit 340c91c, and signoff's routed check 79 s. It is the `block` line of `build/ci_times.txt`. In the CI run of commit 845b5c0 the block took 302 s, because the detail router went round zd_tgmux4_1's select pins for many iterations: the upper Via2 landing of each lay within Mn.b of the Metal2 beside it. Commit 55fd491 moved the S1 line and the S0 pin clear of them (`doc/datasheet.md`, section Pins).
