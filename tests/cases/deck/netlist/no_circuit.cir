@@ -1,0 +1,3 @@
+* extraction log pasted by mistake
+
+* no circuits here
