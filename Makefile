@@ -26,7 +26,7 @@ timed = (start=$$(date +%s); $(2); status=$$?; \
 export BENCH_TIME := import json, sys; report = json.load(open(sys.argv[1])); \
 	print(f"column bench (spec check of signoff zd_col16) {round(report['checks']['spec']['seconds'])} s")
 
-.PHONY: all check slices lefs template column extract characterise verilog-check views venv clean
+.PHONY: all check slices lefs template decks deck-% kit-deck column extract characterise verilog-check views venv clean
 
 # ENVIRONMENT
 $(VENV)/installed: pyproject.toml
@@ -51,6 +51,35 @@ lefs: $(BUILT_LEF)
 template: $(GDS)
 	@for gds in $(GDS); do $(PYTHON) -m zonedeck.template $$gds || exit 1; done
 
+# PASS-NETWORK DECK
+# Each slice is extracted by the kit's LVS deck in its own folder under build/deck/.
+DECK := $(BUILD)/deck
+KIT_DECK := $(DECK)/library
+
+deck-%: $(BUILD)/gds/%.gds $(VENV)/installed
+	$(PYTHON) -m zonedeck check $< --run-dir $(DECK)/$* --report $(DECK)/$*/report
+
+# Both decks over every slice, one line each; any finding fails.
+decks: $(GDS) $(VENV)/installed
+	@mkdir -p $(DECK); failed=0; \
+	for slice in $(SLICES); do \
+		$(PYTHON) -m zonedeck.template $(BUILD)/gds/$$slice.gds > $(DECK)-template.log 2>&1; template=$$?; \
+		$(PYTHON) -m zonedeck check $(BUILD)/gds/$$slice.gds --run-dir $(DECK)/$$slice \
+			--report $(DECK)/$$slice/report > $(DECK)-pass.log 2>&1; pass=$$?; \
+		printf '%-12s template deck: %-8s pass-network deck: %s\n' $$slice \
+			"$$(tail -1 $(DECK)-template.log | sed 's/^[^:]*: //')" "$$(head -1 $(DECK)-pass.log | sed 's/^[^:]*: //; s/ (.*//')"; \
+		[[ $$template == 0 && $$pass == 0 ]] || { cat $(DECK)-template.log $(DECK)-pass.log; failed=1; }; \
+	done; \
+	exit $$failed
+
+# One extraction of every sg13g2_stdcell cell, placed apart in a generated top. Findings
+# (exit 1) are compared with tests/cases/kit_findings.expected by pytest; bad input or an
+# undecided cell fails here.
+kit-deck: $(VENV)/installed
+	@mkdir -p $(DECK)
+	$(PYTHON) -m zonedeck library --run-dir $(KIT_DECK) --report $(KIT_DECK)/report > $(DECK)-library.log 2>&1; \
+		status=$$?; grep '^zonedeck:' $(DECK)-library.log; [[ $$status == 0 || $$status == 1 ]]
+
 # COLUMN
 # One run of the generator writes the column's layout, schematic and LEF from its row table.
 $(COLUMN_VIEWS) &: layout/column.py layout/lef.py layout/build.py layout/finish.py layout/draw/devices.py \
@@ -61,7 +90,7 @@ $(COLUMN_VIEWS) &: layout/column.py layout/lef.py layout/build.py layout/finish.
 column: $(COLUMN_VIEWS)
 	signoff validate signoff/$(COLUMN).toml
 
-all: lefs template column
+all: lefs decks column
 
 include layout/paths.mk
 include block/block.mk
@@ -100,8 +129,10 @@ check: $(VENV)/installed
 	@$(call timed,characterise,rm -rf $(BUILD)/lib $(BUILD)/char && $(MAKE) --no-print-directory characterise verilog-check)
 	@$(call timed,block,$(MAKE) --no-print-directory block)
 	@$(call timed,paths,$(MAKE) --no-print-directory paths && git diff --exit-code --stat -- doc/layout_paths.md)
+	@$(call timed,kit deck,$(MAKE) --no-print-directory kit-deck)
+	@grep -o 'rules b and c over .*' $(DECK)-library.log | sed 's/^/kit deck analysis: /' >> $(TIMES)
+	@$(call timed,decks,$(MAKE) --no-print-directory decks)
 	@$(call timed,pytest,$(PYTHON) -m pytest -q)
-	@$(call timed,decks,$(MAKE) --no-print-directory template)
 	@failed=0; \
 	$(call timed,signoff zonedeck,signoff run signoff/zonedeck.toml) || failed=1; \
 	$(call timed,signoff $(COLUMN),signoff run signoff/$(COLUMN).toml) || failed=1; \

@@ -19,7 +19,7 @@ First review
      - A loop cut with both values and one strength reports the clean zd_npmux4_1 (S1 = S0 = 0, A0 = 0, restorer gate assumed 0) as contention, so the restorer fault has no passing copy. sg13g2_sighold and the tie cells give the same false finding.
      - blocks
      - Two channel strengths, with restorers, keepers and diode-connected devices weak. Only strong against strong is contention, and a cut value counts only where the loop reproduces it.
-     - Not built yet: ``plan:deck:switchlevel``, ``plan:deck:rule_b``.
+     - ``zonedeck/switchgraph.py`` marks keepers, restorers and diode-connected devices weak, and ``zonedeck/switchlevel.py`` keeps a cut value only where the loop gives it back. ``tests/test_deck.py``: the case ``zd_case_restorer`` (an nMOS-only select with a pMOS restorer) is clean in both engines, its restorer is the only weak device, and with S = 0 and A0 = 0 only the state with the tree node at 0 and no contention is kept; sg13g2_sighold, sg13g2_tiehi and sg13g2_tielo are clean in the library run; ``zd_case_tg_fight`` (two selected transmission gates at opposite levels) gives contention.
    * - DR2
      - Rule d's node capacitance leaves out the switches' own gate capacitance, so the Elmore estimate is about 4 times low and m_opt about 2 times high.
      - wrong result
@@ -29,7 +29,7 @@ First review
      - One exit code for findings, undecided proofs and bad input stops ``make check`` on the kit library's expected findings, or lets an undecided proof pass.
      - blocks
      - Exit 0 clean, 1 findings, 2 bad input, 3 undecided or limit hit. Kit findings are held against a committed list.
-     - Not built yet: ``plan:deck:output``, ``plan:deck:library``. The template deck already keeps 0, 1 and 2 apart, and ``tests/test_template.py`` covers each code and a garbled and a missing GDS.
+     - ``python -m zonedeck`` exits 0, 1, 2 or 3. ``tests/test_deck.py`` has a case for each: clean and flagging rule cases, a missing, a garbled, a wrong-circuit and an unknown-device netlist, a missing GDS and a pin with no net (2), and an 8:1 tree under a resource count too small for it and past the enumeration bound (3). The kit's findings are held against ``tests/cases/kit_findings.expected`` (``doc/kit_findings.md``). The template deck keeps 0, 1 and 2 apart, and ``tests/test_template.py`` covers each code and a garbled and a missing GDS.
    * - DR4
      - The column as a cell of the library configuration gets logic, liberty and arcs checks it cannot have, and 16 rows of arcs do not fit the budget.
      - blocks
@@ -49,7 +49,7 @@ First review
      - One run_lvs.py per kit cell costs 84 start-ups, and without --run_dir two workers share one output file.
      - costly
      - One extraction of a generated top cell holding all kit cells, an own --run_dir per call, and a netlist of the wrong circuit refused.
-     - Not built yet: ``plan:deck:library``, ``plan:ci:kit_extraction``. ``make paths`` no longer calls run_drc.py or run_lvs.py: signoff judges lclayout's layouts.
+     - ``python -m zonedeck library`` places every sg13g2_stdcell cell apart in a generated top cell and extracts it in one run of run_lvs.py, each call with its own ``--run_dir`` and its exit status checked. ``make kit-deck`` is CI's step for it, and ``build/ci_times.txt`` gives its wall time (``kit deck``) and the analysis alone (``kit deck analysis``). ``tests/test_deck.py`` refuses a netlist whose circuit is not the cell asked for (exit 2). ``make paths`` no longer calls run_drc.py or run_lvs.py: signoff judges lclayout's layouts.
    * - DR8
      - n_max = floor(2 m_opt) puts the dropped-buffer segment on the limit, so the chain fault escapes for about half of all m_opt.
      - wrong result
@@ -69,7 +69,7 @@ First review
      - An enumeration bound of 6 sends zd_npmux4_1 to z3 alone, so the two engines are never compared on the only slice with a restorer loop.
      - wrong result
      - Bound 10, with z3 run on every slice and kit cell as well.
-     - Not built yet: ``plan:deck:switchlevel``, ``plan:deck:prove``.
+     - Bound 10 in ``zonedeck/switchlevel.py``. ``tests/test_deck.py`` holds both engines to the same findings, stack-node counts and decisions on every slice, on all 80 kit cells with devices and on every rule case, has z3 decide zd_col16 from its extracted layout, and sends a 10-variable case to enumeration and an 11-variable case to z3. No slice has a restorer loop yet (zd_npmux4_1 is not built); the restorer case ``zd_case_restorer`` and the kit's latches and flip-flops (up to 8 free variables with 2 cut nets) are judged by both.
 
 Second review
 -------------
@@ -95,7 +95,7 @@ These cases were found by reading the plan. Every one of them held for the plan 
    * - S3
      - Listing a net as three-state clears its float in every vector, also where its enable is asserted, and can hide contention on it.
      - The listing carries the three_state condition from Liberty. A float is accepted only where that condition holds, and contention is never cleared.
-     - Not built yet: ``plan:deck:rule_b``.
+     - Rule b takes the ``three_state`` function from Liberty (or the deck settings) and accepts a float only in the vectors where it holds. ``tests/test_deck.py``: ``zd_case_einv`` is clean with Y listed under !EN, flagged with the listing inverted (EN) and flagged unlisted; ``zd_case_tg_fight`` with its node listed still gives the contention.
    * - S4
      - Select-to-output arcs of both tree selects are measured with ideal sources on the data pins, so the data driver's resistance (about 22 ps for 4 kohm and 8 fF) is never in the Liberty.
      - Select arcs hold the data pins through the weakest driver the datasheet allows, and the datasheet states it. Where signoff's arcs check cannot do the same, a row starting with 'tool:' stays open.
@@ -103,7 +103,7 @@ These cases were found by reading the plan. Every one of them held for the plan 
    * - S5
      - The deck cannot be told that select ports are complementary or one-hot, so correct shared-select cells fail rule c and rule b at the users.
      - Deck settings declare complementary and one-hot input ports. Both engines judge only vectors that meet the declarations, and the report prints them.
-     - Not built yet: ``plan:deck:port_declarations``.
+     - Deck settings declare complementary pairs and one-hot groups, both engines judge only the vectors that meet them, and the report prints them. ``tests/test_deck.py``: ``zd_case_shared_select`` (S and SN from outside) is flagged by rule c without a declaration and clean with S and SN declared complementary, and ``zd_case_onehot`` is flagged by rule b without a declaration and clean with S0 to S3 declared one-hot.
    * - S6
      - Rule d judges a fixed switch count per corner. Five switches with four times the node capacitance (RC = 40 ps, t_buf = 50 ps) give m_opt = 1.9 and a limit of 2, yet 5 <= 5 passes. As a hand calculation, the unbuffered chain takes 0.69 x 40 x 15 = 414 ps against 193 + 100 = 293 ps split 2-2-1.
      - For each chain and corner, m_opt comes from that chain's own Elmore sum, with R_eq C = t / (0.345 n (n + 1)).
@@ -135,12 +135,12 @@ Review of the changes for the central set
      - In the library extraction every kit circuit has VSS as its only pin and upper-case names, so rule b floods every kit cell.
      - wrong result
      - Flatten inside each cell's own circuit, take ports, directions and three-state pins by net name from the kit's LEF and Liberty, compare names without case.
-     - Not built yet: ``plan:deck:netlist``, ``plan:deck:library``.
+     - ``zonedeck/netlist.py`` flattens inside each cell's circuit only and compares circuit names without case, and the library mode takes ports, directions and three-state pins by net name from the kit's LEF and Liberty, exiting 2 when a listed pin has no net. ``tests/test_deck.py`` holds sg13g2_inv_1 and sg13g2_ebufn_2 to the same findings, free variables and stack-node counts in library mode as in single-cell mode, and ``tests/test_netlist.py`` covers the flattening and the case of names.
    * - DR15
      - Rule c's series form matches every clocked inverter, which 17 kit cells have.
      - wrong result
      - The series form is flagged only where the middle node carries exactly those two channels, drives no gate and is no port.
-     - Not built yet: ``plan:deck:rule_c``.
+     - ``zonedeck/rules.py``. The clocked-inverter latch case ``zd_case_c2mos_latch`` and the transmission-gate latch ``zd_case_tglatch`` are clean, ``zd_case_tg_series`` is flagged, and the fault ``tg_series`` (zd_tgmux4_1's n01 gate drawn in series, its middle node with two channels) is caught in ``signoff run signoff/zonedeck.toml``. Over sg13g2_stdcell the plain series form matches 17 cells and the narrowed one none (``doc/kit_findings.md``).
    * - DR16
      - Short pins alone cannot bring the input capacitance within 5 % of the kit cell's, and the pins cannot move apart at the kit's width.
      - costly

@@ -1,27 +1,79 @@
 # Pass-network deck
 
-The pass-network deck is not built yet (see the `plan:deck:*` rows of `signoff/pending`). This page states the rules it will check, so that the slices and the test cases can be drawn against them now. The rules below include the changes taken from the second review of the plan (cases S1, S3, S5 and S6 of `doc/design_review.rst`).
+The pass-network deck judges what was drawn. It reads the netlist that the kit's KLayout LVS deck extracts from a GDS (`run_lvs.py --net_only --run_mode=deep`, each call in its own run folder), never the schematic. Every net is a node of a switch graph, and every MOS channel is an edge labelled with its kind, gate net, W and L. Supplies are VDD and VSS, and input ports are driven to full rails unless the cell's deck settings declare them otherwise.
 
-The deck reads the netlist that the kit's KLayout LVS deck extracts, never the schematic. Every net is a node of a switch graph, and every MOS channel is an edge labelled with its kind, gate net, W and L. Input ports are driven to full rails, unless the cell's deck settings declare them otherwise.
+Rules b (floating node and contention) and c (transmission-gate pairing) are built. Rules a (degraded level) and d (chain length) are stated below but not built yet, and their rows stay in `signoff/pending` (`plan:deck:rule_a`, `plan:deck:rule_d`, `plan:deck:limits`).
 
-## Port declarations
+## Use
 
-A cell's deck settings may declare input ports as complementary pairs (S and SN) or as a one-hot group (S0 to S3). Both engines then judge only the vectors that meet every declaration, and the report prints the declarations it used. Without a declaration every input is free.
+| command | judges |
+|---|---|
+| `python -m zonedeck check GDS [--cell NAME]` | one cell, extracted from the GDS into `build/deck/NAME/` (or `--run-dir`) |
+| `python -m zonedeck check --netlist FILE --cell NAME` | one cell of a netlist already in the form that `run_lvs.py` writes |
+| `python -m zonedeck library [GDS]` | every cell of a library (sg13g2_stdcell by default) in one extraction |
+| `python -m zonedeck library --netlist FILE` | every cell of a library netlist already extracted |
+
+`--report PREFIX` writes `PREFIX.txt`, `PREFIX.json` and `PREFIX.lyrdb`. The text report has one line a cell with its verdict, engine, free variables, cut nets, declarations, floating stack nets and non-switch devices, then one line a finding (rule, cell, net, devices, vector). The marker database puts a box on every device of a finding, at the position that the extraction gives (`--spice_comments`), so the findings can be browsed over the layout in KLayout. `--corner` is taken for rule d and has no effect on rules b and c.
+
+| exit status | meaning |
+|---|---|
+| 0 | every cell decided, no finding |
+| 1 | every cell decided, some findings |
+| 2 | bad input: a missing file, an unreadable netlist, a netlist whose circuit is not the cell asked for, an unknown device, a pin with no net of its name, bad deck settings |
+| 3 | undecided: a vector with no consistent state, a z3 query that returns unknown within its resource count, or the enumeration engine asked for more than its bound |
+
+Circuit names are compared without case, because the reader returns them in upper case. Diodes (dantenna, dpantenna) and taps (ntap1, ptap1) are known non-switch devices and are named in the cell's report line. Any other device that is not an sg13_lv or sg13_hv MOS is unknown.
+
+`make decks` runs the template deck and this deck over every slice and prints both verdicts on one line a slice, and `make deck-NAME` runs this deck on one slice. `make kit-deck` runs the library mode over sg13g2_stdcell into `build/deck/library/`.
+
+## Ports and deck settings
+
+Port directions come from LEF (the project's `lef/NAME.lef`, or the kit's LEF for kit cells) and three-state functions from Liberty (`lib/zonedeck_typ_1p20V_25C.lib`, or the kit's typical Liberty), matched to nets by name. `--no-liberty` says that a cell has no Liberty view (the column), so none of its pins is three-state. The deck settings file (`zonedeck/settings.toml`, or `--settings FILE`) holds a table per cell with these keys:
+
+| key | meaning |
+|---|---|
+| inputs, outputs, inouts | port lists in place of the LEF's directions (used by the test cases) |
+| three_state | pin = Liberty function under which the pin is high-impedance, added to the Liberty file's |
+| complementary | pairs of input ports that are always at opposite levels |
+| one_hot | groups of input ports of which exactly one is high |
+| unconnected | pins that connect no device, so the extraction has no net for them |
+
+Both engines judge only the vectors that meet every declaration, and the report prints the declarations it used. Without a declaration every input is free. An inout is driven like an input. A declared or listed pin that has no net of its name is bad input. zd_col16's settings list its six pass-through predecode lines as unconnected.
+
+## Switch-level model
+
+An nMOS conducts when its gate is 1 and a pMOS when its gate is 0. A gate at X or Z leaves its channel undecided. The net values are then taken twice, once with undecided channels open and once with them closed, and a net that differs between the two is X. Nets are grouped by channel connection, with supplies and inputs as the group boundaries, and the groups are evaluated in order of their gate dependencies. A net takes the level of the sources that it reaches through conducting channels (a path never passes through another source), or Z when it reaches none.
+
+Channels have two strengths. A device is weak when it is a keeper or feedback restorer (a pMOS from VDD or an nMOS from VSS whose gate is driven by a static inverter of its own drain net, where that drain is also an input or is driven by another channel) or when its gate is tied to its own source or drain (the tie cells' diode-connected devices, which conduct always and set their net weakly to their rail). A strong path overrides a weak one. Two levels over strong paths, or over weak paths with no strong one, make the net X and a contention finding. Weak against strong is no finding.
+
+Where the gate dependencies of the groups form a loop (a restorer, a latch), the loop is cut at the smallest set of gate nets that leaves no loop, and each cut net becomes a free variable. A state counts only where every cut net computes its assumed value, or is left at Z and keeps it as stored charge. A vector with no such state is undecided, and a vector with several is judged in each.
+
+Two engines evaluate this model. `zonedeck/switchlevel.py` enumerates every vector and every cut value for cells of up to 10 free variables (inputs and cut nets). `zonedeck/prove.py` encodes the same model in z3, with each net's level as an OR over every simple channel path to a source, and answers each check as a satisfiability query. Cells of more than 10 free variables go to z3. Each query runs in a fresh solver under a resource limit of 1,000,000 z3 resource counts (`--rlimit`), never a time limit, and an unknown answer is undecided, never a pass.
 
 ## Rules
 
 | rule | flags | clean when |
 |---|---|---|
 | a, degraded level | a net that drives a gate or is an output port, and that for some vector is driven to 1 only through paths containing an nMOS switch (or to 0 only through paths containing a pMOS switch) | every such vector also has a full-swing path, or a feedback restorer ties the net to its rail |
-| b, floating node | a net that drives a gate or is an output port, and for some vector reaches no source | the net is listed as three-state with its enable condition, and the condition holds in that vector |
-| b, contention | a net that reaches both levels over strong paths | never, whatever the listing says |
-| c, transmission-gate pairing | an nMOS and a pMOS between the same two signal nets whose gates are not complementary in every judged vector, or such a pair drawn in series | the pair is in parallel and its gates are proved complementary |
+| b, floating node | a net that drives a gate or is an output port, and for some judged state is at Z | the net is listed as three-state and its three-state function holds in that vector |
+| b, contention | a net that reaches both levels over strong paths (or both over weak paths only) in some judged state | never, whatever the listing says |
+| c, pairing | an nMOS and a pMOS between the same two signal nets whose gates are not at opposite levels in every judged state | the pair is in parallel and its gates are complementary in every judged state |
+| c, series | an nMOS and a pMOS in series between two signal nets, with gates complementary in every judged state, whose middle node carries exactly those two channels, drives no gate and is no port (a transmission gate drawn in series) | the middle node carries another channel, drives a gate (a clocked inverter's output) or is a port |
 | d, chain length | a chain between a restoring driver and a restoring receiver that is longer than its own limit, at either corner | n <= n_max of that chain |
 
-The three-state listing of rule b is taken from Liberty's `three_state` function of the pin (the kit's Liberty for kit cells), so a float is accepted only in the vectors where the driver is disabled. A float while the enable is asserted is a finding.
+Rule b's three-state listing is taken from Liberty's `three_state` function of the pin, so a float is accepted only in the vectors where the driver is disabled. A float while the enable is asserted is a finding, and a listing never clears contention. Series stack nodes of static CMOS (nets that drive no gate and are no port) float by design, and they are reported as a count a cell, not as findings.
 
-Rule d computes, for each chain and each corner, the chain's own Elmore delay t = 0.69 * sum over nodes k of C_k * (R_1 + ... + R_k), with the node capacitances of that chain. From it the chain's R_eq C follows as t / (0.345 * n * (n + 1)), then m_opt = sqrt(t_buf / (0.345 * R_eq * C)) and n_max = floor(1.5 * m_opt). A heavily loaded chain therefore gets a shorter limit than a lightly loaded chain of the same count.
+The series form of rule c is narrower than a plain reading of "an nMOS and a pMOS in series with complementary gates". That reading matches every clocked inverter, whose output is the node between its clocked pMOS and nMOS. Over sg13g2_stdcell it matches 17 cells (every latch, flip-flop and clock gate, and sg13g2_mux4_1), and the condition on the middle node clears all of them (`doc/kit_findings.md`).
+
+Rule d computes, for each chain and each corner, the chain's own Elmore delay t = 0.69 * sum over nodes k of C_k * (R_1 + ... + R_k), with the node capacitances of that chain. From it the chain's R_eq C follows as t / (0.345 * n * (n + 1)), then m_opt = sqrt(t_buf / (0.345 * R_eq * C)) and n_max = floor(1.5 * m_opt). A heavily loaded chain therefore gets a shorter limit than a lightly loaded chain of the same count. The formulas are in `zonedeck/calc.py`, whose tests reproduce the worked examples of the reference "Pass-transistor logic and transmission gates" (sections "Levels passed by nMOS and pMOS", "Transmission gate" and "Delay of a pass-transistor chain").
 
 ## Stated limits
 
-The static current that counts as a degraded level and the Elmore agreement tolerance against ngspice are stated here once the restorer and chain benches have measured them (`plan:deck:limits`).
+| limit | value | reason |
+|---|---|---|
+| enumeration bound | 10 free variables | covers every slice, every kit cell and the column; the largest kit cell, sg13g2_sdfbbp_1, has 6 inputs and 2 cut nets |
+| z3 resource count a query | 1,000,000 | the most that one query spent over the kit, the slices, the column and the 8:1 tree case was 4,395 (a kit cell), so the limit leaves room for trees much wider than any slice |
+| static current of a degraded level (rule a) | not stated yet | waits for the restorer bench (`plan:deck:limits`) |
+| Elmore agreement tolerance (rule d) | 0.2, locked in `signoff/zd_chains.limits.toml` | waits for the chain bench (`plan:deck:limits`) |
+
+The resource figures come from the `most rlimit count of a query` field of the text report, in runs of `python -m zonedeck library --netlist build/deck/library/library_top_extracted.cir --engine z3` and `check --engine z3` on the slices, the column and the case `zd_case_tree3_0`, at the commit that added the deck.
