@@ -4,9 +4,10 @@ from pathlib import Path
 
 import klayout.rdb as rdb
 import pytest
+import z3
 
 from tests.cases import deck_cases
-from zonedeck import netlist, switchlevel
+from zonedeck import netlist, prove, switchlevel
 from zonedeck.__main__ import cell_ports, kit_views, main, read_settings
 from zonedeck.rules import ONE, ZERO
 from zonedeck.switchgraph import SwitchGraph
@@ -84,7 +85,14 @@ FLAGGING_C = [
 ]
 
 
-@pytest.mark.parametrize("name, settings, expected", FLAGGING_B + FLAGGING_C)
+# The series form just past its limits: a third channel on the middle node, or the node a port.
+SERIES_LIMITS = [
+    ("zd_case_series_tapped", "settings.toml", [("b.contention", "K"), ("b.contention", "Y")]),
+    ("zd_case_series_port", "settings.toml", [("b.float", "K")]),
+]
+
+
+@pytest.mark.parametrize("name, settings, expected", FLAGGING_B + FLAGGING_C + SERIES_LIMITS)
 @pytest.mark.parametrize("engine", ["enumeration", "z3"])
 def test_flagging_case(tmp_path, name, settings, expected, engine):
     status, report = case(tmp_path, name, settings, engine)
@@ -178,6 +186,19 @@ def test_rlimit_too_small_is_undecided(tmp_path):
     status, report = run(tmp_path, *arguments, "--rlimit", "50")
     assert status == 3
     assert "rlimit 50" in report["cells"][0]["undecided"]
+
+
+def test_solver_keeps_the_costliest_query_in_either_order():
+    flags = [z3.Bool(f"x{index}") for index in range(40)]
+    small = [z3.Or(flags[:3])]
+    large = [z3.AtMost(*flags, 5), z3.Or(flags[:20]), z3.Or(flags[20:]), z3.Xor(flags[0], flags[39])]
+    alone = prove.Solver(prove.RLIMIT)
+    alone(small)
+    for order in ((small, large), (large, small)):
+        solver = prove.Solver(prove.RLIMIT)
+        for constraints in order:
+            solver(constraints)
+        assert solver.most > 10 * alone.most
 
 
 # EXIT STATUS AND BAD INPUT

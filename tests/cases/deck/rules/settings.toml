@@ -43,3 +43,11 @@ outputs = ["XB"]
 [zd_case_onehot]
 inputs = ["A0", "A1", "A2", "A3", "S0", "S1", "S2", "S3"]
 outputs = ["XB"]
+
+[zd_case_series_tapped]
+inputs = ["A0", "A1", "S", "R"]
+outputs = ["XB"]
+
+[zd_case_series_port]
+inputs = ["A0", "A1", "S"]
+outputs = ["XB", "K"]

@@ -67,13 +67,38 @@ The series form of rule c is narrower than a plain reading of "an nMOS and a pMO
 
 Rule d computes, for each chain and each corner, the chain's own Elmore delay t = 0.69 * sum over nodes k of C_k * (R_1 + ... + R_k), with the node capacitances of that chain. From it the chain's R_eq C follows as t / (0.345 * n * (n + 1)), then m_opt = sqrt(t_buf / (0.345 * R_eq * C)) and n_max = floor(1.5 * m_opt). A heavily loaded chain therefore gets a shorter limit than a lightly loaded chain of the same count. The formulas are in `zonedeck/calc.py`, whose tests reproduce the worked examples of the reference "Pass-transistor logic and transmission gates" (sections "Levels passed by nMOS and pMOS", "Transmission gate" and "Delay of a pass-transistor chain").
 
+## Test cases
+
+The netlists in `tests/cases/deck/rules/` are written in the form that `run_lvs.py` extracts, with their ports in `settings.toml` and the variants in `listed.toml`, `inverted.toml` and `declared.toml`. `tests/test_deck.py` runs each in both engines.
+
+| case | what it holds | verdict |
+|---|---|---|
+| zd_case_einv | clocked inverter with an output port | Y floats (b); clean with Y listed under !EN; flagged with the listing inverted (EN) |
+| zd_case_pass_float | one nMOS pass switch into an inverter | the inverter input floats (b) |
+| zd_case_tg_fight | two transmission gates on one select | contention and float (b); with the node listed, the contention stays |
+| zd_case_restorer | nMOS-only select with a pMOS restorer | clean, with one cut net |
+| zd_case_tglatch | transmission-gate latch | clean, with one cut net |
+| zd_case_c2mos_latch | latch of clocked inverters | clean |
+| zd_case_tgmux2 | transmission-gate 2:1 select with its own inverter | clean |
+| zd_case_tg_tied | zd_case_tgmux2 with one pMOS on the nMOS select | pairing (c) and contention (b) |
+| zd_case_tg_series | zd_case_tgmux2 with one gate drawn in series | series (c) |
+| zd_case_series_tapped, zd_case_series_port | the series gate with a third channel on its middle node, or the node a port | no series finding; contention or float (b) |
+| zd_case_shared_select | 2:1 select on outside selects S and SN | pairing (c) and contention (b); clean with S and SN declared complementary |
+| zd_case_onehot | 4:1 select on one-hot selects | float and contention (b); clean with S0 to S3 declared one-hot |
+
+`tests/cases/deck_cases.py` generates select trees for the engine limits: a 4:1 tree with four spare inverters (10 free variables, enumerated) and an 8:1 tree (11, sent to z3, and undecided under a resource count of 50 or with the enumeration forced).
+
 ## Stated limits
 
 | limit | value | reason |
 |---|---|---|
 | enumeration bound | 10 free variables | covers every slice, every kit cell and the column; the largest kit cell, sg13g2_sdfbbp_1, has 6 inputs and 2 cut nets |
-| z3 resource count a query | 1,000,000 | the most that one query spent over the kit, the slices, the column and the 8:1 tree case was 4,395 (a kit cell), so the limit leaves room for trees much wider than any slice |
+| z3 resource count a query | 1,000,000 | the most that one query spent over the kit, the slices, the column and the 8:1 tree case was 4,395 (sg13g2_sdfbbp_1), so the limit leaves room for trees much wider than any slice |
 | static current of a degraded level (rule a) | not stated yet | waits for the restorer bench (`plan:deck:limits`) |
 | Elmore agreement tolerance (rule d) | 0.2, locked in `signoff/zd_chains.limits.toml` | waits for the chain bench (`plan:deck:limits`) |
 
-The resource figures come from the `most rlimit count of a query` field of the text report, in runs of `python -m zonedeck library --netlist build/deck/library/library_top_extracted.cir --engine z3` and `check --engine z3` on the slices, the column and the case `zd_case_tree3_0`, at the commit that added the deck.
+The resource figures come from the `most rlimit count of a query` field of the text report, in runs of `python -m zonedeck library --netlist build/deck/library/library_top_extracted.cir --engine z3` and `check --engine z3` on the slices (at most 1,225, zd_tgmux4_1), the column (649) and the case `zd_case_tree3_0` (1,145), at commit 45a8567.
+
+## Run time
+
+In the clean-clone CI run of commit 45a8567, held to two cores, the library mode over sg13g2_stdcell took 19 s with its extraction (budget 3 minutes) and 1.6 s for the analysis alone (budget 10 s). `make decks`, which extracts and judges the six slices one after another and runs the template deck beside it, took 57 s. These are the `kit deck`, `kit deck analysis` and `decks` lines of `build/ci_times.txt`.
