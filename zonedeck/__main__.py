@@ -185,7 +185,6 @@ def library(arguments):
         print(f"zonedeck: extracted {len(placed)} cells in {time.monotonic() - started:.1f} s")
     analysed = time.monotonic()
     cells = netlist.read_library(path)
-    cells.pop(arguments.top.lower(), None)
 
     verdicts = []
     for name in sorted(cells):

@@ -55,7 +55,6 @@ class Verdict:
     undecided: str = ""
     passive: list = field(default_factory=list)
     declarations: str = "none"
-    vectors: int = 0
     rlimit_used: int = 0
 
 
@@ -119,22 +118,3 @@ def stack_checks(graph):
     return [Check("b", "stack", net, tuple(graph.channels_on(net)), "float", (net,))
             for net in graph.stack_nets()]
 
-
-# JUDGING ONE STATE
-
-def complementary(first, second):
-    return {first, second} == {ZERO, ONE}
-
-
-def flags(check, state, evaluate_function):
-    """Whether one judged state flags a check (for the enumeration engine)."""
-    if check.test == "float":
-        if state.value(check.net) != FLOAT:
-            return False
-        if check.three_state is None:
-            return True
-        return not evaluate_function(check.three_state, state.inputs)
-    if check.test == "contention":
-        return check.net in state.contention
-    first, second = (state.read(net) for net in check.nets)
-    return not complementary(first, second)

@@ -129,16 +129,33 @@ def consistent(state):
     return True
 
 
+# JUDGING ONE STATE
+
+def complementary(first, second):
+    return {first, second} == {ZERO, ONE}
+
+
+def flags(check, state):
+    """Whether one judged state flags a check; prove.Model.flag is the same test in z3."""
+    if check.test == "float":
+        if state.value(check.net) != FLOAT:
+            return False
+        return check.three_state is None or not evaluate(check.three_state, state.inputs)
+    if check.test == "contention":
+        return check.net in state.contention
+    first, second = (state.read(net) for net in check.nets)
+    return not complementary(first, second)
+
+
 # ENUMERATION
 
 def states_of(graph):
     """Every consistent state of every declared input vector, and the first undecided vector."""
-    judged, undecided, vectors = [], "", 0
+    judged, undecided = [], ""
     for levels in product((False, True), repeat=len(graph.inputs)):
         inputs = dict(zip(graph.inputs, levels))
         if not graph.declarations.allows(inputs):
             continue
-        vectors += 1
         found = []
         for cut_levels in product((False, True), repeat=len(graph.cuts)):
             state = evaluate_state(graph, inputs, dict(zip(graph.cuts, cut_levels)))
@@ -147,7 +164,7 @@ def states_of(graph):
         if not found and not undecided:
             undecided = State(graph, inputs, {}).vector()
         judged.extend(found)
-    return judged, undecided, vectors
+    return judged, undecided
 
 
 def judge(graph):
@@ -157,7 +174,7 @@ def judge(graph):
         verdict.undecided = f"{len(graph.variables)} free variables, past the enumeration bound of {BOUND}"
         return verdict
 
-    states, verdict.undecided, verdict.vectors = states_of(graph)
+    states, verdict.undecided = states_of(graph)
     if verdict.undecided:
         return verdict
     if not states:
@@ -165,7 +182,7 @@ def judge(graph):
         return verdict
 
     for check in rules.checks(graph):
-        flagging = [state for state in states if rules.flags(check, state, evaluate)]
+        flagging = [state for state in states if flags(check, state)]
         if check.test == "always_complementary":
             if not flagging:
                 verdict.findings.append(Finding(check.rule, check.kind, graph.cell, check.net,
@@ -175,5 +192,5 @@ def judge(graph):
                                             check.devices, flagging[0].vector()))
     verdict.floating_stack_nets = sum(
         1 for check in rules.stack_checks(graph)
-        if any(rules.flags(check, state, evaluate) for state in states))
+        if any(flags(check, state) for state in states))
     return verdict
