@@ -130,7 +130,7 @@ check: $(VENV)/installed
 	@$(call timed,block,$(MAKE) --no-print-directory block)
 	@$(call timed,paths,$(MAKE) --no-print-directory paths && git diff --exit-code --stat -- doc/layout_paths.md)
 	@$(call timed,kit deck,$(MAKE) --no-print-directory kit-deck)
-	@grep -o 'rules b and c over .*' $(DECK)-library.log | sed 's/^/kit deck analysis: /' >> $(TIMES)
+	@grep -o 'rules a, b and c over .*' $(DECK)-library.log | sed 's/^/kit deck analysis: /' >> $(TIMES)
 	@$(call timed,decks,$(MAKE) --no-print-directory decks)
 	@$(call timed,pytest,$(PYTHON) -m pytest -q)
 	@failed=0; \

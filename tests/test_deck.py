@@ -56,17 +56,45 @@ def slice_netlists():
     return netlists
 
 
+# RULE A
+# A net that drives a gate or is an output port, at a level that no full-swing path gives.
+
+FLAGGING_A = [
+    ("zd_case_a_ppass", "settings.toml", [("a.low", "Y"), ("b.float", "Y")]),
+    ("zd_case_a_ntree", "settings.toml", [("a.high", "T")]),
+    ("zd_case_a_nport", "settings.toml", [("a.high", "X")]),
+    ("zd_case_a_npand", "settings.toml", [("a.high", "T")]),
+]
+
+
+
+def test_select_without_its_restorer_is_flagged(tmp_path):
+    """zd_case_restorer is clean; with its feedback pMOS M$5 taken out its tree node is degraded."""
+    name = "zd_case_restorer"
+    text = (RULES / f"{name}.cir").read_text().splitlines()
+    kept = [line for line in text if not line.startswith("M$5 ")]
+    assert len(kept) == len(text) - 1
+    (tmp_path / f"{name}.cir").write_text("\n".join(kept) + "\n")
+    for engine in ("enumeration", "z3"):
+        status = main(["check", "--netlist", str(tmp_path / f"{name}.cir"), "--cell", name,
+                       "--settings", str(RULES / "settings.toml"), "--engine", engine,
+                       "--report", str(tmp_path / engine)])
+        report = json.loads((tmp_path / f"{engine}.json").read_text())
+        assert (status, found(report)) == (1, [("a.high", "T")])
+
+
 # RULE B
 
 FLAGGING_B = [
     ("zd_case_einv", "settings.toml", [("b.float", "Y")]),
     ("zd_case_einv", "inverted.toml", [("b.float", "Y")]),
-    ("zd_case_pass_float", "settings.toml", [("b.float", "Y")]),
+    ("zd_case_pass_float", "settings.toml", [("a.high", "Y"), ("b.float", "Y")]),
     ("zd_case_tg_fight", "settings.toml", [("b.contention", "Y"), ("b.float", "Y")]),
     ("zd_case_tg_fight", "listed.toml", [("b.contention", "Y")]),
 ]
 
 CLEAN = [
+    ("zd_case_a_nand2", "settings.toml"),
     ("zd_case_einv", "listed.toml"),
     ("zd_case_restorer", "settings.toml"),
     ("zd_case_tglatch", "settings.toml"),
@@ -77,22 +105,23 @@ CLEAN = [
 ]
 
 FLAGGING_C = [
-    ("zd_case_tg_tied", "settings.toml", [("b.contention", "Y"), ("c.parallel", "A0|Y")]),
-    ("zd_case_tg_series", "settings.toml", [("c.series", "K")]),
+    ("zd_case_tg_tied", "settings.toml", [("a.high", "Y"), ("b.contention", "Y"), ("c.parallel", "A0|Y")]),
+    ("zd_case_tg_series", "settings.toml", [("a.high", "Y"), ("a.low", "Y"), ("c.series", "K")]),
     ("zd_case_shared_select", "settings.toml",
-     [("b.contention", "Y"), ("c.parallel", "A0|Y"), ("c.parallel", "A1|Y")]),
+     [("a.high", "Y"), ("a.low", "Y"), ("b.contention", "Y"), ("c.parallel", "A0|Y"), ("c.parallel", "A1|Y")]),
     ("zd_case_onehot", "settings.toml", [("b.contention", "Y"), ("b.float", "Y")]),
 ]
 
 
 # The series form just past its limits: a third channel on the middle node, or the node a port.
 SERIES_LIMITS = [
-    ("zd_case_series_tapped", "settings.toml", [("b.contention", "K"), ("b.contention", "Y")]),
-    ("zd_case_series_port", "settings.toml", [("b.float", "K")]),
+    ("zd_case_series_tapped", "settings.toml",
+     [("a.high", "Y"), ("a.low", "Y"), ("b.contention", "K"), ("b.contention", "Y")]),
+    ("zd_case_series_port", "settings.toml", [("a.high", "K"), ("a.high", "Y"), ("a.low", "Y"), ("b.float", "K")]),
 ]
 
 
-@pytest.mark.parametrize("name, settings, expected", FLAGGING_B + FLAGGING_C + SERIES_LIMITS)
+@pytest.mark.parametrize("name, settings, expected", FLAGGING_A + FLAGGING_B + FLAGGING_C + SERIES_LIMITS)
 @pytest.mark.parametrize("engine", ["enumeration", "z3"])
 def test_flagging_case(tmp_path, name, settings, expected, engine):
     status, report = case(tmp_path, name, settings, engine)
@@ -242,7 +271,8 @@ def test_marker_database_holds_each_finding_on_its_devices(tmp_path):
     database.load(str(tmp_path / "report.lyrdb"))
     assert database.top_cell_name == "zd_case_tg_tied"
     items = list(database.each_item())
-    assert len(items) == 2
+    assert sorted(database.category_by_id(item.category_id()).name() for item in items) == \
+        ["a.high", "b.contention", "c.parallel"]
     parallel = next(item for item in items
                     if database.category_by_id(item.category_id()).name() == "c.parallel")
     boxes = [value.box() for value in parallel.each_value() if value.is_box()]

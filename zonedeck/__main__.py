@@ -193,12 +193,12 @@ def library(arguments):
         empty = sorted(set(placed) - set(cells))
         if empty:
             print(f"zonedeck: no devices in {', '.join(empty)}")
-    print(f"zonedeck: rules b and c over {len(verdicts)} cells in {time.monotonic() - analysed:.1f} s")
+    print(f"zonedeck: rules a, b and c over {len(verdicts)} cells in {time.monotonic() - analysed:.1f} s")
     return finish(verdicts, arguments, arguments.top, list(cells.values()))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=PROGRAM, description="Pass-network deck: rules b and c.")
+    parser = argparse.ArgumentParser(prog=PROGRAM, description="Pass-network deck: rules a, b and c.")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, help_text in (("check", "judge one cell from its GDS or extracted netlist"),
                             ("library", "judge every cell of a library in one extraction")):
@@ -207,7 +207,7 @@ def main(argv=None):
         command.add_argument("--netlist", type=Path, help="netlist already extracted by the kit's LVS deck")
         command.add_argument("--run-dir", type=Path, help="own folder for the kit's LVS runner")
         command.add_argument("--corner", choices=CORNERS, default="tt",
-                             help="corner of the electrical data (rules b and c do not use it)")
+                             help="corner of the electrical data (rules a, b and c do not use it)")
         command.add_argument("--lef", type=Path, action="append", help="LEF with the pin directions")
         command.add_argument("--liberty", type=Path, help="Liberty with the three-state functions")
         command.add_argument("--settings", type=Path, default=SETTINGS,

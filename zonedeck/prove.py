@@ -68,6 +68,7 @@ class Model:
         self.cuts = {net: z3.Bool(f"cut:{net}") for net in graph.cuts}
         self.levels = {}
         self.fights = {}
+        self.full = {}
         for index in graph.order:
             self._group(graph.groups[index])
 
@@ -141,6 +142,19 @@ class Model:
             self.levels[net] = Level(z3.simplify(z3.Or(low_one, z3.Not(same))),
                                      z3.simplify(z3.Or(low_zero, z3.Not(same))))
             self.fights[net] = z3.simplify(fight)
+            self.full[net] = {level: self._full_swing(paths, conducts, level) for level in (0, 1)}
+
+    def _full_swing(self, paths, conducts, level):
+        """The net reaches a source at this level over pMOS channels alone (1) or nMOS alone (0)."""
+        kind = "p" if level == 1 else "n"
+        terms = []
+        for source, edges in paths:
+            if any(edge.kind != kind for edge in edges):
+                continue
+            source_level = self.value(source)
+            at_level = source_level.is_one() if level == 1 else source_level.is_zero()
+            terms.append(z3.And([at_level] + [conducts[(edge.name, False)] for edge in edges]))
+        return z3.simplify(z3.Or(terms)) if terms else z3.BoolVal(False)
 
     @staticmethod
     def _resolve(strong_one, strong_zero, any_one, any_zero):
@@ -169,6 +183,11 @@ class Model:
         return z3.And(terms) if terms else z3.BoolVal(True)
 
     def flag(self, check):
+        if check.test == "degraded":
+            level = self.value(check.net)
+            if check.kind == "high":
+                return z3.And(level.is_one(), z3.Not(self.full[check.net][1]))
+            return z3.And(level.is_zero(), z3.Not(self.full[check.net][0]))
         if check.test == "float":
             floating = self.value(check.net).is_float()
             if check.three_state is None:
@@ -241,7 +260,7 @@ def undecided_vector(model, solve):
 
 
 def judge(graph, rlimit=RLIMIT):
-    """Rule b and c verdict of one cell, or Undecided when z3 cannot settle a query."""
+    """Rule a, b and c verdict of one cell, or Undecided when z3 cannot settle a query."""
     verdict = Verdict(graph.cell, "z3", len(graph.variables), list(graph.cuts),
                       passive=list(graph.passive), declarations=graph.declarations.describe())
     model = Model(graph)

@@ -5,6 +5,8 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 RULE_TITLES = {
+    "a.high": "rule a, degraded high level",
+    "a.low": "rule a, degraded low level",
     "b.float": "rule b, floating node",
     "b.contention": "rule b, contention",
     "c.parallel": "rule c, transmission-gate pairing",

@@ -9,10 +9,11 @@ LEVEL_NAMES = {ZERO: "0", ONE: "1", FLOAT: "Z", UNKNOWN: "X"}
 class Check:
     """One structural candidate and the condition under which a judged state flags it.
 
-    test is 'float' (net at Z and, where listed, the three-state condition false),
-    'contention' (strong against strong), 'not_complementary' (the two gate nets are
-    not at opposite levels) or 'always_complementary' (flagged when no judged state
-    breaks the complement)."""
+    test is 'degraded' (net at the level of its kind, 'high' or 'low', with no full-swing
+    path to a source at that level), 'float' (net at Z and, where listed, the three-state
+    condition false), 'contention' (strong against strong), 'not_complementary' (the two
+    gate nets are not at opposite levels) or 'always_complementary' (flagged when no
+    judged state breaks the complement)."""
     rule: str
     kind: str
     net: str
@@ -66,8 +67,13 @@ def device_order(name):
 # CANDIDATES
 
 def checks(graph):
-    """Every rule b and rule c candidate of a switch graph, in a fixed order."""
+    """Every rule a, b and c candidate of a switch graph, in a fixed order."""
     found = []
+
+    # RULE A
+    for net in graph.judged_nets():
+        for kind in ("high", "low"):
+            found.append(Check("a", kind, net, tuple(graph.channels_on(net)), "degraded", (net,)))
 
     # RULE B
     for net in graph.judged_nets():

@@ -19,6 +19,7 @@ class State:
         self.cuts = cuts
         self.values = {}
         self.contention = set()
+        self.full = {ZERO: set(), ONE: set()}
 
     def read(self, net):
         """The level a gate on this net sees."""
@@ -96,8 +97,17 @@ def resolve(strong_one, strong_zero, any_one, any_zero):
     return FLOAT, False
 
 
+def full_swing(graph, group, state, passing):
+    """Nets reached at 1 over pMOS channels alone and at 0 over nMOS channels alone."""
+    return {level: reach(graph, group, state, {edge for edge in passing if edge.kind == kind}, level, False)
+            for level, kind in ((ONE, "p"), (ZERO, "n"))}
+
+
 def evaluate_group(graph, group, state):
     states = {edge: conduction(edge, state) for edge in group.edges}
+    on = {edge for edge, mode in states.items() if mode == ON}
+    for level, nets in full_swing(graph, group, state, on).items():
+        state.full[level] |= nets
     results = []
     for passing_states in ((ON,), (ON, EITHER)):
         passing = {edge for edge, mode in states.items() if mode in passing_states}
@@ -137,6 +147,9 @@ def complementary(first, second):
 
 def flags(check, state):
     """Whether one judged state flags a check; prove.Model.flag is the same test in z3."""
+    if check.test == "degraded":
+        level = ONE if check.kind == "high" else ZERO
+        return state.value(check.net) == level and check.net not in state.full[level]
     if check.test == "float":
         if state.value(check.net) != FLOAT:
             return False

@@ -51,3 +51,25 @@ outputs = ["XB"]
 [zd_case_series_port]
 inputs = ["A0", "A1", "S"]
 outputs = ["XB", "K"]
+
+# Rule a cases
+
+[zd_case_a_ppass]
+inputs = ["A", "S"]
+outputs = ["Z"]
+
+[zd_case_a_ntree]
+inputs = ["A0", "A1", "A2", "A3", "S0", "S1"]
+outputs = ["XB"]
+
+[zd_case_a_nport]
+inputs = ["A0", "A1", "S"]
+outputs = ["X"]
+
+[zd_case_a_npand]
+inputs = ["A", "B"]
+outputs = ["Y"]
+
+[zd_case_a_nand2]
+inputs = ["A", "B"]
+outputs = ["X"]
