@@ -22,11 +22,12 @@ COLUMN_VIEWS := $(BUILD)/gds/$(COLUMN).gds $(BUILD)/column/$(COLUMN).spice $(BUI
 timed = (start=$$(date +%s); $(2); status=$$?; \
 	echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status)
 
-# The column's bench runs inside its signoff run; its time is the spec check's.
+# The column's decode bench and the library's passvoh bench run inside their signoff runs; each
+# one's time is its spec check's.
 export BENCH_TIME := import json, sys; report = json.load(open(sys.argv[1])); \
-	print(f"column bench (spec check of signoff zd_col16) {round(report['checks']['spec']['seconds'])} s")
+	print(f"{sys.argv[2]} bench (spec check of signoff {report['name']}) {round(report['checks']['spec']['seconds'])} s")
 
-.PHONY: all check slices lefs template decks deck-% kit-deck column extract characterise verilog-check views venv clean
+.PHONY: all check slices lefs template decks deck-% kit-deck column extract characterise verilog-check views switch-table static-current venv clean
 
 # ENVIRONMENT
 $(VENV)/installed: pyproject.toml
@@ -106,6 +107,15 @@ characterise: $(VENV)/installed
 	$(PYTHON) -m char $(SLICES) --jobs $(JOBS)
 	$(PYTHON) -m char.select_driver
 
+# Rule d's switch table, at every corner of the chain lock. The bench reads zd_inv_2 from
+# build/extracted, so it runs after make extract.
+switch-table: $(VENV)/installed
+	$(PYTHON) -m char.switch --jobs $(JOBS)
+
+# Rule a's static-current threshold, between the kit inverter's leakage and its degraded-input current.
+static-current: $(VENV)/installed
+	$(PYTHON) -m char.static_current
+
 verilog-check: $(VENV)/installed
 	rm -rf $(BUILD)/verilog
 	$(PYTHON) -m char.verilog $(TYPICAL) --out $(BUILD)/verilog
@@ -126,6 +136,7 @@ check: $(VENV)/installed
 	@$(call timed,build,rm -rf $(BUILD)/gds $(BUILD)/lef $(BUILD)/column && $(MAKE) --no-print-directory lefs)
 	@$(call timed,column build,$(MAKE) --no-print-directory column)
 	@$(call timed,extract,$(MAKE) --no-print-directory extract)
+	@$(call timed,switch table,$(MAKE) --no-print-directory switch-table && git diff --exit-code --stat -- zonedeck/data/switch.csv)
 	@$(call timed,characterise,rm -rf $(BUILD)/lib $(BUILD)/char && $(MAKE) --no-print-directory characterise verilog-check)
 	@$(call timed,block,$(MAKE) --no-print-directory block)
 	@$(call timed,paths,$(MAKE) --no-print-directory paths && git diff --exit-code --stat -- doc/layout_paths.md)
@@ -136,7 +147,8 @@ check: $(VENV)/installed
 	@failed=0; \
 	$(call timed,signoff zonedeck,signoff run signoff/zonedeck.toml) || failed=1; \
 	$(call timed,signoff $(COLUMN),signoff run signoff/$(COLUMN).toml) || failed=1; \
-	$(PYTHON) -c "$$BENCH_TIME" $(BUILD)/signoff/$(COLUMN)/report.json >> $(TIMES) || failed=1; \
+	$(PYTHON) -c "$$BENCH_TIME" $(BUILD)/signoff/zonedeck/report.json passvoh >> $(TIMES) || failed=1; \
+	$(PYTHON) -c "$$BENCH_TIME" $(BUILD)/signoff/$(COLUMN)/report.json column >> $(TIMES) || failed=1; \
 	exit $$failed
 
 clean:

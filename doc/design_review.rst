@@ -24,7 +24,7 @@ First review
      - Rule d's node capacitance leaves out the switches' own gate capacitance, so the Elmore estimate is about 4 times low and m_opt about 2 times high.
      - wrong result
      - Node C adds the overlap of every channel and half the channel capacitance of each conducting switch, fitted by the switch bench.
-     - Not built yet: ``plan:bench:switch``, ``plan:bench:chain``, ``plan:deck:rule_d``.
+     - The switch bench measures the overlap of every channel (cov) and what the on bias adds over the swing (cox, half of it on each side of a conducting switch) at every corner of the chain lock, into ``zonedeck/data/switch.csv`` (``doc/deck.md``, section Switch table). ``tests/test_switch.py`` holds a node between two conducting transmission gates, 2.656 fF from the table, against an ngspice charge-over-swing run of that node (2.591 fF at tt) within 25 %. The chain agreement run waits for the chain cases: ``plan:bench:chain``, ``plan:deck:rule_d``.
    * - DR3
      - One exit code for findings, undecided proofs and bad input stops ``make check`` on the kit library's expected findings, or lets an undecided proof pass.
      - blocks
@@ -54,12 +54,12 @@ First review
      - n_max = floor(2 m_opt) puts the dropped-buffer segment on the limit, so the chain fault escapes for about half of all m_opt.
      - wrong result
      - n_max = floor(1.5 m_opt) at each corner, chain16 buffered every round(m_opt) of the slower corner.
-     - Not built yet: ``plan:deck:rule_d``, ``plan:fault:chain16_buffer_dropped``.
+     - ``tests/test_switch.py`` reads ``zonedeck/data/switch.csv`` and holds round(m_opt) of the slow corner (6, for a chain node of the table on either edge) within n_max (8) at tt and ss, and twice it past n_max. The rule d cases at n_max and n_max + 1 wait for the rule: ``plan:deck:rule_d``, ``plan:fault:chain16_buffer_dropped``.
    * - DR9
      - A degraded node's static current depends on what holds it down, so a bench with the unselected inputs high reports leakage for a flagged case.
      - wrong result
      - The figure is the DC operating point with the selected input high and every unselected input low, gmin stated, with the 10 ns transient value beside it.
-     - Not built yet: ``plan:bench:restorer``.
+     - The threshold of rule a is defined this way (``doc/deck.md``, section Static-current threshold): ``make static-current`` measures sg13g2_inv_1 at the DC operating point with gmin 1e-12 S and 10 ns after the step, at tt 1.2 V, ss 1.2 V and ss 1.08 V, and ``tests/test_static_current.py`` holds 0.75 nA between the largest floor and the smallest degraded DC current. The rule-a agreement run (``tests/test_rule_a.py``) takes every vector of each case, selected inputs high and unselected ones low among them, at the same operating point. The restorer bench waits for zd_npmux4_1: ``plan:bench:restorer``.
    * - DR10
      - Pins at 0.24 + k 0.48 um miss the tech LEF's Metal2 tracks, and slice Metal2 near the rails clashes with the power grid's 2.2 x 0.44 um Metal2 pads (Mn.e).
      - blocks
@@ -87,7 +87,7 @@ These cases were found by reading the plan. Every one of them held for the plan 
    * - S1
      - Rule a looks only at nets that drive a gate. An nMOS-only select whose tree node is the output port itself leaves the cell at VDD - VT and the deck exits 0.
      - Rule a also judges output ports. A test case in ``tests/cases`` holds such a select.
-     - Not built yet: ``plan:deck:rule_a``.
+     - Rule a judges gate nets and output ports (``zonedeck/rules.py``). ``tests/test_deck.py``: ``zd_case_a_nport``, an nMOS-only 2:1 select whose tree node is the output port X, gives a.high on X in both engines, and ``tests/test_rule_a.py`` measures an sg13g2_inv_1 on that port at 4.9 nA to 16 nA at the DC operating point.
    * - S2
      - The column bench drives only the 16 addresses of one segment, so a row wired to the wrong line of a group that stays high throughout passes LVS and the bench.
      - For each row, each predecode group is moved to another line and back. The expected word lines come from the address, and those edges count in the slowest rise.
@@ -163,7 +163,7 @@ Review of the changes for the tree select, rules a and d, and the dense block
      - The chain lock has three corners but the switch table only tt and ss, so the estimates at ff come out 27 % to 47 % high and no chain agrees there.
      - blocks
      - The switch bench runs at every corner of the chain lock, and ``zonedeck/data/switch.csv`` has a row set for each.
-     - Not built yet: ``plan:bench:switch``, ``plan:bench:chain``.
+     - ``make switch-table`` runs the switch bench at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, read from ``signoff/zd_chains.limits.toml``, and ``tests/test_switch.py`` holds that ``zonedeck/data/switch.csv`` has a row set for every corner of that file. The chain bench at ff waits for the chain cases: ``plan:bench:chain``.
    * - DR18
      - R_eq from one switch's step response, the single-pole factor 0.69 and t_buf of a sharp-edged buffer make a 16-stage rise 22 % fast at tt and 24 % at ss, outside the locked 20 % tolerance.
      - blocks
@@ -173,7 +173,7 @@ Review of the changes for the tree select, rules a and d, and the dense block
      - A pass-VOH bench of a bare sg13_lv_nmos instantiates none of the configuration's cells, and signoff stops with an error.
      - blocks
      - The pass switch drives sg13g2_inv_1, which also gives rule a's static current in the same run.
-     - Not built yet: ``plan:bench:passvoh``.
+     - ``benches/passvoh.sp`` drives sg13g2_inv_1 through the switch and runs at tt and ss in ``signoff run signoff/zonedeck.toml`` (``doc/deck.md``, section Pass level beside the calculator). signoff binds no row to a bench that holds only kit cells, so its row is a stretch row and ``tests/test_static_current.py`` holds its bound (``plan:spec:pass_level_gap``).
    * - DR20
      - The floorplan hook stops when no zd_ instance exists, so the kit twin of the block cannot run, and without dont_touch the flow strips the twin's buffers and resizes its kit cells.
      - blocks

@@ -6,12 +6,13 @@ The pass-network deck runs over sg13g2_stdcell in library mode on every CI run (
 
 | rule | cells with findings | findings | judged true | judged false |
 |---|---|---|---|---|
+| a, degraded level | none | 0 | 0 | 0 |
 | b, floating node | none | 0 | 0 | 0 |
 | b, contention | none | 0 | 0 | 0 |
 | c, pairing | none | 0 | 0 | 0 |
 | c, series | none | 0 | 0 | 0 |
 
-The deck gives no finding over the kit, so `tests/cases/kit_findings.expected` holds no row and there is nothing to judge true or false. A new finding fails `tests/test_deck.py` until it is labelled there.
+The deck gives no finding over the kit, rule a included, so `tests/cases/kit_findings.expected` holds no row and there is nothing to judge true or false. A new finding fails `tests/test_deck.py` until it is labelled there.
 
 ## What was judged
 
@@ -25,6 +26,8 @@ The deck gives no finding over the kit, so `tests/cases/kit_findings.expected` h
 | sg13g2_ebufn_2, _4, _8 and sg13g2_einvn_2, _4, _8 | 6 | Z floats only while TE_B is high, which is the pin's Liberty three_state function |
 | latches, flip-flops and clock gates | 16 | one or two cut nets each, up to 8 free variables (sg13g2_sdfbbp_1: 6 inputs and 2 cut nets) |
 | the other combinational cells, sg13g2_mux2_1, _2 and sg13g2_mux4_1 among them | 52 | no loop; every transmission gate's gates are complementary in every vector |
+
+Rule a finds every gate net and output of every cell at its level over a full-swing path in every judged state. Where the kit passes a signal through channels (the transmission gates of sg13g2_mux4_1, the flip-flops and sg13g2_slgcp_1), the gate is complete, and its pMOS carries the 1 and its nMOS the 0.
 
 Every cell was decided by enumeration, and `tests/test_deck.py` runs z3 over the same netlist and gets the same answer for all 80 cells with devices. Series stack nodes that float in some state are a count a cell, 217 over the kit, and no finding.
 
