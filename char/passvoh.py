@@ -1,12 +1,12 @@
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from char import spice
 from char.spice import CharError
 from zonedeck import calc
 
@@ -20,8 +20,6 @@ MIN_POINTS = 5  # three parameters and two spare points
 TWO_PHI_F_SCAN = (0.3, 1.5, 0.001)  # V: first, last, step
 MAX_RMS = 1e-3  # V
 
-FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
-
 
 @dataclass(frozen=True)
 class Fit:
@@ -34,26 +32,7 @@ class Fit:
 # READING
 
 def read_figures(log, names=DECK_FIGURES):
-    """The 'name = number' lines that the deck printed, each exactly once."""
-    values = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        if name in values:
-            raise CharError(f"the deck printed {name} twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise CharError(f"unparsed figure line: {line.strip()!r}")
-        if not math.isfinite(value):
-            raise CharError(f"figure {name} is {text}")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise CharError(f"the deck printed no {', '.join(missing)}")
-    return values
+    return spice.read_figures(log, names)
 
 
 def read_table(path):

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -96,6 +97,35 @@ def read_waves(path):
         raise CharError(f"{path} holds fewer than two time points")
     data = np.array(rows).T
     return {name.lower(): column for name, column in zip(names, data)}
+
+
+FIGURE_LINE = re.compile(r"([a-z][a-z0-9_]*)\s*=\s*(\S+)", re.I)
+
+
+def read_figures(log, names, positive=False):
+    """The named 'name = value' lines of an ngspice log, each printed once and finite."""
+    values = {}
+    for line in log.splitlines():
+        line = line.strip()
+        if line.endswith("failed!"):
+            raise CharError(f"failed measure: {line}")
+        match = FIGURE_LINE.fullmatch(line)
+        if not match or match[1] not in names:
+            continue
+        name, text = match[1], match[2]
+        if name in values:
+            raise CharError(f"the deck printed {name} twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise CharError(f"unparsed figure line {line!r}") from None
+        if not math.isfinite(value) or (positive and value <= 0):
+            raise CharError(f"{name} is {text}" + (", not a finite value above zero" if positive else ""))
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise CharError(f"the deck printed no {', '.join(missing)}")
+    return values
 
 
 def read_echo(log, tag):

@@ -1,12 +1,10 @@
 import argparse
-import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from char.cells import corners
-from char.spice import CharError, header, run, subckt_ports
+from char.spice import CharError, header, read_figures, run, subckt_ports
 from zonedeck.switchtable import COMMENT, FIGURES, HEADER
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,8 +14,6 @@ NETLIST = ROOT / "build" / "extracted" / "zd_inv_2.spice"
 TABLE = ROOT / "zonedeck" / "data" / "switch.csv"
 RUNS = ROOT / "build" / "switch"
 
-FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
-
 
 def corner_deck(bench, corner, netlist):
     """A plain deck with the corner's models, temperature and supply put after its title line."""
@@ -26,30 +22,8 @@ def corner_deck(bench, corner, netlist):
 
 
 def figures(log, names=tuple(FIGURES)):
-    """The named 'name = value' lines of an ngspice log; each must be printed once, finite and above zero."""
-    values = {}
-    for line in log.splitlines():
-        line = line.strip()
-        if line.endswith("failed!"):
-            raise CharError(f"failed measure: {line}")
-        match = FIGURE_LINE.fullmatch(line)
-        if not match or match[1] not in names:
-            continue
-        name = match[1]
-        if name in values:
-            raise CharError(f"the bench printed {name} twice")
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise CharError(f"unparsed figure line {line!r}") from None
-        if not math.isfinite(value) or value <= 0:
-            raise CharError(f"{name} is {match[2]}, not a finite value above zero")
-        values[name] = value
-
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise CharError(f"the bench printed no {', '.join(missing)}")
-    return values
+    """The named figures of a bench log; each must be printed once, finite and above zero."""
+    return read_figures(log, names, positive=True)
 
 
 def simulate(corner, bench, netlist, runs):

@@ -107,7 +107,7 @@ The passvoh bench of `signoff/zonedeck.toml` drives the kit's sg13g2_inv_1 throu
 | level 10 ns after the step (mV) | 842.2 | 755.1 |
 | pass_voh of the fitted threshold (mV) | 714.8 | 612.7 |
 | gap, simulated less calculated (mV) | 127.4 | 142.5 |
-| hand estimate of the gap (mV) | 124 | 138 |
+| subthreshold creep estimate of the gap (mV) | 124 | 138 |
 
 The calculator gives the level at which the switch current has fallen to the threshold criterion, where the switch still carries 569 nA, so the node goes on charging in subthreshold. After a time t it has risen by about n vT ln(1 + t I_crit / (C n vT)) / (1 + dVT/dVSB). With n vT from the switch's own slope below I_crit (33.8 mV at tt, 39.6 mV at ss), C from a 1 MHz AC analysis of the node over the creep (3.2 fF and 3.35 fF) and dVT/dVSB from the fit (0.082 and 0.087), this gives 124 mV and 138 mV, within 5 mV of the simulated gap at both corners. These inputs came from scratch ngspice runs that are not committed.
 
@@ -148,7 +148,7 @@ From the run of `make switch-table` that wrote the committed table (11.6 s for t
 | tbuf_fall | ps | 73.23 | 120.8 | 47.87 |
 | tbuf | ps | 83.11 | 135.1 | 52.97 |
 
-`tests/test_switch.py` holds the table at tt against the decks of `tests/cases/switch/`. A node between two conducting transmission gates gets 0.679 fF of junction, 1.431 fF of overlap and 0.546 fF of half channels from the table, 2.656 fF in all, and an ngspice run of the same node ramped together with both far ends draws 2.591 fF over the swing (`node.sp`). The test holds the two within 25 %. The step response of one transmission gate into 50 fF (`step.sp`) gives t50 = 101.5 ps on the rise and 87.76 ps on the fall, so by hand t50 / (0.69 * 50 fF) is 2.941 kohm and 2.544 kohm, against the table's 2.998 kohm and 2.310 kohm. The test holds each ratio between 0.6 and 1.6 and the edges in the same order, and the nMOS alone in the order of its degraded rise. A second netlist of the t_buf path (`pair.sp`), its crossings measured in Python, gives the table's t_buf on both edges. It is the same circuit, so it checks the measurement and the naming of the edges, not the circuit. cin_zd_inv_2 equals the characterised pin capacitance of zd_inv_2's A in `lib/zonedeck_typ_1p20V_25C.lib` (6.051 fF).
+`tests/test_switch.py` holds the table at tt against the decks of `tests/cases/switch/`. A node between two conducting transmission gates gets 0.679 fF of junction, 1.431 fF of overlap and 0.546 fF of half channels from the table, 2.656 fF in all, and an ngspice run of the same node ramped together with both far ends draws 2.591 fF over the swing (`node.sp`). The test holds the two within 25 %. The step response of one transmission gate into 50 fF (`step.sp`) gives t50 = 101.5 ps on the rise and 87.76 ps on the fall, and the single-pole formula t50 / (0.69 * 50 fF) gives 2.941 kohm and 2.544 kohm, against the table's 2.998 kohm and 2.310 kohm. The test holds each ratio between 0.6 and 1.6 and the edges in the same order, and the nMOS alone in the order of its degraded rise. A second netlist of the t_buf path (`pair.sp`), its crossings measured in Python, gives the table's t_buf on both edges. It is the same circuit, so it checks the measurement and the naming of the edges, not the circuit. cin_zd_inv_2 equals the characterised pin capacitance of zd_inv_2's A in `lib/zonedeck_typ_1p20V_25C.lib` (6.051 fF).
 
 With a chain node of this table, m_opt = sqrt(t_buf / (0.345 * R_eq * C)) is 5.8 to 5.9 on both edges at every corner, so n_max is 8 everywhere. `tests/test_switch.py` holds round(m_opt) of the slow corner (6) within n_max at tt and ss and twice it (12) past n_max, as the dropped-buffer fault needs (design review DR8).
 
