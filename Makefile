@@ -138,12 +138,13 @@ check: $(VENV)/installed
 	@$(call timed,extract,$(MAKE) --no-print-directory extract)
 	@$(call timed,switch table,$(MAKE) --no-print-directory switch-table && git diff --exit-code --stat -- zonedeck/data/switch.csv)
 	@$(call timed,characterise,rm -rf $(BUILD)/lib $(BUILD)/char && $(MAKE) --no-print-directory characterise verilog-check)
+	@$(call timed,static current,$(MAKE) --no-print-directory static-current)
 	@$(call timed,block,$(MAKE) --no-print-directory block)
 	@$(call timed,paths,$(MAKE) --no-print-directory paths && git diff --exit-code --stat -- doc/layout_paths.md)
 	@$(call timed,kit deck,$(MAKE) --no-print-directory kit-deck)
 	@grep -o 'rules a, b and c over .*' $(DECK)-library.log | sed 's/^/kit deck analysis: /' >> $(TIMES)
 	@$(call timed,decks,$(MAKE) --no-print-directory decks)
-	@$(call timed,pytest,$(PYTHON) -m pytest -q)
+	@$(call timed,pytest,$(PYTHON) -m pytest -q --durations=10)
 	@failed=0; \
 	$(call timed,signoff zonedeck,signoff run signoff/zonedeck.toml) || failed=1; \
 	$(call timed,signoff $(COLUMN),signoff run signoff/$(COLUMN).toml) || failed=1; \

@@ -24,9 +24,9 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, two commands do ev
 | command | what it does |
 |---|---|
 | `make` | draws every slice into `build/gds/`, writes its LEF into `build/lef/`, prints the verdicts of the template deck and the pass-network deck for each slice, and generates the column's layout, schematic and LEF |
-| `make check` | rebuilds the slices and the column from source, runs `signoff extract`, characterises the slices into `build/lib/` and runs the select-driver bench, checks the committed Verilog models against the committed Liberty, runs the block through the flow (`make block`), runs `make paths`, extracts sg13g2_stdcell once and runs the pass-network deck over it (`make kit-deck`), runs both decks over every slice (`make decks`, which must pass), runs the tests, then `signoff run signoff/zonedeck.toml` and `signoff run signoff/zd_col16.toml`, and writes the wall time of each step to `build/ci_times.txt` |
+| `make check` | rebuilds the slices and the column from source, runs `signoff extract`, rebuilds the switch table and fails when it differs from the committed `zonedeck/data/switch.csv`, characterises the slices into `build/lib/` and runs the select-driver bench, measures rule a's static-current threshold (`make static-current`), checks the committed Verilog models against the committed Liberty, runs the block through the flow (`make block`), runs `make paths`, extracts sg13g2_stdcell once and runs the pass-network deck over it (`make kit-deck`), runs both decks over every slice (`make decks`, which must pass), runs the tests, then `signoff run signoff/zonedeck.toml` and `signoff run signoff/zd_col16.toml`, and writes the wall time of each step to `build/ci_times.txt` |
 
-`make block` runs OpenROAD-flow-scripts (under `$FLOW_HOME`) on `block/` in its own folder `build/block/`, leaves `6_final.odb` and `6_final.gds` there for signoff's routed check, and checks the routing tracks of the floorplan and that every row slice is still in the routed netlist. `make column` generates zd_col16 and validates its signoff configuration. `make paths` runs lclayout on every slice, has `signoff run --only drc,lvs` judge each layout that lclayout makes under a configuration of their own, and rewrites `doc/layout_paths.md` from signoff's report. `make views` characterises the slices and their kit cells in one run, runs the select-driver bench of zd_tgmux4_1 (`python -m char.select_driver`) and rewrites `lib/`, the Verilog models in `cells/` and the generated tables of `doc/datasheet.md`. `python -m zonedeck check GDS` runs the pass-network deck on one cell, `python -m zonedeck check --netlist FILE --cell NAME` on a netlist already extracted by the kit's LVS deck, and `python -m zonedeck library` on the whole of sg13g2_stdcell. Each writes a text, JSON and KLayout marker report with `--report PREFIX` and exits 0 when clean, 1 with findings, 2 on bad input and 3 when undecided. `make deck-NAME` runs it on one slice and `make kit-deck` on the kit library. `JOBS` sets how many ngspice processes run at a time (2 by default), each in its own folder under `build/char/`. CI runs `.ci/run`, which installs the system packages it needs, calls `make check` and prints `signoff/pending` and `build/ci_times.txt`.
+`make block` runs OpenROAD-flow-scripts (under `$FLOW_HOME`) on `block/` in its own folder `build/block/`, leaves `6_final.odb` and `6_final.gds` there for signoff's routed check, and checks the routing tracks of the floorplan and that every row slice is still in the routed netlist. `make column` generates zd_col16 and validates its signoff configuration. `make paths` runs lclayout on every slice, has `signoff run --only drc,lvs` judge each layout that lclayout makes under a configuration of their own, and rewrites `doc/layout_paths.md` from signoff's report. `make views` characterises the slices and their kit cells in one run, runs the select-driver bench of zd_tgmux4_1 (`python -m char.select_driver`) and rewrites `lib/`, the Verilog models in `cells/` and the generated tables of `doc/datasheet.md`. `make switch-table` writes `zonedeck/data/switch.csv` from `benches/switch.sp` at the three corners of the chain lock, and `make static-current` runs `benches/passvoh.sp` on sg13g2_inv_1 at three conditions and fails when the rule-a threshold no longer separates its leakage from its degraded-input current. `python -m zonedeck check GDS` runs the pass-network deck on one cell, `python -m zonedeck check --netlist FILE --cell NAME` on a netlist already extracted by the kit's LVS deck, and `python -m zonedeck library` on the whole of sg13g2_stdcell. Each writes a text, JSON and KLayout marker report with `--report PREFIX` and exits 0 when clean, 1 with findings, 2 on bad input and 3 when undecided. `make deck-NAME` runs it on one slice and `make kit-deck` on the kit library. `JOBS` sets how many ngspice processes run at a time (2 by default), each in its own folder under `build/char/`. CI runs `.ci/run`, which installs the system packages it needs, calls `make check` and prints `signoff/pending` and `build/ci_times.txt`.
 
 ## Tools the project needs
 
@@ -43,12 +43,13 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, two commands do ev
 | cells/ | schematics, generated Verilog models, stored lclayout placements |
 | layout/ | drawing helpers and scripts, finish step, LEF writer, lclayout driver, column generator, block checks |
 | block/ | Verilog, SDC, flow configuration, track file and hooks of the routed block |
-| char/ | the characteriser, the Liberty and Verilog writers and the datasheet tables |
-| zonedeck/ | the template deck, the pass-network deck (netlist reader, switch graph, enumeration and z3 engines, rules, reports), its deck settings and the pass-transistor calculators |
+| benches/ | plain ngspice decks: the switch bench of the switch table and the passvoh bench of rule a |
+| char/ | the characteriser, the Liberty and Verilog writers, the datasheet tables, and the runners of the switch table, the passvoh post script and the static-current bench |
+| zonedeck/ | the template deck, the pass-network deck (netlist reader, switch graph, enumeration and z3 engines, rules, reports), its deck settings, the pass-transistor calculators, and the generated switch table `data/switch.csv` with its reader |
 | lef/ | committed LEF, rebuilt and compared by `signoff run` |
 | lib/ | generated Liberty, one file a corner, rebuilt and compared by `signoff run` |
 | signoff/ | the locked limits copies, `zonedeck.toml`, `zd_col16.toml` and `pending` |
 | tests/ | pytest tests, with the inputs that we write in `tests/cases/` and the fault patches in `tests/faults/` |
 | doc/ | datasheet, column, block, layout paths, pass-network deck, kit findings, design review |
 
-The locked part of the specification, `signoff/*.limits.toml`, is a set of copies kept equal to the locked originals and never edited here. `signoff/zd_chains.limits.toml` waits for the chain cases of rule d.
+The locked part of the specification, `signoff/*.limits.toml`, is a set of copies kept equal to the locked originals and never edited here. `signoff/zd_chains.limits.toml` waits for the chain cases of rule d, and its corners already set those of the switch table.

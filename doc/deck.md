@@ -71,7 +71,7 @@ Rule d computes, for each chain and each corner, the chain's own Elmore delay t 
 
 ## Static-current threshold
 
-Rule a is held against the static current of the inverter that reads the net. A degraded level is one at which that current, at the DC operating point, is above 0.75 nA. This is the project's one threshold for it, and it lies between the kit inverter's leakage at full input levels and its current with its input passed by one nMOS switch. The bench is `benches/passvoh.sp` with the kit's schematic netlist of sg13g2_inv_1, run at three conditions by `make static-current` (`python -m char.static_current`). Each operating point is taken with gmin 1e-12 S, stated in the deck, and the 10 ns value is read after the pass input's 50 % crossing. The leakage floor is the larger supply current of the two full input levels.
+Rule a is held against the static current of the inverter that reads the net. A degraded level is one at which that current, at the DC operating point, is above 0.75 nA. This is the project's one threshold for it, and it lies between the kit inverter's leakage at full input levels and its current with its input passed by one nMOS switch. The bench is `benches/passvoh.sp` with the kit's schematic netlist of sg13g2_inv_1, run at three conditions by `make static-current` (`python -m char.static_current`). The table is that command's output at commit c815d0d. Each operating point is taken with gmin 1e-12 S, stated in the deck, and the 10 ns value is read after the pass input's 50 % crossing. The leakage floor is the larger supply current of the two full input levels.
 
 | condition | floor, A = 1 (nA) | floor, A = 0 (nA) | behind the switch, DC (nA) | behind the switch, 10 ns (nA) | input, DC (mV) | input, 10 ns (mV) |
 |---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ The largest floor is 0.48 nA (ss, 1.20 V, 125 C) and the smallest degraded DC cu
 
 `tests/test_rule_a.py` runs the deck and a case bench over the rule-a cases of `tests/cases/deck/rule_a.toml`, five drawn to be flagged and five drawn to be clean. The case bench (`char.static_current.case_currents`) writes the case's channels as sg13_lv devices, moves the pMOS of every inverter that reads an inner net onto its own supply, and hangs an sg13g2_inv_1 on every output port. It then takes every input vector at the DC operating point and, for the 10 ns value, steps every input from its complement at 1 ns. A (case, condition) agrees when the largest DC receiver current is above the threshold exactly where rule a flags the case. Vectors in which the deck leaves the receiver's input at Z, or at X behind a Z, are left out, because that current is rule b's float and not a degraded level.
 
-In the run of `python -m pytest tests/test_rule_a.py -s` on the working tree that became commit COMMIT_RULE_A, 29 of the 30 (case, condition) pairs agree (97 %, against a target of 90 %). With the floating vectors counted, 26 agree. The one miss stays in the table as a listed row:
+The test prints a line for each (case, condition), and in the clean-clone CI run of commit db23b90 29 of the 30 (case, condition) pairs agree (97 %, against a target of 90 %). With the floating vectors counted, 26 agree. The one miss stays in the table as a listed row:
 
 | case | condition | rule a | largest DC current | why |
 |---|---|---|---|---|
@@ -95,7 +95,7 @@ The flagged cases draw 1.04 nA (zd_case_a_ppass at tt) to 39 nA (zd_case_a_ntree
 
 ## Pass level beside the calculator
 
-The passvoh bench of `signoff/zonedeck.toml` drives the kit's sg13g2_inv_1 through one sg13_lv_nmos switch (W 0.74 um, L 0.13 um) whose gate and drain are at VDD. It reads the level at the inverter's input at the DC operating point and 10 ns after the drain steps from 0 to VDD in 50 ps. The same device with its gate tied to its drain gives the constant-current threshold (100 nA W/L) for VSB from 0 to 1.0 V in 0.1 V steps. The post script `char/passvoh.py` fits VT0, gamma and 2PhiF to those eleven points by least squares and evaluates `zonedeck.calc.pass_voh` at the corner's VDD. The figures are from `signoff run signoff/zonedeck.toml --only spec` on the working tree that became commit COMMIT_RULE_A, on signoff's extraction of sg13g2_inv_1.
+The passvoh bench of `signoff/zonedeck.toml` drives the kit's sg13g2_inv_1 through one sg13_lv_nmos switch (W 0.74 um, L 0.13 um) whose gate and drain are at VDD. It reads the level at the inverter's input at the DC operating point and 10 ns after the drain steps from 0 to VDD in 50 ps. The same device with its gate tied to its drain gives the constant-current threshold (100 nA W/L) for VSB from 0 to 1.0 V in 0.1 V steps. The post script `char/passvoh.py` fits VT0, gamma and 2PhiF to those eleven points by least squares and evaluates `zonedeck.calc.pass_voh` at the corner's VDD. The figures are from the `signoff run signoff/zonedeck.toml` of the clean-clone CI run of commit db23b90 (`build/signoff/zonedeck/spec/passvoh/` of that run), on signoff's extraction of sg13g2_inv_1.
 
 | figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
@@ -125,7 +125,7 @@ The switches are the level-one pass gates of zd_tgmux4_1: sg13_lv_nmos with W = 
 - cin_zd_inv_2, the input of zd_inv_2 on the same ramp, its output loaded by a second zd_inv_2.
 - t_buf. A zd_inv_2 drives four transmission gates into a zd_inv_2 pair, whose output drives four more into a zd_inv_2. t_buf is the time from the chain end's 50 % crossing to the pair output's, named by the pair output's edge, and tbuf is the mean of the two edges.
 
-From the run of `make switch-table` that wrote the committed table (11.6 s for the three corners on two cores, `time taskset -c 0,1 make switch-table`):
+The committed table below was written by `make switch-table`, and the `switch table` step of the clean-clone CI run of commit db23b90 rebuilt it byte for byte.
 
 | figure | unit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---:|---:|---:|
@@ -183,12 +183,19 @@ The netlists in `tests/cases/deck/rules/` are written in the form that `run_lvs.
 | limit | value | reason |
 |---|---|---|
 | enumeration bound | 10 free variables | covers every slice, every kit cell and the column; the largest kit cell, sg13g2_sdfbbp_1, has 6 inputs and 2 cut nets |
-| z3 resource count a query | 1,000,000 | the most that one query spent over the kit, the slices, the column and the 8:1 tree case was 4,395 (sg13g2_sdfbbp_1), so the limit leaves room for trees much wider than any slice |
+| z3 resource count a query | 1,000,000 | the most that one query spent over the kit, the slices, the column and the 8:1 tree case was 4,419 (sg13g2_sdfbbp_1), so the limit leaves room for trees much wider than any slice |
 | static current of a degraded level (rule a) | 0.75 nA at the DC operating point | between the largest leakage floor of sg13g2_inv_1 (0.48 nA) and its smallest current behind an nMOS switch (1.17 nA), section Static-current threshold |
 | Elmore agreement tolerance (rule d) | 0.2, locked in `signoff/zd_chains.limits.toml` | waits for the chain bench (`plan:deck:limits`) |
 
-The resource figures come from the `most rlimit count of a query` field of the text report, in runs of `python -m zonedeck library --netlist build/deck/library/library_top_extracted.cir --engine z3` and `check --engine z3` on the slices (at most 1,225, zd_tgmux4_1), the column (649) and the case `zd_case_tree3_0` (1,145), at commit 45a8567.
+The resource figures come from the `most rlimit count of a query` field of the text report, in runs of `python -m zonedeck library --netlist build/deck/library/library_top_extracted.cir --engine z3` and `check --engine z3` on the slices (at most 1,407, zd_tgmux4_1), the column (897) and the case `zd_case_tree3_0` (1,350), with rule a, at commit c815d0d.
 
 ## Run time
 
-In the clean-clone CI run of commit 45a8567, held to two cores, the library mode over sg13g2_stdcell took 19 s with its extraction (budget 3 minutes) and 1.6 s for the analysis alone (budget 10 s). `make decks`, which extracts and judges the six slices one after another and runs the template deck beside it, took 57 s. These are the `kit deck`, `kit deck analysis` and `decks` lines of `build/ci_times.txt`.
+In the clean-clone CI run of commit db23b90, held to two cores, the library mode over sg13g2_stdcell took 19 s with its extraction (budget 3 minutes) and 2.2 s for the analysis of rules a, b and c alone (budget 10 s). `make decks`, which extracts and judges the six slices one after another and runs the template deck beside it, took 53 s. These are the `kit deck`, `kit deck analysis` and `decks` lines of `build/ci_times.txt`.
+
+| step | time | budget | from |
+|---|---|---|---|
+| passvoh bench at both corners, inside `signoff run signoff/zonedeck.toml` | 46 s | 2 minutes | `passvoh bench` line of `build/ci_times.txt`, CI run of db23b90 |
+| `make switch-table` at three corners | 8 s | 3 minutes | `switch table` line, CI run of db23b90 |
+| `make static-current` at three conditions | 13.4 s | none of its own | `time taskset -c 0,1 make static-current` at c815d0d |
+| rule-a current runs in pytest | 30.6 s (`tests/test_rule_a.py`) and 16.0 s (`tests/test_static_current.py`) | 2 minutes | `time taskset -c 0,1 python -m pytest -q` on each file at c815d0d |
