@@ -39,6 +39,19 @@ def header(corner, netlist):
     ]
 
 
+def corner_lines(corner, netlist):
+    """Models, netlist, temperature and supply of a corner, without header()'s title line."""
+    return header(corner, netlist)[1:] + [f".param vdd={corner.vdd:g}"]
+
+
+def corner_deck(bench, corner, netlist):
+    """A plain bench deck with the corner's lines put after its title line."""
+    lines = bench.splitlines()
+    if not lines or not lines[0].strip():
+        raise CharError("the bench deck has no title line")
+    return "\n".join([lines[0], *corner_lines(corner, netlist), *lines[1:], ""])
+
+
 def subckt_ports(netlist, cell):
     """The port order of the cell's subcircuit in an extracted netlist."""
     if not netlist.is_file():

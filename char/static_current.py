@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from char import passvoh
-from char.spice import CharError, Corner, header, kit_root, read_echo, run
+from char.spice import CharError, Corner, corner_deck, corner_lines, kit_root, read_echo, run
 from zonedeck.netlist import BadInput, read_cell
 from zonedeck.switchgraph import SUPPLY_NAMES
 
@@ -72,8 +72,8 @@ def stdcell_netlist():
 
 
 def condition_header(condition):
-    """Models, kit cells, temperature and supply, without header()'s own title line."""
-    return header(condition, stdcell_netlist())[1:] + [f".param vdd={condition.vdd:g}"]
+    """Models, kit cells, temperature and supply of a condition."""
+    return corner_lines(condition, stdcell_netlist())
 
 
 # THRESHOLD BENCH
@@ -81,10 +81,7 @@ def condition_header(condition):
 def passvoh_deck(condition, deck=DECK):
     if not Path(deck).is_file():
         raise CharError(f"no bench deck {deck}")
-    lines = Path(deck).read_text().splitlines()
-    if not lines or not lines[0].strip():
-        raise CharError(f"{deck} has no title line")
-    return "\n".join([lines[0], *condition_header(condition), *lines[1:], ""])
+    return corner_deck(Path(deck).read_text(), condition, stdcell_netlist())
 
 
 def simulate(deck, folder, ngspice):

@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from char.cells import corners
-from char.spice import CharError, header, read_figures, run, subckt_ports
+from char.spice import CharError, corner_deck, read_figures, run, subckt_ports
 from zonedeck.switchtable import COMMENT, FIGURES, HEADER
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,12 +13,6 @@ LIMITS = ROOT / "signoff" / "zd_chains.limits.toml"
 NETLIST = ROOT / "build" / "extracted" / "zd_inv_2.spice"
 TABLE = ROOT / "zonedeck" / "data" / "switch.csv"
 RUNS = ROOT / "build" / "switch"
-
-
-def corner_deck(bench, corner, netlist):
-    """A plain deck with the corner's models, temperature and supply put after its title line."""
-    title, *body = bench.splitlines()
-    return "\n".join([title, *header(corner, netlist)[1:], f".param vdd={corner.vdd:g}", *body, ""])
 
 
 def figures(log, names=tuple(FIGURES)):

@@ -125,6 +125,12 @@ def test_missing_deck_fails(tmp_path):
         bench.passvoh_deck(TYPICAL, tmp_path / "passvoh.sp")
 
 
+def test_deck_without_a_title_line_fails(tmp_path):
+    (tmp_path / "passvoh.sp").write_text("\nvdd vdd 0 {vdd}\n")
+    with pytest.raises(CharError, match="no title line"):
+        bench.passvoh_deck(TYPICAL, tmp_path / "passvoh.sp")
+
+
 # CASE BENCH
 
 def ports(cell):

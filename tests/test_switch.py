@@ -197,16 +197,19 @@ def test_generator_fails_on_a_failed_measure_in_ngspice(tmp_path, capsys):
 
 # CROSS-CHECKS AT TT
 
-def test_chain_node_capacitance_against_ngspice(table, tmp_path):
-    figures = table[TYP]
-    estimate = 0.0
+def chain_node(figures):
+    """fF of a node between two conducting transmission gates, from the table."""
+    total = 0.0
     for device in ("nmos", "pmos"):
         junction = (figures[f"cj_area_{device}"] * NODE_AREA[device]
                     + figures[f"cj_perimeter_{device}"] * NODE_PERIMETER[device])
-        overlap = figures[f"cov_{device}"] * WIDTH[device]
-        half_channel = figures[f"cox_{device}"] * WIDTH[device] * LENGTH / 2
-        estimate += 2 * (junction + overlap + half_channel)
+        total += 2 * (junction + figures[f"cov_{device}"] * WIDTH[device]
+                      + figures[f"cox_{device}"] * WIDTH[device] * LENGTH / 2)
+    return total
 
+
+def test_chain_node_capacitance_against_ngspice(table, tmp_path):
+    estimate = chain_node(table[TYP])
     simulated = switch.figures(simulate("node.sp", tmp_path), names=("c_node",))["c_node"]
     assert estimate == pytest.approx(simulated, rel=0.25)
 
@@ -269,17 +272,6 @@ def test_inverter_input_capacitance_against_the_liberty(table):
 
 
 # BUFFER SPACING
-
-def chain_node(figures):
-    """fF of a node between two conducting transmission gates, from the table."""
-    total = 0.0
-    for device in ("nmos", "pmos"):
-        junction = (figures[f"cj_area_{device}"] * NODE_AREA[device]
-                    + figures[f"cj_perimeter_{device}"] * NODE_PERIMETER[device])
-        total += 2 * (junction + figures[f"cov_{device}"] * WIDTH[device]
-                      + figures[f"cox_{device}"] * WIDTH[device] * LENGTH / 2)
-    return total
-
 
 def spacing(figures, edge):
     resistance = figures[f"req_tg_{edge}"]
