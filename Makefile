@@ -112,9 +112,10 @@ characterise: $(VENV)/installed
 switch-table: $(VENV)/installed
 	$(PYTHON) -m char.switch --jobs $(JOBS)
 
-# Rule a's static-current threshold, between the kit inverter's leakage and its degraded-input current.
+# Rule a's static-current threshold per um of receiver pMOS width, between each receiver's leakage and
+# its degraded-input current. zd_inv_2 is read from build/extracted, so it runs after make extract.
 static-current: $(VENV)/installed
-	$(PYTHON) -m char.static_current
+	$(PYTHON) -m char.static_current --jobs $(JOBS)
 
 verilog-check: $(VENV)/installed
 	rm -rf $(BUILD)/verilog

@@ -3,11 +3,12 @@ import itertools
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from char import passvoh
-from char.spice import CharError, Corner, corner_deck, corner_lines, kit_root, read_echo, run
+from char.spice import CharError, Corner, corner_deck, corner_lines, kit_root, read_echo, run, subckt_ports
 from zonedeck.netlist import BadInput, read_cell
 from zonedeck.switchgraph import SUPPLY_NAMES
 
@@ -15,6 +16,8 @@ PROGRAM = "char.static_current"
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "passvoh.sp"
 RUNS = ROOT / "build" / "char" / "static_current"
+EXTRACTED = ROOT / "build" / "extracted"
+JOBS = 2
 
 CONDITIONS = (
     Corner("typ_1p20V_25C", "tt", 1.2, 25),
@@ -22,9 +25,23 @@ CONDITIONS = (
     Corner("slow_1p08V_125C", "ss", 1.08, 125),
 )
 
-# Geometric mean of the largest leakage floor and the smallest degraded DC current over CONDITIONS,
-# to two significant digits, from `python -m char.static_current`.
-THRESHOLD_NA = 0.75
+
+@dataclass(frozen=True)
+class Inverter:
+    cell: str
+    netlist: Path | None  # None for the kit's cell netlist
+
+
+# The bench instantiates BENCH_RECEIVER, and every receiver takes its place by port name.
+BENCH_RECEIVER = Inverter("zd_inv_2", EXTRACTED / "zd_inv_2.spice")
+RECEIVERS = (
+    Inverter("sg13g2_inv_1", None),
+    BENCH_RECEIVER,
+)
+
+# Geometric mean of the largest leakage floor and the smallest degraded DC current per um of receiver
+# pMOS width, over RECEIVERS and CONDITIONS, to two significant digits, from `python -m char.static_current`.
+THRESHOLD_NA_UM = 0.67
 
 # CASE BENCH TIMING
 STEP_AT = 1e-9  # s
@@ -36,13 +53,26 @@ TRAN = "tran 5p 11.5n 0 20p"
 @dataclass(frozen=True)
 class Levels:
     condition: str
-    floor_na: float  # the larger of the two below
+    receiver: str
+    pmos_um: float
     floor_high_na: float  # input at VDD
     floor_low_na: float  # input at VSS
     dc_na: float
     tran_na: float
     node_dc_mv: float
     node_10ns_mv: float
+
+    @property
+    def floor_na(self):
+        return max(self.floor_high_na, self.floor_low_na)
+
+    @property
+    def floor_na_um(self):
+        return self.floor_na / self.pmos_um
+
+    @property
+    def dc_na_um(self):
+        return self.dc_na / self.pmos_um
 
 
 @dataclass(frozen=True)
@@ -60,6 +90,11 @@ class Reading:
     tran_na: float
     node_dc_v: float
     inverter: str  # pMOS channels of the cell's own inverter, or sg13g2_inv_1
+    pmos_um: float
+
+    @property
+    def dc_na_um(self):
+        return self.dc_na / self.pmos_um
 
 
 # DECK HEADER
@@ -76,12 +111,60 @@ def condition_header(condition):
     return corner_lines(condition, stdcell_netlist())
 
 
+# RECEIVER NETLISTS
+
+def netlist_of(receiver):
+    path = receiver.netlist or stdcell_netlist()
+    if not Path(path).is_file():
+        raise CharError(f"no netlist {path} for {receiver.cell}: run signoff extract first")
+    return Path(path)
+
+
+def pmos_width(netlist, cell):
+    """Total drawn pMOS width of a subcircuit (um), each device's W times its m."""
+    try:
+        circuit = read_cell(Path(netlist), cell)
+    except BadInput as error:
+        raise CharError(str(error)) from error
+    widths = [channel.w for channel in circuit.channels if channel.kind == "p"]
+    if not widths:
+        raise CharError(f"{cell} in {netlist} has no pMOS")
+    return sum(widths)
+
+
+def receiver_bench(bench, cell, ports, bench_ports, bench_cell=BENCH_RECEIVER.cell):
+    """The bench with every instance of its receiver rewritten as an instance of cell, port by port name."""
+    if sorted(port.upper() for port in ports) != sorted(port.upper() for port in bench_ports):
+        raise CharError(f"{cell} has ports {' '.join(ports)}, and the bench's {bench_cell} has "
+                        f"{' '.join(bench_ports)}")
+    lines = bench.splitlines()
+    swapped = 0
+    for k, line in enumerate(lines[1:], start=1):
+        words = line.split()
+        if len(words) < 2 or words[0][0].lower() != "x" or words[-1].lower() != bench_cell.lower():
+            continue
+        if len(words) != len(bench_ports) + 2:
+            raise CharError(f"the bench's {bench_cell} instance {line.strip()!r} does not have "
+                            f"{len(bench_ports)} nets")
+        nets = dict(zip((port.upper() for port in bench_ports), words[1:-1]))
+        lines[k] = " ".join([words[0], *(nets[port.upper()] for port in ports), cell])
+        swapped += 1
+    if not swapped:
+        raise CharError(f"the bench instantiates no {bench_cell}")
+    if lines:
+        lines[0] = lines[0].replace(bench_cell, cell)
+    return "\n".join(lines) + "\n"
+
+
 # THRESHOLD BENCH
 
-def passvoh_deck(condition, deck=DECK):
+def passvoh_deck(condition, receiver, deck=DECK):
     if not Path(deck).is_file():
         raise CharError(f"no bench deck {deck}")
-    return corner_deck(Path(deck).read_text(), condition, stdcell_netlist())
+    netlist = netlist_of(receiver)
+    bench = receiver_bench(Path(deck).read_text(), receiver.cell, subckt_ports(netlist, receiver.cell),
+                           subckt_ports(netlist_of(BENCH_RECEIVER), BENCH_RECEIVER.cell))
+    return corner_deck(bench, condition, netlist)
 
 
 def simulate(deck, folder, ngspice):
@@ -91,50 +174,65 @@ def simulate(deck, folder, ngspice):
     return log
 
 
-def measure_levels(condition, folder, ngspice="ngspice"):
-    figures = passvoh.read_figures(simulate(passvoh_deck(condition), folder, ngspice))
-    return Levels(condition.name, passvoh.floor_current(figures), figures["idd_floor_high_na"],
-                  figures["idd_floor_low_na"], figures["idd_dc_na"],
+def measure_levels(condition, receiver, folder, ngspice="ngspice"):
+    figures = passvoh.read_figures(simulate(passvoh_deck(condition, receiver), folder, ngspice))
+    return Levels(condition.name, receiver.cell, pmos_width(netlist_of(receiver), receiver.cell),
+                  figures["idd_floor_high_na"], figures["idd_floor_low_na"], figures["idd_dc_na"],
                   figures["idd_10ns_na"], figures["voh_dc_mv"], figures["voh_10ns_mv"])
+
+
+def measure_all(runs, jobs=JOBS, ngspice="ngspice", receivers=RECEIVERS, conditions=CONDITIONS):
+    """Levels of every receiver at every condition, each run in its own folder."""
+    if jobs < 1:
+        raise CharError("jobs must be at least 1")
+    work = [(receiver, condition) for receiver in receivers for condition in conditions]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(lambda job: measure_levels(job[1], job[0], Path(runs) / job[0].cell / job[1].name,
+                                                        ngspice), work))
 
 
 def largest_floor(rows):
     if not rows:
         raise CharError("no conditions measured")
-    return max(rows, key=lambda row: row.floor_na)
+    return max(rows, key=lambda row: row.floor_na_um)
 
 
 def smallest_degraded(rows):
     if not rows:
         raise CharError("no conditions measured")
-    return min(rows, key=lambda row: row.dc_na)
+    return min(rows, key=lambda row: row.dc_na_um)
 
 
-def threshold(floor_na, degraded_na):
-    """Geometric mean of the two bounds, to two significant digits (nA)."""
-    if not 0 < floor_na < degraded_na:
-        raise CharError(f"no threshold between a floor of {floor_na:g} nA and a degraded current of "
-                        f"{degraded_na:g} nA")
-    return float(f"{math.sqrt(floor_na * degraded_na):.2g}")
+def threshold(floor, degraded):
+    """Geometric mean of the two bounds, to two significant digits."""
+    if not 0 < floor < degraded:
+        raise CharError(f"no threshold between a floor of {floor:g} and a degraded current of {degraded:g} "
+                        f"nA/um")
+    return float(f"{math.sqrt(floor * degraded):.2g}")
 
 
-def check(rows, limit_na=None):
-    """Every floor below the threshold and every degraded DC current above it."""
-    limit_na = THRESHOLD_NA if limit_na is None else limit_na
-    misses = [f"{row.condition}: floor {row.floor_na:.4g} nA is not below {limit_na:g} nA"
-              for row in rows if not row.floor_na < limit_na]
-    misses += [f"{row.condition}: degraded DC current {row.dc_na:.4g} nA is not above {limit_na:g} nA"
-               for row in rows if not row.dc_na > limit_na]
+def check(rows, limit=None):
+    """Every floor below the threshold and every degraded DC current above it, per um of pMOS width."""
+    limit = THRESHOLD_NA_UM if limit is None else limit
+    if not rows:
+        raise CharError("no conditions measured")
+    misses = [f"{row.receiver} at {row.condition}: floor {row.floor_na_um:.4g} nA/um is not below {limit:g} nA/um"
+              for row in rows if not row.floor_na_um < limit]
+    misses += [f"{row.receiver} at {row.condition}: degraded DC current {row.dc_na_um:.4g} nA/um is not above "
+               f"{limit:g} nA/um" for row in rows if not row.dc_na_um > limit]
     if misses:
-        raise CharError("THRESHOLD_NA no longer separates the levels: " + "; ".join(misses))
+        raise CharError("THRESHOLD_NA_UM no longer separates the levels: " + "; ".join(misses))
 
 
 def table(rows):
-    out = ["                  leakage floor (nA)      degraded level (nA)   node (mV)",
-           f"{'condition':<17} {'A=1':>7} {'A=0':>7} {'floor':>7}   {'DC':>7} {'10 ns':>7}   {'DC':>7} {'10 ns':>7}"]
+    out = ["                                  leakage floor                 degraded level, DC      "
+           "10 ns     node (mV)",
+           f"{'receiver':<13} {'condition':<16} {'pMOS um':>7}  {'A=1 nA':>7} {'A=0 nA':>7} {'nA/um':>7}   "
+           f"{'nA':>7} {'nA/um':>7}   {'nA':>7}   {'DC':>7} {'10 ns':>7}"]
     for row in rows:
-        out.append(f"{row.condition:<17} {row.floor_high_na:>7.3g} {row.floor_low_na:>7.3g} {row.floor_na:>7.3g}   "
-                   f"{row.dc_na:>7.3g} {row.tran_na:>7.3g}   {row.node_dc_mv:>7.1f} {row.node_10ns_mv:>7.1f}")
+        out.append(f"{row.receiver:<13} {row.condition:<16} {row.pmos_um:>7.3g}  {row.floor_high_na:>7.3g} "
+                   f"{row.floor_low_na:>7.3g} {row.floor_na_um:>7.3g}   {row.dc_na:>7.3g} {row.dc_na_um:>7.3g}   "
+                   f"{row.tran_na:>7.3g}   {row.node_dc_mv:>7.1f} {row.node_10ns_mv:>7.1f}")
     return "\n".join(out)
 
 
@@ -259,6 +357,10 @@ def case_currents(netlist: Path, cell: str, inputs: list[str], outputs: list[str
     outputs = [nets[port.lower()] for port in outputs]
 
     found = receivers(circuit, inputs, outputs)
+    channel_widths = {channel.name: channel.w for channel in circuit.channels}
+    attached = pmos_width(stdcell_netlist(), "sg13g2_inv_1")
+    widths = {receiver.net: sum(channel_widths[name] for name in receiver.pmos) if receiver.pmos else attached
+              for receiver in found}
     vector_list = vectors(inputs)
     log = simulate(case_deck(circuit, inputs, found, condition, vector_list), run_dir, ngspice)
     values = {tag: read_echo(log, f"zd_{tag}") for tag in ("node", "dc", "tran")}
@@ -272,7 +374,8 @@ def case_currents(netlist: Path, cell: str, inputs: list[str], outputs: list[str
                 raise CharError(f"{cell} at {condition.name}: no {', '.join(missing)} value of receiver "
                                 f"{receiver.net} for vector {v} in {run_dir}")
             readings.append(Reading(dict(vector), receiver.net, values["dc"][key], values["tran"][key],
-                                    values["node"][key], " ".join(receiver.pmos) or "sg13g2_inv_1"))
+                                    values["node"][key], " ".join(receiver.pmos) or "sg13g2_inv_1",
+                                    widths[receiver.net]))
     return readings
 
 
@@ -280,18 +383,21 @@ def case_currents(netlist: Path, cell: str, inputs: list[str], outputs: list[str
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=f"python -m {PROGRAM}",
-                                     description="Leakage floor and degraded-level current of sg13g2_inv_1.")
+                                     description="Leakage floor and degraded-level current of every rule-a "
+                                                 "receiver, per um of its pMOS width.")
     parser.add_argument("--runs", type=Path, default=RUNS)
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice processes at a time")
     parser.add_argument("--ngspice", default="ngspice")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
-        rows = [measure_levels(condition, args.runs / condition.name, args.ngspice) for condition in CONDITIONS]
+        rows = measure_all(args.runs, args.jobs, args.ngspice)
         floor, degraded = largest_floor(rows), smallest_degraded(rows)
         print(table(rows))
-        print(f"largest floor: {floor.floor_na:.3g} nA ({floor.condition})")
-        print(f"smallest degraded DC current: {degraded.dc_na:.3g} nA ({degraded.condition})")
-        print(f"geometric mean: {threshold(floor.floor_na, degraded.dc_na):g} nA")
-        print(f"THRESHOLD_NA = {THRESHOLD_NA:g}")
+        print(f"largest floor: {floor.floor_na_um:.3g} nA/um ({floor.receiver} at {floor.condition})")
+        print(f"smallest degraded DC current: {degraded.dc_na_um:.3g} nA/um ({degraded.receiver} at "
+              f"{degraded.condition})")
+        print(f"geometric mean: {threshold(floor.floor_na_um, degraded.dc_na_um):g} nA/um")
+        print(f"THRESHOLD_NA_UM = {THRESHOLD_NA_UM:g}")
         check(rows)
     except CharError as error:
         print(f"{PROGRAM}: {error}", file=sys.stderr)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, and the findings below carry the review's IDs (DR1 to DR11). A second review of the plan added the cases S1 to S6, a review of the changes for the central set, the block, the column and the deck core added DR12 to DR16, and a review of the changes for the tree select, rules a and d and the dense block added DR17 to DR21. Each row gives the failing case, its severity, the fix that the plan takes, and the test or run that covers it. Where the part is not built yet, the row names its line in ``signoff/pending``.
+The plan was reviewed once before any design work, and the findings below carry the review's IDs (DR1 to DR11). A second review of the plan added the cases S1 to S6, a review of the changes for the central set, the block, the column and the deck core added DR12 to DR16, a review of the changes for the tree select, rules a and d and the dense block added DR17 to DR21, and a review of the changes for the deck repairs and the rest of the set added DR22 to DR28. Each row gives the failing case, its severity, the fix that the plan takes, and the test or run that covers it. Where the part is not built yet, the row names its line in ``signoff/pending``.
 
 First review
 ------------
@@ -59,7 +59,7 @@ First review
      - A degraded node's static current depends on what holds it down, so a bench with the unselected inputs high reports leakage for a flagged case.
      - wrong result
      - The figure is the DC operating point with the selected input high and every unselected input low, gmin stated, with the 10 ns transient value beside it.
-     - The threshold of rule a is defined this way (``doc/deck.md``, section Static-current threshold): ``make static-current`` measures sg13g2_inv_1 at the DC operating point with gmin 1e-12 S and 10 ns after the step, at tt 1.2 V, ss 1.2 V and ss 1.08 V, and ``tests/test_static_current.py`` holds 0.75 nA between the largest floor and the smallest degraded DC current. The rule-a agreement run (``tests/test_rule_a.py``) takes every vector of each case, selected inputs high and unselected ones low among them, at the same operating point. The restorer bench waits for zd_npmux4_1: ``plan:bench:restorer``.
+     - The threshold of rule a is defined this way (``doc/deck.md``, section Static-current threshold): ``make static-current`` measures sg13g2_inv_1 and zd_inv_2 at the DC operating point with gmin 1e-12 S and 10 ns after the step, at tt 1.2 V, ss 1.2 V and ss 1.08 V, and ``tests/test_static_current.py`` holds 0.67 nA per um of receiver pMOS width between the largest floor and the smallest degraded DC current of both. The rule-a agreement run (``tests/test_rule_a.py``) takes every vector of each case, selected inputs high and unselected ones low among them, at the same operating point. The restorer bench waits for zd_npmux4_1: ``plan:bench:restorer``.
    * - DR10
      - Pins at 0.24 + k 0.48 um miss the tech LEF's Metal2 tracks, and slice Metal2 near the rails clashes with the power grid's 2.2 x 0.44 um Metal2 pads (Mn.e).
      - blocks
@@ -172,8 +172,8 @@ Review of the changes for the tree select, rules a and d, and the dense block
    * - DR19
      - A pass-VOH bench of a bare sg13_lv_nmos instantiates none of the configuration's cells, and signoff stops with an error.
      - blocks
-     - The pass switch drives sg13g2_inv_1, which also gives rule a's static current in the same run.
-     - ``benches/passvoh.sp`` drives sg13g2_inv_1 through the switch and runs at tt and ss in ``signoff run signoff/zonedeck.toml`` (``doc/deck.md``, section Pass level beside the calculator). signoff binds no row to a bench that holds only kit cells, so its row is a stretch row and ``tests/test_static_current.py`` holds its bound (``plan:spec:pass_level_gap``).
+     - The pass switch drives a receiver inverter, which also gives rule a's static current in the same run. The receiver is zd_inv_2, a cell of the configuration, so that the row binds.
+     - ``benches/passvoh.sp`` drives zd_inv_2, a cell of the library's configuration, through the switch and runs at tt and ss in ``signoff run signoff/zonedeck.toml`` (``doc/deck.md``, section Pass level beside the calculator). Its row pass_level_gap names the cell and binds, and the same run gives the static current of the receiver. An earlier form drove sg13g2_inv_1, to which signoff binds no row.
    * - DR20
      - The floorplan hook stops when no zd_ instance exists, so the kit twin of the block cannot run, and without dont_touch the flow strips the twin's buffers and resizes its kit cells.
      - blocks
@@ -184,3 +184,51 @@ Review of the changes for the tree select, rules a and d, and the dense block
      - wrong result
      - The fault drops an interior pair that joins two full segments, and a test drops every interior pair and holds the joined segment above n_max at tt and ss.
      - Not built yet: ``plan:fault:chain16_buffer_dropped``.
+
+Review of the changes for the deck repairs and the rest of the set
+------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR22
+     - A keeper three times the pass width gives no finding, because a feedback keeper fights only in a transition, which the static model never judges.
+     - blocks
+     - A keeper check of its own, which evaluates every vector in which a strong path drives the keeper's drain to the other rail with the keeper on, and flags it where the resistance ratio taken at the kit's mos_sf corner is not met.
+     - Not built yet: ``plan:deck:keeper``.
+   * - DR23
+     - A transmission-gate latch whose feedback is taken from the wrong side is undecided today, and with X allowed at the cut it would pass every rule, since an all-X state is always consistent.
+     - wrong result
+     - A gate or output net at X in a judged state is a finding, contention where two strong paths fight and ``b.unstable`` otherwise.
+     - Not built yet: ``plan:deck:ternary``.
+   * - DR24
+     - The restorer bench's slice-current excess is negative with the restorer, and a single 0.75 nA threshold misses the current of an unrestored inner inverter with a narrow pMOS.
+     - blocks
+     - The bench measures the inner inverter's own current through a 0 V source in series with its pMOS source, and the threshold is stated per um of the receiver's pMOS width.
+     - The receiver part: the rule-a threshold is stated per um of the receiver's pMOS width (0.67 nA/um, ``doc/deck.md``, section Static-current threshold). ``make static-current`` measures sg13g2_inv_1 and zd_inv_2 at tt 1.2 V, ss 1.2 V and ss 1.08 V and fails when the threshold stops separating the leakage floor from the degraded current of either, and ``tests/test_static_current.py`` (``test_threshold_separates_every_receiver_at_every_condition``) holds the same over the list of receivers, which zd_npmux4_1's inner inverter joins when it is built. The rule-a agreement run divides each case's receiver current by that receiver's pMOS width. The restorer bench waits for zd_npmux4_1: ``plan:bench:restorer``.
+   * - DR25
+     - ``signoff extract`` writes its devices as X cards, which the deck's reader refused, so a bench that finds the restorer with the deck could not run.
+     - blocks
+     - The reader takes X cards that call the sg13 MOS models as devices, and the restorer bench prints the number of restorers found under a binding row of exactly 1.
+     - The reader part: ``zonedeck/netlist.py`` reads an X card that calls sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos or sg13_hv_pmos as that MOS device, and wiring capacitors as parasitics. ``tests/test_user_netlists.py`` (``test_signoff_extraction_is_judged_as_its_gds``) judges signoff's extracted netlists of zd_inv_2 and zd_tgmux4_1 in both engines and holds them to the verdict, free variables, cuts, floating stack nets and findings of the same GDS, and holds the kit's xschem netlist, written in X cards, to ``tests/cases/kit_findings.expected``. The restorer bench and its row wait for zd_npmux4_1: ``plan:bench:restorer``.
+   * - DR26
+     - The pass-level margin of the nMOS-pass select is +88 mV at ss 125 C but negative at ss and sf at -40 C, so a slice sized at slow_1p08V_125C fails to restore at cold corners.
+     - wrong result
+     - The margin is measured at 1.08 V over ss and sf at -40 C and 125 C, read 1 ns after the input crossing, and the least is stated beside the fight margin.
+     - Not built yet: ``plan:slice:zd_npmux4_1``.
+   * - DR27
+     - zd_predec8_1 holds two NAND4 stacks where the path sg13g2_nand4_1 into sg13g2_nor2_1 holds one, so a leakage goal against that path could never be met.
+     - costly
+     - Delay against the path, and area, energy and leakage against the three cells that its area bar counts.
+     - Not built yet: ``plan:slice:zd_predec8_1``.
+   * - DR28
+     - The kit twin of the dense block stops in global placement (RSZ-3006), because the kit Liberty's default_max_fanout of 8 asks for fanout repair on nets of 16 loads that dont_touch forbids.
+     - blocks
+     - The generator keeps every net at 8 loads or fewer in both builds, and our Liberty states the kit's library defaults.
+     - Not built yet: ``plan:block:generated``, ``plan:block:kit_twin``.

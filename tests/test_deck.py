@@ -8,7 +8,7 @@ import z3
 
 from tests.cases import deck_cases
 from zonedeck import netlist, prove, switchlevel
-from zonedeck.__main__ import cell_ports, kit_views, main, read_settings
+from zonedeck.__main__ import Views, cell_ports, kit_views, main, read_settings
 from zonedeck.rules import ONE, ZERO
 from zonedeck.switchgraph import SwitchGraph
 
@@ -151,7 +151,7 @@ def test_declarations_are_printed(tmp_path):
 
 def graph_of(name, settings="settings.toml"):
     cell = netlist.read_cell(RULES / f"{name}.cir", name)
-    ports, declarations = cell_ports(name, cell, [], None, read_settings(RULES / settings))
+    ports, declarations, _ = cell_ports(name, cell, Views(), read_settings(RULES / settings))
     return SwitchGraph(cell, ports, declarations)
 
 

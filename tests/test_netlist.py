@@ -1,3 +1,4 @@
+import os
 import subprocess
 from pathlib import Path
 
@@ -97,6 +98,81 @@ def test_bad_netlist(name, message):
 def test_unknown_device(name, device):
     with pytest.raises(BadInput, match=device):
         read_cell(CASES / name, "zd_inv_2")
+
+
+# X CARDS AND CAPACITORS
+
+def as_m_cards(tmp_path, name):
+    """The same netlist with every X card of a kit MOS written as an M card."""
+    text = (CASES / name).read_text()
+    (tmp_path / name).write_text("\n".join("M" + line[1:] if line.startswith("X") else line
+                                           for line in text.splitlines()) + "\n")
+    return tmp_path / name
+
+
+def sizes(channel):
+    return (channel.kind, channel.gate, channel.source, channel.drain, channel.bulk, channel.w, channel.l,
+            channel.area_source, channel.area_drain, channel.perimeter_source, channel.perimeter_drain)
+
+
+def test_x_cards_read_as_mos_devices():
+    cell = read_cell(CASES / "x_cards.cir", "zd_case_xcards")
+    assert [(channel.name, terminals(channel)) for channel in cell.channels] == [
+        ("XH0", ("n", "A", {"VSS", "M"}, "VSS")),
+        ("XH1", ("p", "A", {"VDD", "M"}, "VDD")),
+        ("X2", ("n", "M", {"VSS", "Y"}, "VSS")),
+        ("X3", ("p", "M", {"VDD", "Y"}, "VDD")),
+    ]
+    last = cell.channels[3]
+    assert (last.w, last.l, last.area_drain, last.perimeter_drain) == \
+        (pytest.approx(1.12), pytest.approx(0.13), pytest.approx(0.2128), pytest.approx(1.5))
+
+
+def test_x_cards_come_out_as_m_cards_do(tmp_path):
+    x_cards = read_cell(CASES / "x_cards.cir", "zd_case_xcards")
+    m_cards = read_cell(as_m_cards(tmp_path, "x_cards.cir"), "zd_case_xcards")
+    assert [channel.name for channel in m_cards.channels] == ["MH0", "MH1", "M2", "M3"]
+    assert [sizes(channel) for channel in x_cards.channels] == [sizes(channel) for channel in m_cards.channels]
+
+
+def test_multiplier_scales_width_and_diffusion_not_length():
+    hv_pmos, lv_nmos = (read_cell(CASES / "x_cards.cir", "zd_case_xcards").channels[index] for index in (1, 2))
+    assert (hv_pmos.w, hv_pmos.l, hv_pmos.area_source, hv_pmos.perimeter_drain) == \
+        (pytest.approx(2.0), pytest.approx(0.4), pytest.approx(0.68), pytest.approx(5.36))
+    assert (lv_nmos.w, lv_nmos.l, lv_nmos.area_source, lv_nmos.area_drain) == \
+        (pytest.approx(1.48), pytest.approx(0.13), pytest.approx(0.5032), pytest.approx(0.2812))
+
+
+def test_wiring_capacitors_are_counted_and_kept_out_of_the_nets():
+    cell = read_cell(CASES / "x_cards.cir", "zd_case_xcards")
+    assert (cell.capacitors, cell.passive) == (3, [])
+    assert cell.nets == ["A", "M", "VDD", "VSS", "Y"]
+
+
+def test_kit_xschem_antenna_cell_reads_its_diodes():
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    assert read_cell(kit, "sg13g2_antennanp").passive == ["dantenna XD1", "dpantenna XD0"]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("x_unknown_model.cir", "calls circuit SG13_LVT_PMOS, which it never defines"),
+    ("x_three_nodes.cir", "X0 calls SG13_LV_NMOS with 3 nodes"),
+    ("x_no_length.cir", "X0 calls SG13_LV_NMOS without L"),
+    ("x_zero_multiplier.cir", "M=0"),
+    ("modelled_capacitor.cir", "C2 is of unknown class CAP_CMIM"),
+    ("bulk_capacitor.cir", "C2 is of unknown class CAP3"),
+])
+def test_bad_x_card_or_capacitor(name, message):
+    with pytest.raises(BadInput, match=message):
+        read_cell(CASES / name, "zd_inv_2")
+
+
+# PININFO
+
+def test_pininfo_directions_by_pin():
+    cell = read_cell(CASES / "x_cards.cir", "zd_case_xcards")
+    assert cell.directions == {"A": "I", "Y": "O", "VDD": "B", "VSS": "B"}
+    assert read_cell(CASES / "cells.cir", "zd_inv_2").directions is None
 
 
 # READ LIBRARY

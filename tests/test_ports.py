@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from zonedeck.__main__ import main
 from zonedeck.netlist import BadInput
 from zonedeck.ports import cell_ports, evaluate, names, parse_function, read_lef, read_liberty_three_state
 
@@ -12,6 +13,7 @@ KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell
 KIT_LEF = KIT / "lef" / "sg13g2_stdcell.lef"
 KIT_LIB = KIT / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 OWN_LIB = REPO / "lib" / "zonedeck_typ_1p20V_25C.lib"
+NETLISTS = REPO / "tests" / "cases" / "deck" / "netlist"
 
 
 def table(text, inputs):
@@ -85,8 +87,28 @@ def test_missing_liberty_file(tmp_path):
 
 def test_unclosed_liberty_group(tmp_path):
     (tmp_path / "open.lib").write_text('library (open) {\n  cell (zd_inv_2) {\n    pin (Y) { three_state : "A";\n')
-    with pytest.raises(BadInput, match="open"):
+    with pytest.raises(BadInput, match="cannot read Liberty"):
         read_liberty_three_state(tmp_path / "open.lib", "zd_inv_2")
+
+
+def test_quoted_names_and_pin_lists(tmp_path):
+    (tmp_path / "quoted.lib").write_text('library (quoted) {\n  cell ("ZD_EINV_1") {\n'
+                                         '    pin (Y, Z) { direction : output; three_state : "!EN"; }\n'
+                                         '    pin (A) { direction : input; }\n  }\n}\n')
+    assert read_liberty_three_state(tmp_path / "quoted.lib", "zd_einv_1") == {"Y": "!EN", "Z": "!EN"}
+
+
+@pytest.mark.parametrize("liberty, message", [
+    ("none.lib", "no Liberty"),
+    ("open.lib", "cannot read Liberty"),
+    (KIT_LIB, "has no cell zd_inv_2"),
+])
+def test_bad_liberty_exits_2(tmp_path, capsys, liberty, message):
+    (tmp_path / "open.lib").write_text('library (open) {\n  cell (zd_inv_2) {\n    pin (Y) { three_state : "A";\n')
+    status = main(["check", "--netlist", str(NETLISTS / "cells.cir"), "--cell", "zd_inv_2",
+                   "--liberty", str(tmp_path / liberty)])
+    assert status == 2
+    assert message in capsys.readouterr().err
 
 
 # PORTS

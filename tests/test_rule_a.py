@@ -7,7 +7,7 @@ import pytest
 
 from char import static_current as bench
 from zonedeck import netlist, switchlevel
-from zonedeck.__main__ import cell_ports, main, read_settings
+from zonedeck.__main__ import Views, cell_ports, main, read_settings
 from zonedeck.rules import FLOAT, UNKNOWN
 from zonedeck.switchgraph import SwitchGraph
 
@@ -35,7 +35,7 @@ def measure(name, condition, folder):
 def floating_inputs(name):
     """(vector, net) pairs in which the switch-level model leaves a net at Z, or at X behind a Z."""
     cell = netlist.read_cell(RULES / f"{name}.cir", name)
-    ports, declarations = cell_ports(name, cell, [], None, read_settings(RULES / "settings.toml"))
+    ports, declarations, _ = cell_ports(name, cell, Views(), read_settings(RULES / "settings.toml"))
     graph = SwitchGraph(cell, ports, declarations)
     states, undecided = switchlevel.states_of(graph)
     assert not undecided, name
@@ -50,10 +50,10 @@ def judged(readings, floating):
 
 
 def worst(readings):
-    """The reading of the largest DC current."""
+    """The reading of the largest DC current per um of its receiver's pMOS width."""
     if not readings:
         raise ValueError("no readings")
-    return max(readings, key=lambda reading: reading.dc_na)
+    return max(readings, key=lambda reading: reading.dc_na_um)
 
 
 def vector_text(vector):
@@ -76,23 +76,24 @@ def agreement(tmp_path_factory):
             top = worst(judged(every, floating))
             rows.append({"case": name, "condition": condition.name, "flagged": flagged, "top": top,
                          "left_out": len(every) - len(judged(every, floating)),
-                         "agrees": flagged == (top.dc_na > bench.THRESHOLD_NA),
-                         "agrees_with_floats": flagged == (worst(every).dc_na > bench.THRESHOLD_NA)})
+                         "agrees": flagged == (top.dc_na_um > bench.THRESHOLD_NA_UM),
+                         "agrees_with_floats": flagged == (worst(every).dc_na_um > bench.THRESHOLD_NA_UM)})
     return rows
 
 
 def test_worst_reading_in_either_order():
-    low = bench.Reading({"A": False}, "T", 0.1, 1.0, 0.0, "sg13g2_inv_1")
-    high = bench.Reading({"A": True}, "T", 2.0, 500.0, 1.0, "sg13g2_inv_1")
-    assert worst([low, high]) is high and worst([high, low]) is high
+    # 1.0 nA on 0.5 um is 2 nA/um, above 2.0 nA on 1.12 um.
+    narrow = bench.Reading({"A": True}, "T", 1.0, 300.0, 1.0, "M$7", 0.5)
+    wide = bench.Reading({"A": True}, "Y", 2.0, 500.0, 1.0, "sg13g2_inv_1", 1.12)
+    assert worst([narrow, wide]) is narrow and worst([wide, narrow]) is narrow
     with pytest.raises(ValueError):
         worst([])
 
 
 def test_floating_receiver_inputs_are_left_out():
     floating = floating_inputs("zd_case_pass_float")
-    kept = bench.Reading({"A": True, "S": True}, "Y", 2.5, 500.0, 1.04, "M$3")
-    left = bench.Reading({"A": True, "S": False}, "Y", 1e4, 0.1, 0.6, "M$3")
+    kept = bench.Reading({"A": True, "S": True}, "Y", 2.5, 500.0, 1.04, "M$3", 1.12)
+    left = bench.Reading({"A": True, "S": False}, "Y", 1e4, 0.1, 0.6, "M$3", 1.12)
     assert judged([kept, left], floating) == [kept]
     assert judged([left, kept], floating) == [kept]
 
@@ -106,14 +107,14 @@ def test_rule_a_agrees_with_static_current(agreement, capsys):
     misses = [row for row in agreement if not row["agrees"]]
     share = 100 * (len(agreement) - len(misses)) / len(agreement)
     with capsys.disabled():
-        print(f"\nrule a against static current (threshold {bench.THRESHOLD_NA:g} nA, DC operating point, "
-              f"largest over the vectors in which the deck drives the receiver's input)")
+        print(f"\nrule a against static current (threshold {bench.THRESHOLD_NA_UM:g} nA/um of receiver pMOS, "
+              f"DC operating point, largest over the vectors in which the deck drives the receiver's input)")
         for row in agreement:
             top = row["top"]
             print(f"  {row['case']:<20} {row['condition']:<16} {'flagged' if row['flagged'] else 'clean':<8} "
-                  f"{top.dc_na:>9.3g} nA DC {top.tran_na:>9.3g} nA at 10 ns  {top.receiver} at "
-                  f"{vector_text(top.vector)}, {row['left_out']} floating left out  "
-                  f"{'agrees' if row['agrees'] else 'MISS'}")
+                  f"{top.dc_na_um:>9.3g} nA/um DC ({top.dc_na:.3g} nA on {top.pmos_um:.3g} um) "
+                  f"{top.tran_na:>9.3g} nA at 10 ns  {top.receiver} at {vector_text(top.vector)}, "
+                  f"{row['left_out']} floating left out  {'agrees' if row['agrees'] else 'MISS'}")
         print(f"rule a agreement: {len(agreement) - len(misses)} of {len(agreement)}, {share:.0f} % "
               f"(target {TARGET_PCT} %)")
         counted = sum(row["agrees_with_floats"] for row in agreement)

@@ -3,6 +3,7 @@ import os
 import sys
 import time
 import tomllib
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from zonedeck import netlist, ports, prove, report, switchlevel
@@ -48,23 +49,40 @@ def read_settings(path):
     return {cell.lower(): table for cell, table in settings.items()}
 
 
-def cell_ports(cell, netlist_cell, lef, liberty, settings):
-    """Ports of a cell by net name, from its deck settings or else from LEF and Liberty."""
+# PORTS
+
+@dataclass
+class Views:
+    lef: list = field(default_factory=list)  # LEF files searched for the cell's directions
+    liberty: Path | None = None
+    liberty_required: bool = True  # a given --liberty must name the cell, the default need not
+    use_lef: bool = True
+
+
+def cell_ports(cell, netlist_cell, views, settings):
+    """Ports of a cell by net name, its declarations, and where its directions and three-state
+    functions came from. Deck settings come first, then a LEF that names the cell, then PININFO."""
     table = settings.get(cell.lower(), {})
     if "inputs" in table or "outputs" in table:
         found = ports.Ports(inputs=list(table.get("inputs", [])), outputs=list(table.get("outputs", [])),
                             inouts=list(table.get("inouts", [])), supplies={}, three_state={})
+        directions, listed, unlisted = "deck settings", [], "none (deck settings)"
     else:
-        found = ports.cell_ports(cell, lef, liberty)
+        found, directions = directions_of(cell, netlist_cell, views)
+        listed, unlisted = three_state_of(found, cell, views)
+    if table.get("three_state"):
+        listed.append("deck settings")
     for pin, function in table.get("three_state", {}).items():
         found.three_state[pin] = ports.parse_function(function)
 
     # Pins by net name; the kit's extraction keeps the labels' spelling, so fall back to case.
     nets = {net.upper(): net for net in netlist_cell.nets}
     unconnected = set(table.get("unconnected", []))
+    touched = {net for channel in netlist_cell.channels
+               for net in (channel.gate, channel.source, channel.drain, channel.bulk)}
     for pin in sorted(unconnected):
-        if pin in netlist_cell.nets or pin.upper() in nets:
-            raise BadInput(f"{cell}: pin {pin} is listed as unconnected but has a net")
+        if nets.get(pin.upper(), pin) in touched:
+            raise BadInput(f"{cell}: pin {pin} is listed as unconnected but connects a device")
     unknown = unconnected - set(found.inputs + found.outputs + found.inouts + list(found.supplies))
     if unknown:
         raise BadInput(f"{cell}: unconnected pins {', '.join(sorted(unknown))} are no pins of the cell")
@@ -86,26 +104,65 @@ def cell_ports(cell, netlist_cell, lef, liberty, settings):
 
     declarations = Declarations(complementary=[list(map(net_of, pair)) for pair in table.get("complementary", [])],
                                 one_hot=[list(map(net_of, group)) for group in table.get("one_hot", [])])
-    return found, declarations
+    sources = {"directions": directions, "three_state": "from " + " and ".join(listed) if listed else unlisted}
+    return found, declarations, sources
+
+
+def directions_of(cell, netlist_cell, views):
+    lef = ports.lef_naming(views.lef, cell) if views.use_lef else None
+    if lef is not None:
+        return ports.cell_ports(cell, [lef], None), f"LEF {shown(lef)}"
+    if netlist_cell.directions is not None:
+        return ports.pininfo_ports(netlist_cell.directions), "PININFO"
+    searched = "LEF not read (--no-lef)" if not views.use_lef else \
+        "no LEF names it (" + (", ".join(shown(path) for path in views.lef) or "none given") + ")"
+    raise BadInput(f"{cell}: no pin directions: {searched}, its subcircuit has no *.PININFO line "
+                   f"and the deck settings list no inputs or outputs")
+
+
+def three_state_of(found, cell, views):
+    """Three-state functions from Liberty, with the source read, or why none was."""
+    if views.liberty is None:
+        return [], "none (no Liberty)"
+    if not views.liberty_required and not ports.liberty_names(views.liberty, cell):
+        return [], f"none ({shown(views.liberty)} does not name the cell)"
+    ports.add_three_state(found, cell, views.liberty)
+    return [f"Liberty {shown(views.liberty)}"], ""
+
+
+def shown(path):
+    """A path for the report: relative to the project, or under $PDK_ROOT."""
+    path = Path(path).resolve()
+    bases = [(ROOT, "")]
+    if os.environ.get("PDK_ROOT"):
+        bases.append((Path(os.environ["PDK_ROOT"]).resolve(), "$PDK_ROOT/"))
+    for base, prefix in bases:
+        if path.is_relative_to(base):
+            return prefix + str(path.relative_to(base))
+    return str(path)
 
 
 # JUDGING
 
-def judge(cell, lef, liberty, settings, engine, rlimit):
-    found, declarations = cell_ports(cell.name, cell, lef, liberty, settings)
+def judge(cell, views, settings, engine, rlimit):
+    found, declarations, sources = cell_ports(cell.name, cell, views, settings)
     graph = SwitchGraph(cell, found, declarations)
     use = engine
     if use == "auto":
         use = "enumeration" if len(graph.variables) <= switchlevel.BOUND else "z3"
     if use == "enumeration":
-        return switchlevel.judge(graph)
-    try:
-        return prove.judge(graph, rlimit)
-    except prove.Undecided as error:
-        verdict = prove.Verdict(cell.name, "z3", len(graph.variables), list(graph.cuts),
-                                passive=list(graph.passive), declarations=declarations.describe())
-        verdict.undecided = str(error)
-        return verdict
+        verdict = switchlevel.judge(graph)
+    else:
+        try:
+            verdict = prove.judge(graph, rlimit)
+        except prove.Undecided as error:
+            verdict = prove.Verdict(cell.name, "z3", len(graph.variables), list(graph.cuts),
+                                    passive=list(graph.passive), declarations=declarations.describe())
+            verdict.undecided = str(error)
+    verdict.capacitors = cell.capacitors
+    verdict.directions = sources["directions"]
+    verdict.three_state = sources["three_state"]
+    return verdict
 
 
 def status_of(verdicts):
@@ -148,9 +205,10 @@ def check(arguments):
         path = netlist.extract(arguments.gds, cell_name, run_dir)
     cell = netlist.read_cell(path, cell_name)
 
-    lef = arguments.lef or default_lef(cell_name)
+    lef = [] if arguments.no_lef else arguments.lef or default_lef(cell_name)
     liberty = None if arguments.no_liberty else arguments.liberty or default_liberty(cell_name)
-    verdict = judge(cell, lef, liberty, settings, arguments.engine, arguments.rlimit)
+    views = Views(lef, liberty, liberty_required=bool(arguments.liberty), use_lef=not arguments.no_lef)
+    verdict = judge(cell, views, settings, arguments.engine, arguments.rlimit)
     return finish([verdict], arguments, cell_name, [cell])
 
 
@@ -168,8 +226,8 @@ def default_liberty(cell):
 def library(arguments):
     settings = read_settings(arguments.settings)
     lef, liberty = kit_views()
-    lef = arguments.lef or lef
-    liberty = arguments.liberty or liberty
+    views = Views([] if arguments.no_lef else arguments.lef or lef, arguments.liberty or liberty,
+                  liberty_required=bool(arguments.liberty), use_lef=not arguments.no_lef)
     placed = None
     started = time.monotonic()
     if arguments.netlist:
@@ -188,7 +246,7 @@ def library(arguments):
 
     verdicts = []
     for name in sorted(cells):
-        verdicts.append(judge(cells[name], lef, liberty, settings, arguments.engine, arguments.rlimit))
+        verdicts.append(judge(cells[name], views, settings, arguments.engine, arguments.rlimit))
     if placed is not None:
         empty = sorted(set(placed) - set(cells))
         if empty:
@@ -204,11 +262,13 @@ def main(argv=None):
                             ("library", "judge every cell of a library in one extraction")):
         command = commands.add_parser(name, help=help_text)
         command.add_argument("gds", type=Path, nargs="?", help="layout to extract")
-        command.add_argument("--netlist", type=Path, help="netlist already extracted by the kit's LVS deck")
+        command.add_argument("--netlist", type=Path, help="SPICE or CDL netlist, extracted or from a schematic")
         command.add_argument("--run-dir", type=Path, help="own folder for the kit's LVS runner")
         command.add_argument("--corner", choices=CORNERS, default="tt",
                              help="corner of the electrical data (rules a, b and c do not use it)")
         command.add_argument("--lef", type=Path, action="append", help="LEF with the pin directions")
+        command.add_argument("--no-lef", action="store_true",
+                             help="pin directions from the netlist's *.PININFO lines even where a LEF names the cell")
         command.add_argument("--liberty", type=Path, help="Liberty with the three-state functions")
         command.add_argument("--settings", type=Path, default=SETTINGS,
                              help="deck settings: ports and declarations by cell (default zonedeck/settings.toml)")
@@ -224,6 +284,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if arguments.rlimit < 1:
         parser.error("--rlimit must be a positive count")
+    if arguments.no_lef and arguments.lef:
+        parser.error("--no-lef and --lef exclude each other")
 
     try:
         return check(arguments) if arguments.command == "check" else library(arguments)

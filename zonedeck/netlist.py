@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 KNOWN_PASSIVE = ("dantenna", "dpantenna", "ntap1", "ptap1")
+ANTENNA_DIODES = ("dantenna", "dpantenna")
 
 MOS_KINDS = {
     "sg13_lv_nmos": "n",
@@ -15,6 +16,9 @@ MOS_KINDS = {
     "sg13_lv_pmos": "p",
     "sg13_hv_pmos": "p",
 }
+DIRECTION_LETTERS = ("I", "O", "B")
+CARD = "zonedeck.card"  # device property: the card letter of a device read from an X card
+WIRING = "zonedeck.wiring"  # device property: a capacitor card without a model
 
 # Diodes and taps come back as D and R elements, as the kit's writer names them.
 ELEMENT_LETTERS = (
@@ -63,6 +67,8 @@ class CellNetlist:
     nets: list[str]
     channels: list[Channel]
     passive: list[str]
+    capacitors: int = 0
+    directions: dict[str, str] | None = None  # pin = I, O or B from the subcircuit's *.PININFO line
 
 
 # EXTRACTION
@@ -107,18 +113,24 @@ def tail(output: str) -> str:
 def read_cell(path: Path, cell: str) -> CellNetlist:
     netlist = load(path)
     circuit = find_circuit(netlist, cell, path)
-    return flatten(circuit, cell, device_positions(path).get(circuit.name.lower(), {}))
+    directions = pin_directions(circuit, pininfo_lines(path).get(circuit.name.lower(), []), path)
+    found = flatten(circuit, cell, device_positions(path).get(circuit.name.lower(), {}))
+    found.directions = directions
+    return found
 
 
 def read_library(path: Path) -> dict[str, CellNetlist]:
     netlist = load(path)
     places = device_positions(path)
+    pininfo = pininfo_lines(path)
     library = {}
     for circuit in list(netlist.each_circuit()):
         if not any(True for _ in circuit.each_device()):
             continue
         name = circuit.name.lower()
+        directions = pin_directions(circuit, pininfo.get(name, []), path)
         library[name] = flatten(circuit, name, places.get(name, {}))
+        library[name].directions = directions
     return library
 
 
@@ -138,6 +150,102 @@ def device_positions(path: Path) -> dict[str, dict[str, tuple[float, float]]]:
     return places
 
 
+PININFO = re.compile(r"^\*\.PININFO\b(.*)$", re.IGNORECASE)
+
+
+def pininfo_lines(path: Path) -> dict[str, list[tuple[int, str]]]:
+    """The *.PININFO lines of a CDL netlist by circuit, each with its line number."""
+    found, current = {}, None
+    for number, line in enumerate(Path(path).read_text(errors="replace").splitlines(), start=1):
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+        elif words and words[0].lower() == ".ends":
+            current = None
+        match = PININFO.match(line.strip())
+        if match:
+            if current is None:
+                raise BadInput(f"{path}, line {number}: *.PININFO outside any .SUBCKT")
+            found.setdefault(current, []).append((number, match.group(1)))
+    return found
+
+
+def pin_directions(circuit: db.Circuit, lines: list[tuple[int, str]], path: Path) -> dict[str, str] | None:
+    if not lines:
+        return None
+    if len(lines) > 1:
+        numbers = ", ".join(str(number) for number, _ in lines)
+        raise BadInput(f"{path}: .SUBCKT {circuit.name} has two *.PININFO lines (lines {numbers})")
+    number, text = lines[0]
+
+    pins = {pin.name().upper(): pin.name() for pin in circuit.each_pin()}
+    directions = {}
+    for word in text.split():
+        pin, colon, letter = word.rpartition(":")
+        if not colon or not pin:
+            raise BadInput(f"{path}, line {number}: *.PININFO entry {word} is not PIN:DIRECTION")
+        if letter.upper() not in DIRECTION_LETTERS:
+            raise BadInput(f"{path}, line {number}: pin {pin} has unknown direction {letter} "
+                           f"(I, O or B)")
+        if pin.upper() not in pins:
+            raise BadInput(f"{path}, line {number}: *.PININFO names pin {pin}, "
+                           f"which .SUBCKT {circuit.name} lacks")
+        if pins[pin.upper()] in directions:
+            raise BadInput(f"{path}, line {number}: *.PININFO names pin {pin} twice")
+        directions[pins[pin.upper()]] = letter.upper()
+
+    missing = [name for name in pins.values() if name not in directions]
+    if missing:
+        raise BadInput(f"{path}, line {number}: *.PININFO of {circuit.name} gives no direction "
+                       f"for pin {', '.join(missing)}")
+    return directions
+
+
+class CardReader(db.NetlistSpiceReaderDelegate):
+    """Reads an X card that calls a kit MOS or antenna diode model as that device."""
+
+    def __init__(self):
+        super().__init__()
+        self.made = {}
+
+    def wants_subcircuit(self, name):
+        return name.lower() in MOS_KINDS or name.lower() in ANTENNA_DIODES
+
+    def element(self, circuit, element, name, model, value, nets, parameters):
+        card = element
+        if element == "X" and model.lower() in ANTENNA_DIODES:
+            if len(nets) != 2:
+                self.error(f"X{name} calls {model} with {len(nets)} nodes, not two")
+            element = "D"
+        elif element == "X" and model.lower() in MOS_KINDS:
+            if len(nets) != 4:
+                self.error(f"X{name} calls {model} with {len(nets)} nodes, not four (D G S B)")
+            missing = [key for key in ("W", "L") if key not in parameters]
+            if missing:
+                # An M card would take the reader's default of 100 um here, and the
+                # kit's own default lives in its model subcircuit, which is not read.
+                self.error(f"X{name} calls {model} without {' or '.join(missing)}")
+            element = "M"
+
+        done = super().element(circuit, element, name, model, value, nets, parameters)
+        device = self.last_made(circuit, name)
+        if card == "X":
+            device.set_property(CARD, "X")
+        if element == "C" and not model and len(nets) == 2:
+            device.set_property(WIRING, True)
+        return done
+
+    def last_made(self, circuit, name):
+        # A circuit numbers its devices 1, 2, 3 in the order they are added, and every
+        # device of a circuit being read comes through element().
+        number = self.made.get(circuit.name, 0) + 1
+        self.made[circuit.name] = number
+        device = circuit.device_by_id(number)
+        if device is None or device.name != name:
+            self.error(f"device {name} is not device {number} of {circuit.name} as expected")
+        return device
+
+
 def load(path: Path) -> db.Netlist:
     path = Path(path)
     if not path.is_file():
@@ -150,7 +258,7 @@ def load(path: Path) -> db.Netlist:
 
     netlist = db.Netlist()
     try:
-        netlist.read(str(path), db.NetlistSpiceReader())
+        netlist.read(str(path), db.NetlistSpiceReader(CardReader()))
     except RuntimeError as error:
         raise BadInput(f"cannot read {path}: {error}") from error
 
@@ -159,9 +267,11 @@ def load(path: Path) -> db.Netlist:
         raise BadInput(f"{path} holds no circuit")
 
     # The reader makes an empty circuit for a call to an undefined one; flattening it would drop devices.
+    # The reader names such a circuit with the call's parameters, as in SG13_LVT_PMOS(L=0.13U,W=1U).
     for circuit in circuits:
         if circuit.name.lower() not in defined:
-            raise BadInput(f"{path} calls circuit {circuit.name}, which it never defines")
+            raise BadInput(f"{path} calls circuit {circuit.name.split('(')[0]}, which it never defines "
+                           f"and which is no kit MOS or antenna diode model")
     return netlist
 
 
@@ -232,7 +342,7 @@ def flatten(circuit: db.Circuit, name: str, places: dict | None = None) -> CellN
     pins = [net_name(circuit.net_for_pin(pin)) for pin in circuit.each_pin()]
     nets = sorted(net_name(net) for net in circuit.each_net())
 
-    channels, passive = [], []
+    channels, passive, capacitors = [], [], 0
     for device in circuit.each_device():
         device_class = device.device_class()
         model = device_class.name.lower()
@@ -240,10 +350,13 @@ def flatten(circuit: db.Circuit, name: str, places: dict | None = None) -> CellN
             passive.append(f"{model} {device_label(device)}")
         elif model in MOS_KINDS and isinstance(device_class, db.DeviceClassMOS4Transistor):
             channels.append(channel(device, MOS_KINDS[model], (places or {}).get(device.expanded_name())))
+        elif device.property(WIRING):
+            capacitors += 1
         else:
             raise BadInput(f"{name}: device {device_label(device)} is of unknown class {device_class.name}")
 
-    return CellNetlist(name=name, pins=pins, nets=nets, channels=channels, passive=passive)
+    return CellNetlist(name=name, pins=pins, nets=nets, channels=channels, passive=passive,
+                       capacitors=capacitors)
 
 
 def channel(device: db.Device, kind: str, place: tuple | None = None) -> Channel:
@@ -269,6 +382,8 @@ def channel(device: db.Device, kind: str, place: tuple | None = None) -> Channel
 
 
 def device_label(device: db.Device) -> str:
+    if device.property(CARD):
+        return f"{device.property(CARD)}{device.expanded_name()}"
     device_class = device.device_class()
     for kind, letter in ELEMENT_LETTERS:
         if isinstance(device_class, kind):

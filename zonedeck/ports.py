@@ -4,6 +4,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from zonedeck.netlist import BadInput
+from zonedeck.switchgraph import SUPPLY_NAMES
 
 OUTPUT_DIRECTIONS = ("OUTPUT", "OUTPUT TRISTATE")
 INOUT_DIRECTIONS = ("INOUT", "FEEDTHRU")
@@ -25,18 +26,29 @@ LEF_TOKEN = re.compile(r'#[^\n]*|"[^"]*"|;|[^\s;]+')
 
 
 def read_lef(paths: list[Path], cell: str) -> dict[str, tuple[str, str]]:
-    texts = []
-    for path in map(Path, paths):
+    path = lef_naming(paths, cell)
+    if path is None:
+        searched = ", ".join(str(path) for path in paths) or "no files"
+        raise BadInput(f"no MACRO {cell} in {searched}")
+    text = path.read_text(errors="replace")
+    start = macro_start(text, cell)
+    return macro_pins(lef_tokens(text, start.end()), start.group(1), path)
+
+
+def lef_naming(paths: list[Path], cell: str) -> Path | None:
+    """The first of the LEF files that holds a MACRO of the cell."""
+    paths = [Path(path) for path in paths]
+    for path in paths:
         if not path.is_file():
             raise BadInput(f"no LEF at {path}")
-        texts.append((path, path.read_text(errors="replace")))
+    for path in paths:
+        if macro_start(path.read_text(errors="replace"), cell):
+            return path
+    return None
 
-    for path, text in texts:
-        start = re.search(rf"^\s*MACRO\s+({re.escape(cell)})\s*$", text, re.MULTILINE | re.IGNORECASE)
-        if start:
-            return macro_pins(lef_tokens(text, start.end()), start.group(1), path)
-    searched = ", ".join(str(path) for path, _ in texts) or "no files"
-    raise BadInput(f"no MACRO {cell} in {searched}")
+
+def macro_start(text: str, cell: str):
+    return re.search(rf"^\s*MACRO\s+({re.escape(cell)})\s*$", text, re.MULTILINE | re.IGNORECASE)
 
 
 def lef_tokens(text: str, offset: int):
@@ -107,9 +119,6 @@ def skip_block(tokens, path: Path):
 
 # LIBERTY
 
-LIBERTY_TOKEN = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|\\\n|[(){}:;,]|[^\s(){}:;,"]+', re.DOTALL)
-
-
 def read_liberty_three_state(path: Path, cell: str) -> dict[str, str]:
     path = Path(path)
     if not path.is_file():
@@ -120,89 +129,38 @@ def read_liberty_three_state(path: Path, cell: str) -> dict[str, str]:
     return dict(cells[cell.lower()])
 
 
+def liberty_names(path: Path, cell: str) -> bool:
+    path = Path(path)
+    if not path.is_file():
+        raise BadInput(f"no Liberty file at {path}")
+    return cell.lower() in liberty_three_states(path.resolve(), path.stat().st_mtime_ns)
+
+
 @lru_cache(maxsize=8)
 def liberty_three_states(path: Path, modified: int) -> dict[str, dict[str, str]]:
     """Three-state functions of every cell of a Liberty file, read once a file and version."""
-    tokens = [token for token in LIBERTY_TOKEN.findall(path.read_text(errors="replace"))
-              if not token.startswith("/*") and token != "\\\n"]
-    library = liberty_groups(tokens, path)
+    # sympy comes in with liberty-parser and takes about a second to import, so only a
+    # run that reads Liberty pays for it.
+    from liberty.parser import LibertyParserError, parse_liberty
+
+    try:
+        library = parse_liberty(path.read_text(errors="replace"))
+    except LibertyParserError as error:
+        raise BadInput(f"{path}: cannot read Liberty ({error})") from None
     cells = {}
-    for group in walk(library, "cell"):
-        if group["args"]:
-            cells[group["args"][0].lower()] = {
-                name: pin["attributes"]["three_state"]
-                for pin in group["groups"]
-                if pin["kind"] == "pin" and "three_state" in pin["attributes"]
-                for name in pin["args"]}
+    for group in library.get_groups("cell"):
+        if group.args:
+            cells[text_of(group.args[0]).lower()] = {
+                text_of(name): text_of(attribute.value)
+                for pin in group.get_groups("pin")
+                for attribute in pin.attributes if attribute.name == "three_state"
+                for name in pin.args}
     return cells
 
 
-def liberty_groups(tokens: list[str], path: Path) -> dict:
-    root = {"kind": None, "args": [], "attributes": {}, "groups": []}
-    stack = [root]
-    position = 0
-
-    def fail(message):
-        raise BadInput(f"{path}: Liberty {message} near token {position}")
-
-    while position < len(tokens):
-        token = tokens[position]
-        if token == "}":
-            if len(stack) == 1:
-                fail("closes a group it never opened")
-            stack.pop()
-            position += 1
-            continue
-        if token in "(){}:;,":
-            fail(f"has a stray {token!r}")
-        name, position = token, position + 1
-        following = tokens[position] if position < len(tokens) else None
-
-        if following == ":":
-            value = []
-            position += 1
-            while position < len(tokens) and tokens[position] not in (";", "}"):
-                value.append(unquote(tokens[position]))
-                position += 1
-            if position < len(tokens) and tokens[position] == ";":
-                position += 1
-            stack[-1]["attributes"][name] = " ".join(value)
-        elif following == "(":
-            args = []
-            position += 1
-            while position < len(tokens) and tokens[position] != ")":
-                if tokens[position] != ",":
-                    args.append(unquote(tokens[position]))
-                position += 1
-            if position == len(tokens):
-                fail(f"leaves {name}( open")
-            position += 1
-            if position < len(tokens) and tokens[position] == "{":
-                group = {"kind": name, "args": args, "attributes": {}, "groups": []}
-                stack[-1]["groups"].append(group)
-                stack.append(group)
-                position += 1
-            elif position < len(tokens) and tokens[position] == ";":
-                position += 1
-        else:
-            fail(f"has {name} without ':' or '('")
-
-    if len(stack) != 1:
-        fail(f"leaves group {stack[-1]['kind']} open")
-    return root
-
-
-def walk(group: dict, kind: str):
-    for child in group["groups"]:
-        if child["kind"] == kind:
-            yield child
-        yield from walk(child, kind)
-
-
-def unquote(token: str) -> str:
-    if len(token) >= 2 and token[0] == token[-1] == '"':
-        return token[1:-1]
-    return token
+def text_of(value) -> str:
+    """A Liberty name or string value without its quotes."""
+    return str(getattr(value, "value", value))
 
 
 # PORTS
@@ -222,11 +180,32 @@ def cell_ports(cell: str, lef: list[Path], liberty: Path | None) -> Ports:
             raise BadInput(f"{cell}: pin {pin} has unknown DIRECTION {direction}")
 
     if liberty is not None:
-        for pin, text in read_liberty_three_state(liberty, cell).items():
-            if pin not in ports.outputs and pin not in ports.inouts:
-                raise BadInput(f"{cell}: Liberty gives pin {pin} a three_state, but the LEF has no such output")
-            ports.three_state[pin] = parse_function(text)
+        add_three_state(ports, cell, liberty)
     return ports
+
+
+def pininfo_ports(directions: dict[str, str]) -> Ports:
+    """Ports from a *.PININFO line: I an input, O an output, B a supply where the pin has a kit
+    supply name and an inout otherwise."""
+    ports = Ports(inputs=[], outputs=[], inouts=[], supplies={}, three_state={})
+    for pin, letter in directions.items():
+        level = SUPPLY_NAMES.get(pin.upper())
+        if letter == "I":
+            ports.inputs.append(pin)
+        elif letter == "O":
+            ports.outputs.append(pin)
+        elif level is not None:
+            ports.supplies[pin] = str(level)
+        else:
+            ports.inouts.append(pin)
+    return ports
+
+
+def add_three_state(ports: Ports, cell: str, liberty: Path):
+    for pin, text in read_liberty_three_state(liberty, cell).items():
+        if pin not in ports.outputs and pin not in ports.inouts:
+            raise BadInput(f"{cell}: Liberty gives pin {pin} a three_state, but it is no output of the cell")
+        ports.three_state[pin] = parse_function(text)
 
 
 # FUNCTIONS

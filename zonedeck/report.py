@@ -26,10 +26,16 @@ def summary(verdict):
     engine = verdict.engine
     if verdict.engine == "z3" and verdict.rlimit_used:
         engine += f", most rlimit count of a query {verdict.rlimit_used}"
-    passive = ", ".join(verdict.passive) if verdict.passive else "none"
+    passive = list(verdict.passive)
+    if verdict.capacitors:
+        passive.append(f"{verdict.capacitors} capacitor{'s' if verdict.capacitors > 1 else ''}")
+    passive = ", ".join(passive) if passive else "none"
+    sources = ""
+    if verdict.directions:
+        sources = f", directions from {verdict.directions}, three-state {verdict.three_state}"
     return (f"{verdict.cell}: {state} ({engine}, {verdict.variables} free variables, cuts {cuts}, "
             f"declarations {verdict.declarations}, {verdict.floating_stack_nets} floating stack nets, "
-            f"non-switch devices {passive})")
+            f"non-switch devices {passive}{sources})")
 
 
 def text(verdicts):
@@ -53,6 +59,9 @@ def as_json(verdicts):
             "undecided": verdict.undecided or None,
             "floating_stack_nets": verdict.floating_stack_nets,
             "non_switch_devices": verdict.passive,
+            "capacitors": verdict.capacitors,
+            "directions": verdict.directions or None,
+            "three_state": verdict.three_state or None,
             "findings": [{"rule": f"{finding.rule}.{finding.kind}", "net": finding.net,
                           "devices": list(finding.devices), "vector": finding.vector or None}
                          for finding in verdict.findings],

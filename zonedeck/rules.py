@@ -57,6 +57,9 @@ class Verdict:
     passive: list = field(default_factory=list)
     declarations: str = "none"
     rlimit_used: int = 0
+    capacitors: int = 0  # unmodelled capacitors, left out of the switch graph
+    directions: str = ""  # where the pin directions came from
+    three_state: str = ""  # where the three-state functions came from, or why there are none
 
 
 def device_order(name):

@@ -1,7 +1,7 @@
 # Rule-a agreement cases. The deck judges each netlist of tests/cases/deck/rules/, and the static-current
-# bench measures every receiving inverter of it at each condition. design is what the case was drawn to
-# show (flag or clean). Each miss row is a (case, condition) where the deck's verdict and the measured
-# current disagree, labelled by reading each record.
+# bench measures every receiving inverter of it at each condition, per um of that inverter's pMOS width.
+# design is what the case was drawn to show (flag or clean). Each miss row is a (case, condition) where
+# the deck's verdict and the measured current disagree, labelled by reading each record.
 
 [[case]]
 name = "zd_case_pass_float"
@@ -56,4 +56,4 @@ about = "clocked inverter onto an output port"
 [[miss]]
 case = "zd_case_c2mos_latch"
 condition = "slow_1p08V_125C"
-reason = "in hold (D = 0, CLK = 0) the DC operating point is the latch's metastable point, with M at 0.55 V and QB at 0.53 V, so the inverters on M and QB draw 3.1 and 6.1 uA; 10 ns after the step they are at their leakage (0.70 and 0.44 nA). The switch-level model keeps only the two full-level states of the loop"
+reason = "in hold (D = 0, CLK = 0) the DC operating point is the latch's metastable point, with M at 0.55 V and QB at 0.53 V, so the inverters on M and QB draw 3.1 and 6.1 uA (4.9 and 5.4 uA per um of their 0.64 and 1.12 um of pMOS); 10 ns after the step they are at their leakage (0.70 and 0.44 nA). The switch-level model keeps only the two full-level states of the loop"

@@ -1,0 +1,4 @@
+.subckt zd_inv_2 A Y VDD VSS
+X0 Y A VSS sg13_lv_nmos w=0.74u l=0.13u
+X1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends zd_inv_2

@@ -1,6 +1,6 @@
 # Pass-network deck
 
-The pass-network deck judges what was drawn. It reads the netlist that the kit's KLayout LVS deck extracts from a GDS (`run_lvs.py --net_only --run_mode=deep`, each call in its own run folder), never the schematic. Every net is a node of a switch graph, and every MOS channel is an edge labelled with its kind, gate net, W and L. Supplies are VDD and VSS, and input ports are driven to full rails unless the cell's deck settings declare them otherwise.
+The pass-network deck judges what was drawn. On a GDS it reads the netlist that the kit's KLayout LVS deck extracts (`run_lvs.py --net_only --run_mode=deep`, each call in its own run folder), never the schematic. A netlist can also be given as it stands, so that signoff's extraction and a user's schematic netlist (CDL from a schematic tool, or an xschem netlist) are judged the same way. Every net is a node of a switch graph, and every MOS channel is an edge labelled with its kind, gate net, W and L. Supplies are VDD and VSS, and input ports are driven to full rails unless the cell's deck settings declare them otherwise.
 
 Rules a (degraded level), b (floating node and contention) and c (transmission-gate pairing) are built. Rule d (chain length) is stated below but not built yet, and its rows stay in `signoff/pending` (`plan:deck:rule_d`, `plan:deck:limits` for its tolerance).
 
@@ -9,36 +9,60 @@ Rules a (degraded level), b (floating node and contention) and c (transmission-g
 | command | judges |
 |---|---|
 | `python -m zonedeck check GDS [--cell NAME]` | one cell, extracted from the GDS into `build/deck/NAME/` (or `--run-dir`) |
-| `python -m zonedeck check --netlist FILE --cell NAME` | one cell of a netlist already in the form that `run_lvs.py` writes |
+| `python -m zonedeck check --netlist FILE --cell NAME` | one cell of a SPICE or CDL netlist: the kit's LVS extraction, signoff's extraction or a schematic netlist |
 | `python -m zonedeck library [GDS]` | every cell of a library (sg13g2_stdcell by default) in one extraction |
-| `python -m zonedeck library --netlist FILE` | every cell of a library netlist already extracted |
+| `python -m zonedeck library --netlist FILE` | every cell of a library netlist, extracted or schematic |
 
-`--report PREFIX` writes `PREFIX.txt`, `PREFIX.json` and `PREFIX.lyrdb`. The text report has one line a cell with its verdict, engine, free variables, cut nets, declarations, floating stack nets and non-switch devices, then one line a finding (rule, cell, net, devices, vector). The marker database puts a box on every device of a finding, at the position that the extraction gives (`--spice_comments`), so the findings can be browsed over the layout in KLayout. `--corner` is taken for rule d and has no effect on rules a, b and c.
+`--report PREFIX` writes `PREFIX.txt`, `PREFIX.json` and `PREFIX.lyrdb`. The text report has one line a cell with its verdict, engine, free variables, cut nets, declarations, floating stack nets, non-switch devices and the sources of its pin directions and three-state functions, then one line a finding (rule, cell, net, devices, vector). The marker database puts a box on every device of a finding, at the position that the extraction gives (`--spice_comments`), so the findings can be browsed over the layout in KLayout. `--corner` is taken for rule d and has no effect on rules a, b and c.
 
 | exit status | meaning |
 |---|---|
 | 0 | every cell decided, no finding |
 | 1 | every cell decided, some findings |
-| 2 | bad input: a missing file, an unreadable netlist, a netlist whose circuit is not the cell asked for, an unknown device, a pin with no net of its name, bad deck settings |
+| 2 | bad input: a missing file, an unreadable netlist, a netlist whose circuit is not the cell asked for, an unknown device, a cell with no source of pin directions, a bad `*.PININFO` line, a pin with no net of its name, bad deck settings |
 | 3 | undecided: a vector with no consistent state, a z3 query that returns unknown within its resource count, or the enumeration engine asked for more than its bound |
 
-Circuit names are compared without case, because the reader returns them in upper case. Diodes (dantenna, dpantenna) and taps (ntap1, ptap1) are known non-switch devices and are named in the cell's report line. Any other device that is not an sg13_lv or sg13_hv MOS is unknown.
+A MOS device is read from an M card, or from an X card that calls sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos or sg13_hv_pmos, which is how signoff's extraction and the kit's xschem netlists write it (`X0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ...`). Both forms give the same device. W, L, PS and PD are in um and AS and AD in um2, and a multiplier m scales W, AS, AD, PS and PD but not L, as KLayout's reader does for an M card. An X card of a MOS model must give W and L, because the kit's defaults are in its model subcircuits, which the deck does not read. A device keeps its card name in the report, so an X card reads X0 or XN3 and an M card M$5 or MN0.
+
+Capacitors without a model between two nets (`Cw0 A VDD 1.7632e-16`, the wiring capacitance of signoff's extraction) are parasitics. They are left out of the switch graph and counted in the cell's report line (`non-switch devices 6 capacitors`) and in the JSON field `capacitors`. Diodes (dantenna, dpantenna, as D cards or X cards) and taps (ntap1, ptap1) are known non-switch devices and are named one by one. Every other device is unknown, including a capacitor with a model or a third node and an X card that calls a circuit the file does not define.
+
+Circuit names are compared without case, because the reader returns them in upper case.
 
 `make decks` runs the template deck and this deck over every slice and prints both verdicts on one line a slice, and `make deck-NAME` runs this deck on one slice. `make kit-deck` runs the library mode over sg13g2_stdcell into `build/deck/library/`.
 
 ## Ports and deck settings
 
-Port directions come from LEF (the project's `lef/NAME.lef`, or the kit's LEF for kit cells) and three-state functions from Liberty (`lib/zonedeck_typ_1p20V_25C.lib`, or the kit's typical Liberty), matched to nets by name. `--no-liberty` says that a cell has no Liberty view (the column), so none of its pins is three-state. The deck settings file (`zonedeck/settings.toml`, or `--settings FILE`) holds a table per cell with these keys:
+Pin directions are taken from the first of these that holds the cell:
+
+- the cell's deck settings (`inputs`, `outputs`, `inouts`),
+- a LEF that names the cell (`--lef FILE`, or else the project's `lef/NAME.lef` or the kit's LEF, and the kit's LEF in library mode),
+- the `*.PININFO` line of the cell's subcircuit in a CDL netlist (`*.PININFO A1:I A2:I B1:I X:O VDD:B VSS:B`).
+
+`--no-lef` skips the LEF, so that a CDL netlist can be judged on its PININFO alone where a LEF would name the cell. A cell that none of the three covers is bad input. Every pin is matched to a net by name.
+
+| PININFO letter | port |
+|---|---|
+| I | input |
+| O | output |
+| B | supply when the pin has one of the kit's supply names (VDD, VPWR and VCC at 1, VSS, VGND and GND at 0), otherwise inout |
+
+A subcircuit has at most one PININFO line, and that line gives every pin of the subcircuit one direction. A second line, a line outside a subcircuit, a pin the subcircuit lacks, a pin left out and a letter other than I, O or B are bad input.
+
+Three-state functions come from Liberty. The default is `lib/zonedeck_typ_1p20V_25C.lib`, or the kit's typical Liberty for kit cells and in library mode, and it applies only where it names the cell. A user's cell that it does not name has no three-state pin. A Liberty given with `--liberty` must name the cell. `--no-liberty` says that a cell has no Liberty view (the column), so none of its pins is three-state.
+
+The cell's report line ends with where both came from, for example `directions from LEF lef/zd_tgmux4_1.lef, three-state from Liberty lib/zonedeck_typ_1p20V_25C.lib` or `directions from PININFO, three-state none (lib/zonedeck_typ_1p20V_25C.lib does not name the cell)`. The JSON report holds the same text in `directions` and `three_state`.
+
+The deck settings file (`zonedeck/settings.toml`, or `--settings FILE`) holds a table per cell with these keys:
 
 | key | meaning |
 |---|---|
-| inputs, outputs, inouts | port lists in place of the LEF's directions (used by the test cases) |
+| inputs, outputs, inouts | port lists in place of the LEF's directions and of Liberty (used by the test cases) |
 | three_state | pin = Liberty function under which the pin is high-impedance, added to the Liberty file's |
 | complementary | pairs of input ports that are always at opposite levels |
 | one_hot | groups of input ports of which exactly one is high |
-| unconnected | pins that connect no device, so the extraction has no net for them |
+| unconnected | pins that connect no device; the kit's LVS extraction has no net for them, and signoff's keeps one with wiring capacitance only |
 
-Both engines judge only the vectors that meet every declaration, and the report prints the declarations it used. Without a declaration every input is free. An inout is driven like an input. A declared or listed pin that has no net of its name is bad input. zd_col16's settings list its six pass-through predecode lines as unconnected.
+Both engines judge only the vectors that meet every declaration, and the report prints the declarations it used. Without a declaration every input is free. An inout is driven like an input. A declared or listed pin that has no net of its name is bad input, and so is a pin listed as unconnected whose net reaches a device terminal. zd_col16's settings list its six pass-through predecode lines as unconnected.
 
 ## Switch-level model
 
@@ -71,47 +95,59 @@ Rule d computes, for each chain and each corner, the chain's own Elmore delay t 
 
 ## Static-current threshold
 
-Rule a is held against the static current of the inverter that reads the net. A degraded level is one at which that current, at the DC operating point, is above 0.75 nA. This is the project's one threshold for it, and it lies between the kit inverter's leakage at full input levels and its current with its input passed by one nMOS switch. The bench is `benches/passvoh.sp` with the kit's schematic netlist of sg13g2_inv_1, run at three conditions by `make static-current` (`python -m char.static_current`). The table is that command's output at commit c815d0d. Each operating point is taken with gmin 1e-12 S, stated in the deck, and the 10 ns value is read after the pass input's 50 % crossing. The leakage floor is the larger supply current of the two full input levels.
+Rule a is held against the static current of the inverter that reads the net. At a full high input that current is the leakage of the receiver's pMOS, and with the input passed by one nMOS switch it is the current of the same pMOS partly on, so the current is taken per um of the receiver's drawn pMOS width. A degraded level is one at which that current, at the DC operating point, is above 0.67 nA/um. This is the project's one threshold for it, and it must lie between the leakage floor and the degraded current of every receiver that the deck judges. Today these are sg13g2_inv_1 (one pMOS of 1.12 um) and zd_inv_2 (two of 1.12 um).
 
-| condition | floor, A = 1 (nA) | floor, A = 0 (nA) | behind the switch, DC (nA) | behind the switch, 10 ns (nA) | input, DC (mV) | input, 10 ns (mV) |
-|---|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | 0.0451 | 0.0339 | 2.48 | 529 | 1044.9 | 837.9 |
-| ss, 1.20 V, 125 C | 0.480 | 0.134 | 2.07 | 444 | 1118.9 | 862.1 |
-| ss, 1.08 V, 125 C | 0.436 | 0.123 | 1.17 | 341 | 1023.3 | 750.5 |
+The bench is `benches/passvoh.sp`, run for each receiver at three conditions by `make static-current` (`python -m char.static_current`), two ngspice processes at a time, each in its own folder under `build/char/static_current/`. The bench instantiates zd_inv_2 from `build/extracted/zd_inv_2.spice`. For sg13g2_inv_1 every zd_inv_2 instance is rewritten by port name in the port order of the kit's schematic netlist, which the deck then includes. Each operating point is taken with gmin 1e-12 S, stated in the deck, and the 10 ns value is read after the pass input's 50 % crossing. The leakage floor is the larger supply current of the two full input levels. The table is the output of `make static-current` on the working tree on top of commit 7ebd8fa.
 
-The largest floor is 0.48 nA (ss, 1.20 V, 125 C) and the smallest degraded DC current is 1.17 nA (ss, 1.08 V, 125 C), and the threshold is their geometric mean to two digits. In DC the passed node creeps up to within 57 to 155 mV of VDD, so the DC current is a few nA where the 10 ns value is hundreds. The command fails, and so does `tests/test_static_current.py`, when a floor reaches the threshold or a degraded DC current falls to it. The floors with the input at VSS agree with the kit's Liberty leakage of sg13g2_inv_1 for that state (36.3 pA at tt and 125 pA at ss, 1.08 V) within 7 %, which the same test holds.
+| receiver | condition | floor, A = 1 (nA) | floor, A = 0 (nA) | floor (nA/um) | behind the switch, DC (nA) | behind the switch, DC (nA/um) | behind the switch, 10 ns (nA) | input, DC (mV) | input, 10 ns (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | tt, 1.20 V, 25 C | 0.0451 | 0.0339 | 0.0402 | 2.48 | 2.21 | 529 | 1044.9 | 837.9 |
+| sg13g2_inv_1 | ss, 1.20 V, 125 C | 0.480 | 0.134 | 0.428 | 2.07 | 1.85 | 444 | 1118.9 | 862.1 |
+| sg13g2_inv_1 | ss, 1.08 V, 125 C | 0.436 | 0.123 | 0.389 | 1.17 | 1.05 | 341 | 1023.3 | 750.5 |
+| zd_inv_2 | tt, 1.20 V, 25 C | 0.0901 | 0.0625 | 0.0402 | 7.44 | 3.32 | 1457 | 1029.3 | 824.4 |
+| zd_inv_2 | ss, 1.20 V, 125 C | 0.958 | 0.266 | 0.428 | 5.68 | 2.54 | 1220 | 1103.1 | 846.2 |
+| zd_inv_2 | ss, 1.08 V, 125 C | 0.872 | 0.244 | 0.389 | 3.06 | 1.36 | 957 | 1009.5 | 733.8 |
+
+The largest floor is 0.428 nA/um (ss, 1.20 V, 125 C, the same for both receivers to three digits) and the smallest degraded DC current is 1.05 nA/um (sg13g2_inv_1 at ss, 1.08 V, 125 C). The threshold is their geometric mean to two digits. The floors per um of the two receivers agree at every condition. zd_inv_2 draws 1.3 to 1.5 times the degraded current per um of sg13g2_inv_1, with its input 14 to 16 mV lower. In DC the passed node creeps up to within 57 to 171 mV of VDD, so the DC current is a few nA where the 10 ns value is hundreds.
+
+The command fails, and so does `tests/test_static_current.py`, when the floor of any receiver reaches the threshold or its degraded DC current falls to it. The receivers are the list `RECEIVERS` in `char/static_current.py`, and the inner inverter of zd_npmux4_1, whose pMOS may be as narrow as 0.15 um, is to be added to it (design review DR24). Note that the current of a degraded 0 flows through the receiver's nMOS, and it is divided by the pMOS width all the same. Both receivers have 0.66 um of nMOS per um of pMOS.
+
+The floors with the input at VSS are held within 15 % of Liberty's leakage for that state by the same test. For sg13g2_inv_1 the kit's Liberty gives 36.3 pA at tt and 125 pA at ss, 1.08 V (7 % and 2 % above the bench), and for zd_inv_2 the project's `lib/` gives 62.5 pA and 244 pA (within 0.1 %).
 
 ## Rule a against static current
 
-`tests/test_rule_a.py` runs the deck and a case bench over the rule-a cases of `tests/cases/deck/rule_a.toml`, five drawn to be flagged and five drawn to be clean. The case bench (`char.static_current.case_currents`) writes the case's channels as sg13_lv devices, moves the pMOS of every inverter that reads an inner net onto its own supply, and hangs an sg13g2_inv_1 on every output port. It then takes every input vector at the DC operating point and, for the 10 ns value, steps every input from its complement at 1 ns. A (case, condition) agrees when the largest DC receiver current is above the threshold exactly where rule a flags the case. Vectors in which the deck leaves the receiver's input at Z, or at X behind a Z, are left out, because that current is rule b's float and not a degraded level.
+`tests/test_rule_a.py` runs the deck and a case bench over the rule-a cases of `tests/cases/deck/rule_a.toml`, five drawn to be flagged and five drawn to be clean. The case bench (`char.static_current.case_currents`) writes the case's channels as sg13_lv devices, moves the pMOS of every inverter that reads an inner net onto its own supply, and hangs an sg13g2_inv_1 on every output port. It then takes every input vector at the DC operating point and, for the 10 ns value, steps every input from its complement at 1 ns. Each receiver current is divided by that receiver's pMOS width, which is the sum of the cell's own inner-inverter pMOS channels or the 1.12 um of an attached sg13g2_inv_1. A (case, condition) agrees when the largest DC current per um is above the threshold exactly where rule a flags the case. Vectors in which the deck leaves the receiver's input at Z, or at X behind a Z, are left out, because that current is rule b's float and not a degraded level.
 
-The test prints a line for each (case, condition), and in the clean-clone CI run of commit db23b90 29 of the 30 (case, condition) pairs agree (97 %, against a target of 90 %). With the floating vectors counted, 26 agree. The one miss stays in the table as a listed row:
+The test prints a line for each (case, condition). In `python -m pytest -q -s tests/test_rule_a.py` on the working tree on top of commit 7ebd8fa, 29 of the 30 (case, condition) pairs agree (97 %, against a target of 90 %). With the floating vectors counted, 26 agree. The one miss stays in the table as a listed row:
 
 | case | condition | rule a | largest DC current | why |
 |---|---|---|---|---|
-| zd_case_c2mos_latch | ss, 1.08 V, 125 C | clean | 6.1 uA | in hold (D = 0, CLK = 0) the operating point is the latch's metastable point, with M at 0.55 V and QB at 0.53 V; 10 ns after the step both inverters are at their leakage |
+| zd_case_c2mos_latch | ss, 1.08 V, 125 C | clean | 5.43 uA/um (6.09 uA on 1.12 um) | in hold (D = 0, CLK = 0) the operating point is the latch's metastable point, with M at 0.55 V and QB at 0.53 V; 10 ns after the step both inverters are at their leakage |
 
-The flagged cases draw 1.04 nA (zd_case_a_ppass at tt) to 39 nA (zd_case_a_ntree at ss, 1.20 V) at their worst vector, and the clean ones at most 0.48 nA outside the miss. `tests/test_rule_a.py` also holds each case to the verdict that it was drawn for, and both engines give the same rule-a findings on each in `tests/test_deck.py`.
+The flagged cases draw 0.929 nA/um (zd_case_a_ppass at tt, 1.04 nA on 1.12 um) to 35.2 nA/um (zd_case_a_ntree at ss, 1.20 V) at their worst vector, and the clean ones at most 0.428 nA/um outside the miss. `tests/test_rule_a.py` also holds each case to the verdict that it was drawn for, and both engines give the same rule-a findings on each in `tests/test_deck.py`.
 
 ## Pass level beside the calculator
 
-The passvoh bench of `signoff/zonedeck.toml` drives the kit's sg13g2_inv_1 through one sg13_lv_nmos switch (W 0.74 um, L 0.13 um) whose gate and drain are at VDD. It reads the level at the inverter's input at the DC operating point and 10 ns after the drain steps from 0 to VDD in 50 ps. The same device with its gate tied to its drain gives the constant-current threshold (100 nA W/L) for VSB from 0 to 1.0 V in 0.1 V steps. The post script `char/passvoh.py` fits VT0, gamma and 2PhiF to those eleven points by least squares and evaluates `zonedeck.calc.pass_voh` at the corner's VDD. The figures are from the `signoff run signoff/zonedeck.toml` of the clean-clone CI run of commit db23b90 (`build/signoff/zonedeck/spec/passvoh/` of that run), on signoff's extraction of sg13g2_inv_1.
+The passvoh bench of `signoff/zonedeck.toml` drives zd_inv_2 through one sg13_lv_nmos switch (W 0.74 um, L 0.13 um) whose gate and drain are at VDD. It reads the level at the inverter's input at the DC operating point and 10 ns after the drain steps from 0 to VDD in 50 ps. The same device with its gate tied to its drain gives the constant-current threshold (I_crit = 100 nA W/L, 569 nA) for VSB from 0 to 1.0 V in 0.1 V steps, together with its gate voltage at I_crit / 10. A second copy of the switch and zd_inv_2 holds the passed node at levels from 0.4 to 1.0 V in 50 mV steps, and the imaginary part of the node's admittance at 1 MHz gives its capacitance at each level. The post script `char/passvoh.py` fits VT0, gamma and 2PhiF to the eleven thresholds by least squares, evaluates `zonedeck.calc.pass_voh` at the corner's VDD, and prints the gap and its creep estimate at every signoff run. The figures are the post script's output in `signoff run signoff/zonedeck.toml --only spec` on the working tree on top of commit 7ebd8fa (`build/signoff/zonedeck/spec/passvoh/` of that run), on signoff's extraction of zd_inv_2.
 
-| figure | typ_1p20V_25C | slow_1p08V_125C |
-|---|---|---|
-| VT0 (mV) | 415.9 | 404.4 |
-| gamma (V^0.5) | 0.194 | 0.187 |
-| 2PhiF (mV) | 674 | 553 |
-| fit error (mV rms) | 0.008 | 0.014 |
-| level at the DC operating point (mV) | 1046.2 | 1025.0 |
-| level 10 ns after the step (mV) | 842.2 | 755.1 |
-| pass_voh of the fitted threshold (mV) | 714.8 | 612.7 |
-| gap, simulated less calculated (mV) | 127.4 | 142.5 |
-| subthreshold creep estimate of the gap (mV) | 124 | 138 |
+| figure | post script name | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|---|
+| VT0 (mV) | vt0_mv | 415.9 | 404.4 |
+| gamma (V^0.5) | gamma | 0.194 | 0.187 |
+| 2PhiF (mV) | two_phi_f_mv | 674 | 552 |
+| fit error (mV rms) | fit_rms_mv | 0.009 | 0.014 |
+| level at the DC operating point (mV) | voh_dc_mv (bench) | 1029.3 | 1009.5 |
+| level 10 ns after the step (mV) | voh_10ns_mv (bench) | 824.4 | 733.8 |
+| pass_voh of the fitted threshold (mV) | voh_calc_mv | 714.8 | 612.7 |
+| gap, simulated less calculated (mV) | voh_gap_mv | 109.6 | 121.1 |
+| switch slope n vT below I_crit (mV) | slope_mv | 34.9 | 40.6 |
+| dVT/dVSB at pass_voh | dvt_dvsb | 0.082 | 0.087 |
+| node capacitance over the creep (fF) | c_creep_ff | 5.58 | 5.63 |
+| subthreshold creep estimate of the gap (mV) | creep_mv | 109.9 | 121.5 |
 
-The calculator gives the level at which the switch current has fallen to the threshold criterion, where the switch still carries 569 nA, so the node goes on charging in subthreshold. After a time t it has risen by about n vT ln(1 + t I_crit / (C n vT)) / (1 + dVT/dVSB). With n vT from the switch's own slope below I_crit (33.8 mV at tt, 39.6 mV at ss), C from a 1 MHz AC analysis of the node over the creep (3.2 fF and 3.35 fF) and dVT/dVSB from the fit (0.082 and 0.087), this gives 124 mV and 138 mV, within 5 mV of the simulated gap at both corners. These inputs came from scratch ngspice runs that are not committed.
+The calculator gives the level at which the switch current has fallen to I_crit, so the node goes on charging in subthreshold. After a time t it has risen by about n vT ln(1 + t I_crit / (C n vT)) / (1 + dVT/dVSB), with t = 10 ns. Each input is taken at pass_voh: n vT is the switch's gate swing over the decade below I_crit divided by ln 10, interpolated to VSB = pass_voh, and dVT/dVSB is the slope of the fitted threshold there. C is the mean of the held node's capacitance between pass_voh and the 10 ns level, and it includes the input of zd_inv_2. The estimate comes within 0.5 mV of the simulated gap at both corners. `tests/test_static_current.py` holds it within 20 % of the gap at both corners on the zd_inv_2 runs of `make static-current`, which use the same bench and `build/extracted/zd_inv_2.spice`, so a factor of 2 in either figure fails.
 
-The row pass_level_gap holds the gap between 0 and 200 mV. A negative gap means a swapped edge or sense, and one above 200 mV a fit or calculator that no longer describes the switch. signoff binds no row to a bench that holds only kit cells, so the row is a stretch row that is printed at every run, and `tests/test_static_current.py` holds the same bound at both corners on the kit's schematic netlist (`plan:spec:pass_level_gap` in `signoff/pending`).
+The row pass_level_gap binds with `cell = "zd_inv_2"` and holds the gap between 0 and 200 mV at both corners. A negative gap means a swapped edge or sense, and one above 200 mV a fit or calculator that no longer describes the switch. In the run named above the row passed (`PASS spec 1 of 1 items passed`), at 109.6 mV and 121.1 mV.
 
 ## Switch table
 
@@ -184,7 +220,7 @@ The netlists in `tests/cases/deck/rules/` are written in the form that `run_lvs.
 |---|---|---|
 | enumeration bound | 10 free variables | covers every slice, every kit cell and the column; the largest kit cell, sg13g2_sdfbbp_1, has 6 inputs and 2 cut nets |
 | z3 resource count a query | 1,000,000 | the most that one query spent over the kit, the slices, the column and the 8:1 tree case was 4,419 (sg13g2_sdfbbp_1), so the limit leaves room for trees much wider than any slice |
-| static current of a degraded level (rule a) | 0.75 nA at the DC operating point | between the largest leakage floor of sg13g2_inv_1 (0.48 nA) and its smallest current behind an nMOS switch (1.17 nA), section Static-current threshold |
+| static current of a degraded level (rule a) | 0.67 nA per um of the receiver's pMOS width, at the DC operating point | between the largest leakage floor of sg13g2_inv_1 and zd_inv_2 (0.428 nA/um) and their smallest current behind an nMOS switch (1.05 nA/um), section Static-current threshold |
 | Elmore agreement tolerance (rule d) | 0.2, locked in `signoff/zd_chains.limits.toml` | waits for the chain bench (`plan:deck:limits`) |
 
 The resource figures come from the `most rlimit count of a query` field of the text report, in runs of `python -m zonedeck library --netlist build/deck/library/library_top_extracted.cir --engine z3` and `check --engine z3` on the slices (at most 1,407, zd_tgmux4_1), the column (897) and the case `zd_case_tree3_0` (1,350), with rule a, at commit c815d0d.
@@ -199,3 +235,9 @@ In the clean-clone CI run of commit db23b90, held to two cores, the library mode
 | `make switch-table` at three corners | 8 s | 3 minutes | `switch table` line, CI run of db23b90 |
 | `make static-current` at three conditions | 13.4 s | none of its own | `time taskset -c 0,1 make static-current` at c815d0d |
 | rule-a current runs in pytest | 30.6 s (`tests/test_rule_a.py`) and 16.0 s (`tests/test_static_current.py`) | 2 minutes | `time taskset -c 0,1 python -m pytest -q` on each file at c815d0d |
+
+Three-state functions are read with liberty-parser, the Liberty reader of LibreCell, which lclayout already needs and which `pyproject.toml` pins. It is slower than the tokenizer that the deck carried before it. Importing the reader and reading the kit's typical Liberty once takes 2.4 s in a fresh process with liberty-parser (working tree on top of commit 7ebd8fa) against 0.39 s with the former tokenizer at commit 7ebd8fa, each the median of five runs held to one core of
+
+    python -c "import sys, time; start = time.perf_counter(); from zonedeck.ports import read_liberty_three_state; read_liberty_three_state(sys.argv[1], 'sg13g2_ebufn_2'); print(time.perf_counter() - start)" $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+About 1 s of it is the import of sympy, which liberty-parser brings in, so the reader is imported only by a run that reads Liberty. A file is read once a process, so the library mode pays it once for all 80 cells.

@@ -35,6 +35,10 @@ Every cell was decided by enumeration, and `tests/test_deck.py` runs z3 over the
 
 Read plainly, the series form of rule c ("an nMOS and a pMOS in series with complementary gates") matches every clocked inverter. A probe of that plain form over the same extracted netlist, run once while the deck was written and not committed, matched these 17 cells: sg13g2_dfrbp_1, _2, sg13g2_dfrbpq_1, _2, sg13g2_dlhq_1, sg13g2_dlhr_1, sg13g2_dlhrq_1, sg13g2_dllr_1, sg13g2_dllrq_1, sg13g2_lgcp_1, sg13g2_mux4_1, sg13g2_sdfbbp_1, sg13g2_sdfrbp_1, _2, sg13g2_sdfrbpq_1, _2 and sg13g2_slgcp_1. Each such middle node carries four to six channels, and most of them drive a gate. The deck flags the series form only where the middle node carries exactly the two channels, drives no gate and is no port, and then none of the 17 is flagged. The fault `tg_series` shows that a transmission gate drawn in series is still caught.
 
+## The kit's schematic netlists
+
+`tests/test_user_netlists.py` also runs the library mode over the kit's CDL netlist (`cdl/sg13g2_stdcell.cdl`), once with the kit's LEF and once with `--no-lef`, so that every direction comes from the cell's `*.PININFO` line, and over the kit's xschem netlist (`spice/sg13g2_stdcell.spice`), whose devices are X cards. All three give no finding for the 80 cells with devices, and the test holds them to `tests/cases/kit_findings.expected` by rule, cell and net, since the schematic names its devices otherwise. Each cell also has the same free variables, number of cut nets and floating stack nets as in the extraction. Only the names of the cut nets differ, because the extraction has no names for internal nets (sg13g2_dlhq_1 is cut at QINT in the schematic and at $2 in the layout).
+
 ## Limits of this result
 
 - An inout pin is driven like an input, so a float on sg13g2_sighold's SH is not judged.
