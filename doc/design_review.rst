@@ -49,7 +49,7 @@ First review
      - One run_lvs.py per kit cell costs 84 start-ups, and without --run_dir two workers share one output file.
      - costly
      - One extraction of a generated top cell holding all kit cells, an own --run_dir per call, and a netlist of the wrong circuit refused.
-     - ``python -m zonedeck library`` places every sg13g2_stdcell cell apart in a generated top cell and extracts it in one run of run_lvs.py, each call with its own ``--run_dir`` and its exit status checked. ``make kit-deck`` is CI's step for it, and ``build/ci_times.txt`` gives its wall time (``kit deck``) and the analysis alone (``kit deck analysis``): 19 s and 2.2 s (rules a, b and c) in the clean-clone CI run of commit db23b90 on two cores. ``tests/test_deck.py`` refuses a netlist whose circuit is not the cell asked for (exit 2). ``make paths`` no longer calls run_drc.py or run_lvs.py: signoff judges lclayout's layouts.
+     - ``python -m zonedeck library`` places every sg13g2_stdcell cell apart in a generated top cell and extracts it in one run of run_lvs.py, each call with its own ``--run_dir`` and its exit status checked. ``make kit-deck`` is CI's step for it, and ``build/ci_times.txt`` gives its wall time (``kit deck``) and the analysis alone (``kit deck analysis``): 17 s and 3.5 s (rules a, b and c) in the clean-clone CI run of commit e0d19be on two cores. ``tests/test_deck.py`` refuses a netlist whose circuit is not the cell asked for (exit 2). ``make paths`` no longer calls run_drc.py or run_lvs.py: signoff judges lclayout's layouts.
    * - DR8
      - n_max = floor(2 m_opt) puts the dropped-buffer segment on the limit, so the chain fault escapes for about half of all m_opt.
      - wrong result

@@ -97,7 +97,7 @@ Rule d computes, for each chain and each corner, the chain's own Elmore delay t 
 
 Rule a is held against the static current of the inverter that reads the net. At a full high input that current is the leakage of the receiver's pMOS, and with the input passed by one nMOS switch it is the current of the same pMOS partly on, so the current is taken per um of the receiver's drawn pMOS width. A degraded level is one at which that current, at the DC operating point, is above 0.67 nA/um. This is the project's one threshold for it, and it must lie between the leakage floor and the degraded current of every receiver that the deck judges. Today these are sg13g2_inv_1 (one pMOS of 1.12 um) and zd_inv_2 (two of 1.12 um).
 
-The bench is `benches/passvoh.sp`, run for each receiver at three conditions by `make static-current` (`python -m char.static_current`), two ngspice processes at a time, each in its own folder under `build/char/static_current/`. The bench instantiates zd_inv_2 from `build/extracted/zd_inv_2.spice`. For sg13g2_inv_1 every zd_inv_2 instance is rewritten by port name in the port order of the kit's schematic netlist, which the deck then includes. Each operating point is taken with gmin 1e-12 S, stated in the deck, and the 10 ns value is read after the pass input's 50 % crossing. The leakage floor is the larger supply current of the two full input levels. The table is the output of `make static-current` on the working tree on top of commit 7ebd8fa.
+The bench is `benches/passvoh.sp`, run for each receiver at three conditions by `make static-current` (`python -m char.static_current`), two ngspice processes at a time, each in its own folder under `build/char/static_current/`. The bench instantiates zd_inv_2 from `build/extracted/zd_inv_2.spice`. For sg13g2_inv_1 every zd_inv_2 instance is rewritten by port name in the port order of the kit's schematic netlist, which the deck then includes. Each operating point is taken with gmin 1e-12 S, stated in the deck, and the 10 ns value is read after the pass input's 50 % crossing. The leakage floor is the larger supply current of the two full input levels. The table is the output of `make static-current` in the clean-clone CI run of commit e0d19be.
 
 | receiver | condition | floor, A = 1 (nA) | floor, A = 0 (nA) | floor (nA/um) | behind the switch, DC (nA) | behind the switch, DC (nA/um) | behind the switch, 10 ns (nA) | input, DC (mV) | input, 10 ns (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -118,7 +118,7 @@ The floors with the input at VSS are held within 15 % of Liberty's leakage for t
 
 `tests/test_rule_a.py` runs the deck and a case bench over the rule-a cases of `tests/cases/deck/rule_a.toml`, five drawn to be flagged and five drawn to be clean. The case bench (`char.static_current.case_currents`) writes the case's channels as sg13_lv devices, moves the pMOS of every inverter that reads an inner net onto its own supply, and hangs an sg13g2_inv_1 on every output port. It then takes every input vector at the DC operating point and, for the 10 ns value, steps every input from its complement at 1 ns. Each receiver current is divided by that receiver's pMOS width, which is the sum of the cell's own inner-inverter pMOS channels or the 1.12 um of an attached sg13g2_inv_1. A (case, condition) agrees when the largest DC current per um is above the threshold exactly where rule a flags the case. Vectors in which the deck leaves the receiver's input at Z, or at X behind a Z, are left out, because that current is rule b's float and not a degraded level.
 
-The test prints a line for each (case, condition). In `python -m pytest -q -s tests/test_rule_a.py` on the working tree on top of commit 7ebd8fa, 29 of the 30 (case, condition) pairs agree (97 %, against a target of 90 %). With the floating vectors counted, 26 agree. The one miss stays in the table as a listed row:
+The test prints a line for each (case, condition). In the clean-clone CI run of commit e0d19be, where `make check` runs `tests/test_rule_a.py` and prints its table, 29 of the 30 (case, condition) pairs agree (97 %, against a target of 90 %). With the floating vectors counted, 26 agree. The one miss stays in the table as a listed row:
 
 | case | condition | rule a | largest DC current | why |
 |---|---|---|---|---|
@@ -128,7 +128,7 @@ The flagged cases draw 0.929 nA/um (zd_case_a_ppass at tt, 1.04 nA on 1.12 um) t
 
 ## Pass level beside the calculator
 
-The passvoh bench of `signoff/zonedeck.toml` drives zd_inv_2 through one sg13_lv_nmos switch (W 0.74 um, L 0.13 um) whose gate and drain are at VDD. It reads the level at the inverter's input at the DC operating point and 10 ns after the drain steps from 0 to VDD in 50 ps. The same device with its gate tied to its drain gives the constant-current threshold (I_crit = 100 nA W/L, 569 nA) for VSB from 0 to 1.0 V in 0.1 V steps, together with its gate voltage at I_crit / 10. A second copy of the switch and zd_inv_2 holds the passed node at levels from 0.4 to 1.0 V in 50 mV steps, and the imaginary part of the node's admittance at 1 MHz gives its capacitance at each level. The post script `char/passvoh.py` fits VT0, gamma and 2PhiF to the eleven thresholds by least squares, evaluates `zonedeck.calc.pass_voh` at the corner's VDD, and prints the gap and its creep estimate at every signoff run. The figures are the post script's output in `signoff run signoff/zonedeck.toml --only spec` on the working tree on top of commit 7ebd8fa (`build/signoff/zonedeck/spec/passvoh/` of that run), on signoff's extraction of zd_inv_2.
+The passvoh bench of `signoff/zonedeck.toml` drives zd_inv_2 through one sg13_lv_nmos switch (W 0.74 um, L 0.13 um) whose gate and drain are at VDD. It reads the level at the inverter's input at the DC operating point and 10 ns after the drain steps from 0 to VDD in 50 ps. The same device with its gate tied to its drain gives the constant-current threshold (I_crit = 100 nA W/L, 569 nA) for VSB from 0 to 1.0 V in 0.1 V steps, together with its gate voltage at I_crit / 10. A second copy of the switch and zd_inv_2 holds the passed node at levels from 0.4 to 1.0 V in 50 mV steps, and the imaginary part of the node's admittance at 1 MHz gives its capacitance at each level. The post script `char/passvoh.py` fits VT0, gamma and 2PhiF to the eleven thresholds by least squares, evaluates `zonedeck.calc.pass_voh` at the corner's VDD, and prints the gap and its creep estimate at every signoff run. The figures are the post script's output in the `signoff run signoff/zonedeck.toml` of the clean-clone CI run of commit e0d19be (`build/signoff/zonedeck/spec/passvoh/` of that run), on signoff's extraction of zd_inv_2.
 
 | figure | post script name | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|
@@ -227,16 +227,16 @@ The resource figures come from the `most rlimit count of a query` field of the t
 
 ## Run time
 
-In the clean-clone CI run of commit db23b90, held to two cores, the library mode over sg13g2_stdcell took 19 s with its extraction (budget 3 minutes) and 2.2 s for the analysis of rules a, b and c alone (budget 10 s). `make decks`, which extracts and judges the six slices one after another and runs the template deck beside it, took 53 s. These are the `kit deck`, `kit deck analysis` and `decks` lines of `build/ci_times.txt`.
+In the clean-clone CI run of commit e0d19be, held to two cores, the library mode over sg13g2_stdcell took 17 s with its extraction (budget 3 minutes) and 3.5 s for the analysis of rules a, b and c alone (budget 10 s), up from 2.2 s at commit db23b90 because liberty-parser reads the kit's Liberty (see below). `make decks`, which extracts and judges the six slices one after another and runs the template deck beside it, took 45 s. These are the `kit deck`, `kit deck analysis` and `decks` lines of `build/ci_times.txt`.
 
 | step | time | budget | from |
 |---|---|---|---|
-| passvoh bench at both corners, inside `signoff run signoff/zonedeck.toml` | 46 s | 2 minutes | `passvoh bench` line of `build/ci_times.txt`, CI run of db23b90 |
-| `make switch-table` at three corners | 8 s | 3 minutes | `switch table` line, CI run of db23b90 |
-| `make static-current` at three conditions | 13.4 s | none of its own | `time taskset -c 0,1 make static-current` at c815d0d |
-| rule-a current runs in pytest | 30.6 s (`tests/test_rule_a.py`) and 16.0 s (`tests/test_static_current.py`) | 2 minutes | `time taskset -c 0,1 python -m pytest -q` on each file at c815d0d |
+| passvoh bench at both corners, inside `signoff run signoff/zonedeck.toml` | 76 s | 2 minutes | `passvoh bench` line of `build/ci_times.txt`, CI run of e0d19be |
+| `make switch-table` at three corners | 14 s | 3 minutes | `switch table` line, CI run of e0d19be |
+| `make static-current`, two receivers at three conditions | 16 s | none of its own | `static current` line, CI run of e0d19be |
+| rule-a current runs in pytest | 43.5 s (the agreement run of `tests/test_rule_a.py`) and 14.6 s (the threshold runs of `tests/test_static_current.py`) | 2 minutes | the set-up times of those tests in pytest's `--durations` list, CI run of e0d19be |
 
-Three-state functions are read with liberty-parser, the Liberty reader of LibreCell, which lclayout already needs and which `pyproject.toml` pins. It is slower than the tokenizer that the deck carried before it. Importing the reader and reading the kit's typical Liberty once takes 2.4 s in a fresh process with liberty-parser (working tree on top of commit 7ebd8fa) against 0.39 s with the former tokenizer at commit 7ebd8fa, each the median of five runs held to one core of
+Three-state functions are read with liberty-parser, the Liberty reader of LibreCell, which lclayout already needs and which `pyproject.toml` pins. It is slower than the tokenizer that the deck carried before it. Importing the reader and reading the kit's typical Liberty once takes 3.4 s in a fresh process with liberty-parser (commit e0d19be) against 0.58 s with the former tokenizer at commit 7ebd8fa, each the median of five runs held to one core, the two sets run one after the other, of
 
     python -c "import sys, time; start = time.perf_counter(); from zonedeck.ports import read_liberty_three_state; read_liberty_three_state(sys.argv[1], 'sg13g2_ebufn_2'); print(time.perf_counter() - start)" $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 

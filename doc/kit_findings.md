@@ -1,6 +1,6 @@
 # Kit findings
 
-The pass-network deck runs over sg13g2_stdcell in library mode on every CI run (`make kit-deck`). All 84 cells of the kit's GDS are placed apart in a generated top cell, and the kit's LVS deck extracts them in one run. Each cell is then judged inside its own circuit, with its ports, directions and three-state pins taken by net name from the kit's LEF and typical Liberty. The figures below come from the `kit deck` step of the clean-clone CI run of commit db23b90, held to two cores with `taskset -c 0,1` (report in `build/deck/library/report.txt` of that run). The step took 19 s with its extraction, against a budget of 3 minutes, and the analysis alone (rules a, b and c over 80 cells) took 2.2 s, against a budget of 10 s.
+The pass-network deck runs over sg13g2_stdcell in library mode on every CI run (`make kit-deck`). All 84 cells of the kit's GDS are placed apart in a generated top cell, and the kit's LVS deck extracts them in one run. Each cell is then judged inside its own circuit, with its ports, directions and three-state pins taken by net name from the kit's LEF and typical Liberty. The figures below come from the `kit deck` step of the clean-clone CI run of commit e0d19be, held to two cores with `taskset -c 0,1` (report in `build/deck/library/report.txt` of that run). The step took 17 s with its extraction, against a budget of 3 minutes, and the analysis alone (rules a, b and c over 80 cells) took 3.5 s, against a budget of 10 s.
 
 ## Findings by rule and cell
 
