@@ -55,16 +55,13 @@ class Levels:
     condition: str
     receiver: str
     pmos_um: float
+    floor_na: float  # the larger of the two below
     floor_high_na: float  # input at VDD
     floor_low_na: float  # input at VSS
     dc_na: float
     tran_na: float
     node_dc_mv: float
     node_10ns_mv: float
-
-    @property
-    def floor_na(self):
-        return max(self.floor_high_na, self.floor_low_na)
 
     @property
     def floor_na_um(self):
@@ -177,8 +174,8 @@ def simulate(deck, folder, ngspice):
 def measure_levels(condition, receiver, folder, ngspice="ngspice"):
     figures = passvoh.read_figures(simulate(passvoh_deck(condition, receiver), folder, ngspice))
     return Levels(condition.name, receiver.cell, pmos_width(netlist_of(receiver), receiver.cell),
-                  figures["idd_floor_high_na"], figures["idd_floor_low_na"], figures["idd_dc_na"],
-                  figures["idd_10ns_na"], figures["voh_dc_mv"], figures["voh_10ns_mv"])
+                  passvoh.floor_current(figures), figures["idd_floor_high_na"], figures["idd_floor_low_na"],
+                  figures["idd_dc_na"], figures["idd_10ns_na"], figures["voh_dc_mv"], figures["voh_10ns_mv"])
 
 
 def measure_all(runs, jobs=JOBS, ngspice="ngspice", receivers=RECEIVERS, conditions=CONDITIONS):

@@ -18,7 +18,7 @@ ZD_INV = bench.BENCH_RECEIVER
 
 
 def levels(receiver, pmos_um, floor_na, dc_na):
-    return bench.Levels("typ_1p20V_25C", receiver, pmos_um, floor_na, floor_na / 2, dc_na, 500.0, 1045.0, 838.0)
+    return bench.Levels("typ_1p20V_25C", receiver, pmos_um, floor_na, floor_na, floor_na / 2, dc_na, 500.0, 1045.0, 838.0)
 
 
 # THRESHOLD

@@ -113,61 +113,47 @@ def tail(output: str) -> str:
 def read_cell(path: Path, cell: str) -> CellNetlist:
     netlist = load(path)
     circuit = find_circuit(netlist, cell, path)
-    directions = pin_directions(circuit, pininfo_lines(path).get(circuit.name.lower(), []), path)
-    found = flatten(circuit, cell, device_positions(path).get(circuit.name.lower(), {}))
-    found.directions = directions
-    return found
+    places, pininfo = read_comments(path)
+    name = circuit.name.lower()
+    return flatten(circuit, cell, places.get(name, {}), pin_directions(circuit, pininfo.get(name, []), path))
 
 
 def read_library(path: Path) -> dict[str, CellNetlist]:
     netlist = load(path)
-    places = device_positions(path)
-    pininfo = pininfo_lines(path)
+    places, pininfo = read_comments(path)
     library = {}
     for circuit in list(netlist.each_circuit()):
         if not any(True for _ in circuit.each_device()):
             continue
         name = circuit.name.lower()
-        directions = pin_directions(circuit, pininfo.get(name, []), path)
-        library[name] = flatten(circuit, name, places.get(name, {}))
-        library[name].directions = directions
+        library[name] = flatten(circuit, name, places.get(name, {}),
+                                pin_directions(circuit, pininfo.get(name, []), path))
     return library
 
 
 DEVICE_COMMENT = re.compile(r"^\*\s*device instance (\S+) \S+ \S+ (-?[\d.]+),(-?[\d.]+) ")
-
-
-def device_positions(path: Path) -> dict[str, dict[str, tuple[float, float]]]:
-    """Device positions in um from the runner's --spice_comments lines, by circuit and device."""
-    places, current = {}, None
-    for line in Path(path).read_text(errors="replace").splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt" and len(words) > 1:
-            current = places.setdefault(words[1].lower(), {})
-        match = DEVICE_COMMENT.match(line)
-        if match and current is not None:
-            current[match.group(1)] = (float(match.group(2)), float(match.group(3)))
-    return places
-
-
 PININFO = re.compile(r"^\*\.PININFO\b(.*)$", re.IGNORECASE)
 
 
-def pininfo_lines(path: Path) -> dict[str, list[tuple[int, str]]]:
-    """The *.PININFO lines of a CDL netlist by circuit, each with its line number."""
-    found, current = {}, None
+def read_comments(path: Path):
+    """What the reader skips as comments, by circuit: device positions in um from the runner's
+    --spice_comments lines, and the *.PININFO lines of a CDL netlist with their line numbers."""
+    places, pininfo, current = {}, {}, None
     for number, line in enumerate(Path(path).read_text(errors="replace").splitlines(), start=1):
         words = line.split()
         if words and words[0].lower() == ".subckt" and len(words) > 1:
             current = words[1].lower()
         elif words and words[0].lower() == ".ends":
             current = None
+        match = DEVICE_COMMENT.match(line)
+        if match and current is not None:
+            places.setdefault(current, {})[match.group(1)] = (float(match.group(2)), float(match.group(3)))
         match = PININFO.match(line.strip())
         if match:
             if current is None:
                 raise BadInput(f"{path}, line {number}: *.PININFO outside any .SUBCKT")
-            found.setdefault(current, []).append((number, match.group(1)))
-    return found
+            pininfo.setdefault(current, []).append((number, match.group(1)))
+    return places, pininfo
 
 
 def pin_directions(circuit: db.Circuit, lines: list[tuple[int, str]], path: Path) -> dict[str, str] | None:
@@ -329,7 +315,8 @@ def find_circuit(netlist: db.Netlist, cell: str, path: Path) -> db.Circuit:
 
 # FLATTENING
 
-def flatten(circuit: db.Circuit, name: str, places: dict | None = None) -> CellNetlist:
+def flatten(circuit: db.Circuit, name: str, places: dict | None = None,
+            directions: dict[str, str] | None = None) -> CellNetlist:
     # Flatten the calls inside this circuit only: Netlist.flatten_circuit would
     # also inline the callee into every other cell of a library.
     while True:
@@ -356,7 +343,7 @@ def flatten(circuit: db.Circuit, name: str, places: dict | None = None) -> CellN
             raise BadInput(f"{name}: device {device_label(device)} is of unknown class {device_class.name}")
 
     return CellNetlist(name=name, pins=pins, nets=nets, channels=channels, passive=passive,
-                       capacitors=capacitors)
+                       capacitors=capacitors, directions=directions)
 
 
 def channel(device: db.Device, kind: str, place: tuple | None = None) -> Channel:
