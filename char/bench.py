@@ -19,6 +19,7 @@ class Trial:
     pin: str  # the switching input
     slew: float  # 20-80 % input transition (s)
     load: float  # output load (F)
+    step_limit: float = 0.0  # largest time step (s), where the run needs a finer one than its window's
 
     @property
     def ramp(self):
@@ -30,7 +31,8 @@ class Trial:
 
     @property
     def step(self):
-        return min(self.stop / STEPS_PER_WINDOW, max(self.ramp / STEPS_PER_RAMP, self.stop / FINEST_STEPS))
+        window = min(self.stop / STEPS_PER_WINDOW, max(self.ramp / STEPS_PER_RAMP, self.stop / FINEST_STEPS))
+        return min(window, self.step_limit) if self.step_limit else window
 
     def tran(self):
         return f"tran {self.step:.4g} {self.stop:.6g} 0 {self.step:.4g}"

@@ -10,6 +10,8 @@ from char.spice import CharError, read_echo, read_waves, run
 
 PICO = 1e12
 NANO = 1e9
+REFINEMENTS = 3  # runs at a finer step before an unresolved output edge fails
+EDGE_STEPS = 20  # a run again takes this many steps over the output transition just measured
 
 
 @dataclass
@@ -20,27 +22,46 @@ class Job:
     ngspice: str
 
 
-def trial(candidate, slew_ns, load_pf):
+def trial(candidate, slew_ns, load_pf, step_limit=0.0):
     levels = dict(candidate.state)
     levels[candidate.pin] = 0 if candidate.input_rise else 1
-    return bench.Trial(tuple(levels.items()), candidate.pin, slew_ns / NANO, load_pf / PICO)
+    return bench.Trial(tuple(levels.items()), candidate.pin, slew_ns / NANO, load_pf / PICO, step_limit)
 
 
-def measure_trials(job, candidates, points, stem):
+def measure_trials(job, candidates, points, stem, step_limits=None):
     """Run (candidate, slew, load) triples in one ngspice process and measure each."""
     spec, corner = job.spec, job.corner
     output = candidates[0].output
-    trials = [trial(candidate, slew, load) for candidate, (slew, load) in zip(candidates, points)]
+    step_limits = step_limits or [0.0] * len(candidates)
+    trials = [trial(candidate, slew, load, limit)
+              for candidate, (slew, load), limit in zip(candidates, points, step_limits)]
     run(bench.transient_deck(spec, corner, output, trials, stem), job.folder, job.ngspice)
-    edges = []
+    measured = []
     for k, (candidate, (slew, load)) in enumerate(zip(candidates, points)):
         waves = read_waves(job.folder / f"{stem}{k}.txt")
         try:
-            edges.append(measure.edge(waves, bench.node(candidate.pin), bench.node(output), corner.vdd,
-                                      candidate.input_rise, candidate.output_rise))
+            measured.append(measure.edge(waves, bench.node(candidate.pin), bench.node(output), corner.vdd,
+                                         candidate.input_rise, candidate.output_rise))
         except measure.MeasureError as error:
             raise CharError(f"{spec.name} at {corner.name}, {candidate.label} to {output}, "
                             f"slew {slew:g} ns, load {load:g} pF: {error}")
+    return measured
+
+
+def refine(edges, rerun, what="an arc"):
+    """Edges with too few time steps over their output transition, run again by `rerun` at a step limit
+    taken from the transition just measured, until every edge is resolved."""
+    edges = list(edges)
+    for _ in range(REFINEMENTS):
+        coarse = [k for k, edge in enumerate(edges) if not edge.resolved]
+        if not coarse:
+            return edges
+        for k, edge in zip(coarse, rerun(coarse, [edges[k].slew / EDGE_STEPS for k in coarse])):
+            edges[k] = edge
+    coarse = [k for k, edge in enumerate(edges) if not edge.resolved]
+    if coarse:
+        raise CharError(f"{what}: {len(coarse)} output edges still have fewer than {measure.LEAST_EDGE_STEPS} time "
+                        f"steps after {REFINEMENTS} finer runs")
     return edges
 
 
@@ -48,31 +69,52 @@ def middle(spec):
     return spec.index_1[len(spec.index_1) // 2], spec.index_2[len(spec.index_2) // 2]
 
 
-def compare_sides(job, candidates):
-    """The slowest candidate, from all of them run at the middle grid point."""
-    point = middle(job.spec)
-    edges = measure_trials(job, candidates, [point] * len(candidates), "side")
-    chosen = arcplan.slowest(candidates, [edge.delay for edge in edges])
-    return chosen, {candidate.label: edge.delay * NANO for candidate, edge in zip(candidates, edges)}
+def slowest_at_each_point(candidates, edges, points):
+    """For every grid point, the index of the slowest candidate's edge; `edges` runs candidate by candidate."""
+    count = len(points)
+    if len(edges) != count * len(candidates):
+        raise ValueError("one edge is needed for every candidate at every point")
+    chosen = []
+    for position in range(count):
+        delays = [edges[k * count + position].delay for k in range(len(candidates))]
+        chosen.append(candidates.index(arcplan.slowest(candidates, delays)) * count + position)
+    return chosen
 
 
-def sweep(job, candidate):
-    """Delay, slew and internal energy tables of one arc edge, and the input charge at the middle point."""
+def sweep(job, candidates):
+    """Delay, slew and internal energy tables of one arc edge, and the input charge at the middle point.
+
+    Every side state runs at every grid point, and each entry is taken from the slowest state there."""
     spec, corner = job.spec, job.corner
     points = list(itertools.product(spec.index_1, spec.index_2))
-    edges = measure_trials(job, [candidate] * len(points), points, "point")
+    runs = [candidate for candidate in candidates for _ in points]
+    edges = measure_trials(job, runs, points * len(candidates), "point")
+    chosen = slowest_at_each_point(candidates, edges, points)
+    rounds = itertools.count()
+
+    def rerun(positions, limits):
+        return measure_trials(job, [runs[chosen[position]] for position in positions],
+                              [points[position] for position in positions], f"fine{next(rounds)}_", limits)
+
+    final = refine([edges[k] for k in chosen], rerun,
+                   f"{spec.name} at {corner.name}, {candidates[0].pin} to {candidates[0].output}")
     columns = len(spec.index_2)
-    delay, slew, energy = [], [], []
-    for k, ((_, load), edge) in enumerate(zip(points, edges)):
-        if k % columns == 0:
-            delay.append([]), slew.append([]), energy.append([])
+    delay, slew, energy, side = [], [], [], []
+    for position, ((_, load), edge) in enumerate(zip(points, final)):
+        if position % columns == 0:
+            delay.append([]), slew.append([]), energy.append([]), side.append([])
+        candidate = runs[chosen[position]]
         charged = load / PICO * corner.vdd ** 2 if candidate.output_rise else 0.0
         delay[-1].append(edge.delay * NANO)
         slew[-1].append(edge.slew * NANO)
         energy[-1].append((edge.supply_energy - charged) * PICO)
-    centre = edges[points.index(middle(spec))]
-    return {"side": candidate.label, "input": "rise" if candidate.input_rise else "fall",
-            "delay": delay, "slew": slew, "energy": energy, "charge_pc": abs(centre.input_charge) * PICO}
+        side[-1].append(candidate.label)
+    centre = points.index(middle(spec))
+    at_middle = {candidate.label: edges[k * len(points) + centre].delay * NANO
+                 for k, candidate in enumerate(candidates)}
+    return {"side": side, "sides_at_middle": at_middle,
+            "input": "rise" if runs[chosen[centre]].input_rise else "fall",
+            "delay": delay, "slew": slew, "energy": energy, "charge_pc": abs(final[centre].input_charge) * PICO}
 
 
 def leakage(job):
@@ -116,33 +158,21 @@ def characterise(specs_corners, runs, jobs, ngspice="ngspice"):
 
 
 def collect(specs_corners, runs, ngspice, pool, results):
-    """Submit every run: leakage and single-state sweeps at once, compared sweeps when their comparison is in."""
-    first, compared = [], []
+    """Submit the leakage run and every arc edge's sweep of each (spec, corner) at once."""
+    futures = []
     for spec, corner in specs_corners:
         base = Path(runs) / corner.name / spec.name
         key = (spec.name, corner.name)
         results[key] = {"cell": spec.name, "corner": corner.name, "vdd": corner.vdd,
                         "area": spec.area, "inputs": spec.inputs, "functions": spec.texts,
-                        "index_1": spec.index_1, "index_2": spec.index_2, "arcs": {}, "sides": {}}
-        first.append((key, "leakage", pool.submit(leakage, Job(spec, corner, base / "leakage", ngspice))))
+                        "index_1": spec.index_1, "index_2": spec.index_2, "arcs": {}}
+        futures.append((key, "leakage", pool.submit(leakage, Job(spec, corner, base / "leakage", ngspice))))
         for arc, edge, candidates in edges_of(spec):
             name = f"{arc.pin}-{arc.output}-{edge}"
             results[key]["arcs"].setdefault(f"{arc.pin}-{arc.output}", {"sense": arc.sense})
-            if len(candidates) == 1:
-                job = Job(spec, corner, base / name, ngspice)
-                first.append((key, name, pool.submit(sweep, job, candidates[0])))
-            else:
-                job = Job(spec, corner, base / f"{name}-sides", ngspice)
-                compared.append((key, name, spec, corner, pool.submit(compare_sides, job, candidates)))
+            futures.append((key, name, pool.submit(sweep, Job(spec, corner, base / name, ngspice), candidates)))
 
-    second = []
-    for key, name, spec, corner, future in compared:
-        chosen, delays = future.result()
-        results[key]["sides"][name] = delays
-        job = Job(spec, corner, Path(runs) / corner.name / spec.name / name, ngspice)
-        second.append((key, name, pool.submit(sweep, job, chosen)))
-
-    for key, name, future in first + second:
+    for key, name, future in futures:
         value = future.result()
         if name == "leakage":
             results[key]["leakage"] = value

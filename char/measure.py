@@ -4,6 +4,7 @@ import numpy as np
 
 LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8  # slew 20-80 %, delay at 50 %
 SETTLED = 0.02  # share of VDD from the final rail at the window's end
+LEAST_EDGE_STEPS = 10  # least number of time steps over the output's 20-80 %
 FEMTO = 1e-15
 
 
@@ -17,6 +18,12 @@ class Edge:
     slew: float
     input_charge: float  # drawn from the input source over the window
     supply_energy: float  # from VDD, leakage taken out
+    step: float  # largest time step over the output's 20-80 %
+
+    @property
+    def resolved(self):
+        """Whether the output edge holds enough time steps for its crossings to be interpolated."""
+        return bool(self.step <= self.slew / LEAST_EDGE_STEPS)
 
 
 def crossing(time, values, level, rising, name="signal"):
@@ -44,8 +51,10 @@ def edge(waves, input_node, output_node, vdd, input_rise, output_rise):
     input_mid = crossing(time, vin, MIDDLE * vdd, input_rise, f"input {input_node}")
     output_mid = crossing(time, vout, MIDDLE * vdd, output_rise, f"output {output_node}")
     first, second = (LOWER, UPPER) if output_rise else (UPPER, LOWER)
-    slew = (crossing(time, vout, second * vdd, output_rise, f"output {output_node}")
-            - crossing(time, vout, first * vdd, output_rise, f"output {output_node}"))
+    start = crossing(time, vout, first * vdd, output_rise, f"output {output_node}")
+    end = crossing(time, vout, second * vdd, output_rise, f"output {output_node}")
+    slew = end - start
+    around = time[max(np.searchsorted(time, start, "right") - 1, 0):np.searchsorted(time, end, "left") + 1]
 
     target = vdd if output_rise else 0.0
     if abs(vout[-1] - target) > SETTLED * vdd:
@@ -58,4 +67,5 @@ def edge(waves, input_node, output_node, vdd, input_rise, output_rise):
     leakage = supply_current[0] * (input_mid - time[0]) + supply_current[-1] * (time[-1] - input_mid)
     supply_charge = (waves["v(q_vdd)"][-1] - waves["v(q_vdd)"][0]) * FEMTO
     input_charge = (waves[f"v(q_{input_node})"][-1] - waves[f"v(q_{input_node})"][0]) * FEMTO
-    return Edge(output_mid - input_mid, slew, input_charge, vdd * (supply_charge - leakage))
+    return Edge(output_mid - input_mid, slew, input_charge, vdd * (supply_charge - leakage),
+                float(np.max(np.diff(around))))

@@ -101,6 +101,26 @@ def test_energy_and_charge_match_the_hand_calculation():
     assert result.input_charge == pytest.approx(5e-15, rel=1e-6)
 
 
+@pytest.mark.parametrize("share, resolved", [(1.01, False), (0.99, True)])
+def test_output_edge_needs_ten_steps_over_its_transition(share, resolved):
+    tau = 100e-12
+    spacing = share * tau * math.log(4) / measure.LEAST_EDGE_STEPS
+    waves = exponential_edge(tau, 2e-9)
+    time = np.arange(0, 2e-9, spacing)
+    sampled = {name: np.interp(time, waves["time"], values) for name, values in waves.items()}
+    result = edge(sampled)
+    assert result.step == pytest.approx(spacing, rel=1e-9)
+    assert result.resolved is resolved
+
+
+def test_step_is_the_largest_over_the_output_transition_only():
+    waves = exponential_edge(100e-12, 2e-9)
+    late = waves["time"] > 1.5e-9
+    time = np.concatenate([waves["time"][~late], np.linspace(1.6e-9, 2e-9, 5)])
+    sampled = {name: np.interp(time, waves["time"], values) for name, values in waves.items()}
+    assert edge(sampled).step == pytest.approx(1e-14, rel=1e-6)
+
+
 def test_output_that_never_crosses_half_fails():
     waves = exponential_edge(100e-12, 2e-9)
     waves["v(y)"] = np.full_like(waves["time"], 1.2)
@@ -200,6 +220,64 @@ def test_trial_window_grows_with_load():
     heavy = bench.Trial((("A", 0),), "A", 0.0966e-9, 0.3e-12)
     assert heavy.stop > light.stop + 15e-9
     assert light.ramp == pytest.approx(0.0966e-9 / 0.6)
+
+
+@pytest.mark.parametrize("limit, expected", [(0.0, 0.7242e-12), (0.5e-12, 0.5e-12), (2e-12, 0.7242e-12)])
+def test_step_limit_bounds_the_window_step(limit, expected):
+    light = bench.Trial((("A", 0),), "A", 0.0186e-9, 0.001e-12, limit)
+    assert light.step == pytest.approx(expected, rel=1e-3)
+
+
+# FINER RUNS AND SIDE STATES AT EACH POINT
+
+def made_edge(delay_ps, slew_ps, step_ps):
+    return measure.Edge(delay_ps * 1e-12, slew_ps * 1e-12, 0.0, 0.0, step_ps * 1e-12)
+
+
+def test_refine_runs_again_only_the_unresolved_edges():
+    calls = []
+
+    def rerun(positions, limits):
+        calls.append((positions, limits))
+        return [made_edge(100, 18, 0.9) for _ in positions]
+
+    edges = [made_edge(100, 24, 13.4), made_edge(90, 200, 13.4), made_edge(80, 20, 2.1)]
+    result = characterise.refine(edges, rerun)
+    assert [call[0] for call in calls] == [[0, 2]]
+    assert calls[0][1] == pytest.approx([1.2e-12, 1e-12])
+    assert [edge.slew for edge in result] == pytest.approx([18e-12, 200e-12, 18e-12])
+
+
+def test_refine_fails_when_the_edge_stays_coarse():
+    with pytest.raises(CharError, match="fewer than 10 time steps after 3 finer runs"):
+        characterise.refine([made_edge(100, 20, 3)], lambda positions, limits: [made_edge(100, 20, 3)])
+
+
+def test_refine_of_resolved_edges_runs_nothing():
+    def rerun(positions, limits):
+        raise AssertionError("nothing should run again")
+    edges = [made_edge(100, 20, 2)]
+    assert characterise.refine(edges, rerun) == edges
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_point_takes_its_own_slowest_state_in_either_order(order):
+    candidates = next(arc for arc in mux_arcs() if arc.pin == "S").fall[::order]
+    points = [(0.3294, 0.0648), (2.5074, 0.0648)]
+    # the first state is slower at the first point, the second at the second
+    delays = {candidates[0]: (210, 300), candidates[1]: (200, 460)} if order == 1 else \
+        {candidates[1]: (210, 300), candidates[0]: (200, 460)}
+    edges = [made_edge(delays[candidate][k], 20, 1) for candidate in candidates for k in range(2)]
+    chosen = characterise.slowest_at_each_point(candidates, edges, points)
+    slow_first = candidates[0] if order == 1 else candidates[1]
+    slow_second = candidates[1] if order == 1 else candidates[0]
+    assert chosen == [candidates.index(slow_first) * 2, candidates.index(slow_second) * 2 + 1]
+
+
+def test_each_point_needs_every_state():
+    candidates = next(arc for arc in mux_arcs() if arc.pin == "S").fall
+    with pytest.raises(ValueError, match="every candidate at every point"):
+        characterise.slowest_at_each_point(candidates, [made_edge(1, 20, 1)] * 3, [(0.1, 0.01), (0.2, 0.01)])
 
 
 # PIN CAPACITANCE

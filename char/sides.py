@@ -1,0 +1,176 @@
+import argparse
+import math
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from char import arcs, cells, characterise, liberty
+from char.spice import CharError
+
+PROGRAM = "char.sides"
+PICO = 1e12
+NANO = 1e9
+RELATIVE, ABSOLUTE = 0.05, 2e-12  # the arcs tolerance: 5 % or 2 ps, whichever is larger
+STEP_BASE = 1e-12  # time step of every run: 1 ps plus 60 ps per pF of load
+STEP_PER_FARAD = 60e-12 / 1e-12
+SLEWS = (-2, -1)  # positions in the slew index: the two slowest
+LOADS = (0, -1)  # positions in the load index: the lightest and the heaviest
+
+
+@dataclass
+class Row:
+    """One arc edge at one grid point: every side state against the Liberty entry."""
+    corner: str
+    pin: str
+    output: str
+    edge: str  # output edge
+    slew: float  # ns
+    load: float  # pF
+    states: list  # (label, delay s, slew s) of every side state
+    table_delay: float  # s
+    table_slew: float  # s
+
+    @property
+    def slowest(self):
+        return max(self.states, key=lambda state: state[1])
+
+    @property
+    def delay_error(self):
+        return self.table_delay - self.slowest[1]
+
+    @property
+    def slew_error(self):
+        return self.table_slew - self.slowest[2]
+
+    @property
+    def passed(self):
+        return within(self.table_delay, self.slowest[1]) and within(self.table_slew, self.slowest[2])
+
+
+def within(table, simulated):
+    return abs(table - simulated) <= max(RELATIVE * abs(simulated), ABSOLUTE)
+
+
+def step_limit(load_pf):
+    return STEP_BASE + STEP_PER_FARAD * load_pf / PICO
+
+
+def table_entry(cell, pin, output, kind, slew, load):
+    """A Liberty entry in seconds, from the arc of `pin` to `output`."""
+    target = next((item for item in cell.pins if item.name == output and item.direction == "output"), None)
+    arc = next((item for item in target.arcs if item.related_pin == pin), None) if target else None
+    if arc is None:
+        raise CharError(f"{cell.name} has no arc from {pin} to {output}")
+    table = getattr(arc, kind)
+    row = next((k for k, value in enumerate(table.index_1) if math.isclose(value, slew, rel_tol=1e-6)), None)
+    column = next((k for k, value in enumerate(table.index_2) if math.isclose(value, load, rel_tol=1e-6)), None)
+    if row is None or column is None:
+        raise CharError(f"{cell.name}, {pin} to {output} {kind}: no entry at slew {slew:g} ns, load {load:g} pF")
+    return table.values[row][column] / NANO
+
+
+def check_edge(job, cell, plan, edge):
+    """Rows of one arc edge at every checked grid point, from one ngspice process."""
+    spec = job.spec
+    candidates = plan.rise if edge == "rise" else plan.fall
+    points = [(spec.index_1[i], spec.index_2[j]) for i in SLEWS for j in LOADS]
+    runs = [candidate for _ in points for candidate in candidates]
+    at = [point for point in points for _ in candidates]
+    edges = characterise.measure_trials(job, runs, at, "state", [step_limit(load) for _, load in at])
+    rows = []
+    for position, (slew, load) in enumerate(points):
+        states = []
+        for k, candidate in enumerate(candidates):
+            measured = edges[position * len(candidates) + k]
+            if not measured.resolved:
+                raise CharError(f"{spec.name} at {job.corner.name}, {candidate.label}, slew {slew:g} ns, "
+                                f"load {load:g} pF: {measured.step * PICO:.3g} ps steps over a "
+                                f"{measured.slew * PICO:.3g} ps output transition")
+            states.append((candidate.label, measured.delay, measured.slew))
+        rows.append(Row(job.corner.name, plan.pin, plan.output, edge, slew, load, states,
+                        table_entry(cell, plan.pin, plan.output, f"cell_{edge}", slew, load),
+                        table_entry(cell, plan.pin, plan.output, f"{edge}_transition", slew, load)))
+    return rows
+
+
+def check_cell(name, pins, lib_dir, netlists, runs, jobs, ngspice="ngspice"):
+    """Rows of every side state of the given pins' arcs, at every corner of the locked limits."""
+    tasks = []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for corner in cells.corners():
+            path = Path(lib_dir) / f"zonedeck_{corner.name}.lib"
+            try:
+                library = liberty.read_library(path)
+            except (OSError, liberty.LibertyError) as error:
+                raise CharError(f"cannot read {path}: {error}")
+            cell = next((item for item in library.cells if item.name == name), None)
+            if cell is None:
+                raise CharError(f"{path} has no cell {name}")
+            spec = cells.load(name, corner, netlists)
+            for output, function in spec.functions.items():
+                for plan in arcs.plan(spec.inputs, output, function):
+                    if plan.pin not in pins:
+                        continue
+                    for edge in ("rise", "fall"):
+                        folder = Path(runs) / corner.name / name / f"{plan.pin}-{output}-{edge}"
+                        job = characterise.Job(spec, corner, folder, ngspice)
+                        tasks.append(pool.submit(check_edge, job, cell, plan, edge))
+        return [row for task in tasks for row in task.result()]
+
+
+def report(rows):
+    lines = ["corner           arc        edge  slew (ns)  load (pF)  states  slowest state"
+             "                           delay (ps) table   error   slew (ps) table   error   "
+             "largest slew  verdict"]
+    for row in rows:
+        label, delay, slew = row.slowest
+        largest = max(state[2] for state in row.states)
+        lines.append(f"{row.corner:<16} {row.pin}->{row.output:<6} {row.edge:<5} {row.slew:<10g} {row.load:<10g} "
+                     f"{len(row.states):<7} {label:<39} {delay * PICO:7.1f} {row.table_delay * PICO:7.1f} "
+                     f"{row.delay_error * PICO:+6.1f}   {slew * PICO:7.2f} {row.table_slew * PICO:7.2f} "
+                     f"{row.slew_error * PICO:+6.2f}   {largest * PICO:7.2f}       "
+                     f"{'pass' if row.passed else 'MISS'}")
+    missed = sum(not row.passed for row in rows)
+    lines.append(f"{PROGRAM}: {len(rows) - missed} of {len(rows)} rows within 5 % or 2 ps")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog=f"python -m {PROGRAM}",
+        description="Every side state of the select arcs at the slowest slews and both load ends, "
+                    "against the Liberty entry.")
+    parser.add_argument("cells", nargs="*", help="default: every slice of char/cells.toml with selects")
+    parser.add_argument("--lib", type=Path, default=cells.ROOT / "lib", help="folder of the Liberty files")
+    parser.add_argument("--netlists", type=Path, default=cells.ROOT / "build" / "extracted")
+    parser.add_argument("--runs", type=Path, default=cells.ROOT / "build" / "char" / "sides")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
+    parser.add_argument("--ngspice", default="ngspice")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    try:
+        if args.jobs < 1:
+            raise CharError("the worker count must be at least 1")
+        slices = tomllib.loads(cells.SLICES.read_text())
+        names = args.cells or [name for name, entry in slices.items() if "selects" in entry]
+        rows = []
+        for name in names:
+            if "selects" not in slices.get(name, {}):
+                raise CharError(f"{name} has no selects in {cells.SLICES}")
+            rows += check_cell(name, slices[name]["selects"], args.lib, args.netlists, args.runs, args.jobs,
+                               args.ngspice)
+        if not rows:
+            raise CharError("no arc was checked")
+    except (CharError, ValueError, OSError) as error:
+        print(f"{PROGRAM}: {error}", file=sys.stderr)
+        return 2
+    text = report(rows)
+    Path(args.runs).mkdir(parents=True, exist_ok=True)
+    (Path(args.runs) / "report.txt").write_text(text)
+    print(text, end="")
+    return 0 if all(row.passed for row in rows) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
