@@ -69,51 +69,62 @@ def middle(spec):
     return spec.index_1[len(spec.index_1) // 2], spec.index_2[len(spec.index_2) // 2]
 
 
-def slowest_at_each_point(candidates, edges, points):
-    """For every grid point, the index of the slowest candidate's edge; `edges` runs candidate by candidate."""
-    count = len(points)
-    if len(edges) != count * len(candidates):
-        raise ValueError("one edge is needed for every candidate at every point")
-    chosen = []
-    for position in range(count):
-        delays = [edges[k * count + position].delay for k in range(len(candidates))]
-        chosen.append(candidates.index(arcplan.slowest(candidates, delays)) * count + position)
-    return chosen
+def slowest_in_each_row(candidates, delays, rows):
+    """The slowest candidate of every slew row; `delays` runs candidate by candidate, a row at a time."""
+    if len(delays) != rows * len(candidates):
+        raise ValueError("one delay is needed for every candidate in every row")
+    return [arcplan.slowest(candidates, [delays[k * rows + row] for k in range(len(candidates))])
+            for row in range(rows)]
 
 
 def sweep(job, candidates):
     """Delay, slew and internal energy tables of one arc edge, and the input charge at the middle point.
 
-    Every side state runs at every grid point, and each entry is taken from the slowest state there."""
+    Where the edge has several side states, every state runs at every slew at the middle load, and
+    each slew row is swept with the slowest state of that row."""
     spec, corner = job.spec, job.corner
-    points = list(itertools.product(spec.index_1, spec.index_2))
-    runs = [candidate for candidate in candidates for _ in points]
-    edges = measure_trials(job, runs, points * len(candidates), "point")
-    chosen = slowest_at_each_point(candidates, edges, points)
+    slews, loads = spec.index_1, spec.index_2
+    _, middle_load = middle(spec)
+    points = list(itertools.product(slews, loads))
+    measured, at_middle = {}, {}
+    if len(candidates) == 1:
+        winners = candidates * len(slews)
+    else:
+        runs = [candidate for candidate in candidates for _ in slews]
+        compared = measure_trials(job, runs, [(slew, middle_load) for _ in candidates for slew in slews], "side")
+        winners = slowest_in_each_row(candidates, [edge.delay for edge in compared], len(slews))
+        for k, edge in enumerate(compared):
+            candidate, row = runs[k], k % len(slews)
+            if candidate == winners[row]:
+                measured[(slews[row], middle_load)] = edge
+            if slews[row] == middle(spec)[0]:
+                at_middle[candidate.label] = edge.delay * NANO
+
+    chosen = [winners[slews.index(slew)] for slew, _ in points]
+    wanted = [position for position, point in enumerate(points) if point not in measured]
+    edges = measure_trials(job, [chosen[position] for position in wanted],
+                           [points[position] for position in wanted], "point")
+    measured.update({points[position]: edge for position, edge in zip(wanted, edges)})
     rounds = itertools.count()
 
     def rerun(positions, limits):
-        return measure_trials(job, [runs[chosen[position]] for position in positions],
+        return measure_trials(job, [chosen[position] for position in positions],
                               [points[position] for position in positions], f"fine{next(rounds)}_", limits)
 
-    final = refine([edges[k] for k in chosen], rerun,
+    final = refine([measured[point] for point in points], rerun,
                    f"{spec.name} at {corner.name}, {candidates[0].pin} to {candidates[0].output}")
-    columns = len(spec.index_2)
+    columns = len(loads)
     delay, slew, energy, side = [], [], [], []
     for position, ((_, load), edge) in enumerate(zip(points, final)):
         if position % columns == 0:
-            delay.append([]), slew.append([]), energy.append([]), side.append([])
-        candidate = runs[chosen[position]]
-        charged = load / PICO * corner.vdd ** 2 if candidate.output_rise else 0.0
+            delay.append([]), slew.append([]), energy.append([]), side.append(chosen[position].label)
+        charged = load / PICO * corner.vdd ** 2 if chosen[position].output_rise else 0.0
         delay[-1].append(edge.delay * NANO)
         slew[-1].append(edge.slew * NANO)
         energy[-1].append((edge.supply_energy - charged) * PICO)
-        side[-1].append(candidate.label)
     centre = points.index(middle(spec))
-    at_middle = {candidate.label: edges[k * len(points) + centre].delay * NANO
-                 for k, candidate in enumerate(candidates)}
     return {"side": side, "sides_at_middle": at_middle,
-            "input": "rise" if runs[chosen[centre]].input_rise else "fall",
+            "input": "rise" if chosen[centre].input_rise else "fall",
             "delay": delay, "slew": slew, "energy": energy, "charge_pc": abs(final[centre].input_charge) * PICO}
 
 

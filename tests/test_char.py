@@ -228,7 +228,7 @@ def test_step_limit_bounds_the_window_step(limit, expected):
     assert light.step == pytest.approx(expected, rel=1e-3)
 
 
-# FINER RUNS AND SIDE STATES AT EACH POINT
+# FINER RUNS AND SIDE STATES IN EACH ROW
 
 def made_edge(delay_ps, slew_ps, step_ps):
     return measure.Edge(delay_ps * 1e-12, slew_ps * 1e-12, 0.0, 0.0, step_ps * 1e-12)
@@ -261,23 +261,20 @@ def test_refine_of_resolved_edges_runs_nothing():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_each_point_takes_its_own_slowest_state_in_either_order(order):
-    candidates = next(arc for arc in mux_arcs() if arc.pin == "S").fall[::order]
-    points = [(0.3294, 0.0648), (2.5074, 0.0648)]
-    # the first state is slower at the first point, the second at the second
-    delays = {candidates[0]: (210, 300), candidates[1]: (200, 460)} if order == 1 else \
-        {candidates[1]: (210, 300), candidates[0]: (200, 460)}
-    edges = [made_edge(delays[candidate][k], 20, 1) for candidate in candidates for k in range(2)]
-    chosen = characterise.slowest_at_each_point(candidates, edges, points)
-    slow_first = candidates[0] if order == 1 else candidates[1]
-    slow_second = candidates[1] if order == 1 else candidates[0]
-    assert chosen == [candidates.index(slow_first) * 2, candidates.index(slow_second) * 2 + 1]
+def test_each_slew_row_takes_its_own_slowest_state_in_either_order(order):
+    falling, rising = next(arc for arc in mux_arcs() if arc.pin == "S").fall
+    # the falling select is slower at the middle slew, the rising one at the slowest
+    delays = {falling: (0.208, 0.372), rising: (0.190, 0.461)}
+    candidates = [falling, rising][::order]
+    winners = characterise.slowest_in_each_row(candidates, [value for candidate in candidates
+                                                            for value in delays[candidate]], 2)
+    assert winners == [falling, rising]
 
 
-def test_each_point_needs_every_state():
+def test_each_slew_row_needs_every_state():
     candidates = next(arc for arc in mux_arcs() if arc.pin == "S").fall
-    with pytest.raises(ValueError, match="every candidate at every point"):
-        characterise.slowest_at_each_point(candidates, [made_edge(1, 20, 1)] * 3, [(0.1, 0.01), (0.2, 0.01)])
+    with pytest.raises(ValueError, match="every candidate in every row"):
+        characterise.slowest_in_each_row(candidates, [0.1, 0.2, 0.3], 2)
 
 
 # PIN CAPACITANCE
