@@ -128,11 +128,12 @@ verilog-check: $(VENV)/installed
 	@for slice in $(SLICES); do cmp cells/$$slice.v $(BUILD)/verilog/$$slice.v || exit 1; done
 
 # One run characterises the slices and their kit cells, and the committed Liberty, Verilog and
-# datasheet tables are all taken from it.
+# datasheet tables are all taken from it. The select-driver bench runs before the copy into lib/,
+# so that both runs are named by a clean commit.
 views: extract
 	$(PYTHON) -m char $(SLICES) $(KIT_CELLS) --jobs $(JOBS)
-	cp $(CORNERS:%=$(BUILD)/lib/zonedeck_%.lib) lib/
 	$(PYTHON) -m char.select_driver
+	cp $(CORNERS:%=$(BUILD)/lib/zonedeck_%.lib) lib/
 	$(PYTHON) -m char.verilog $(TYPICAL) --out cells
 	$(PYTHON) -m char.datasheet
 

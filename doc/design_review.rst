@@ -43,7 +43,7 @@ First review
    * - DR6
      - 7 x 7 tables at two corners with one ngspice process a point do not fit the budget.
      - blocks
-     - 5 x 5 tables on a subset of the kit's index values, one ngspice process a (arc, edge), side states compared at one point.
+     - 5 x 5 tables on a subset of the kit's index values, one ngspice process a (arc, edge), side states compared at one load in each slew row.
      - ``char/``: tables on positions 1, 2, 4, 6 and 7 of the kit's seven index values, one ngspice process per (arc, edge) stepping all 25 points, side states compared at the middle point (``tests/test_char.py`` picks the slowest state in either order). The ``characterise`` line of ``build/ci_times.txt`` gives the wall time of the slices at both corners. For the six central slices it was 329 s with two workers in the clean-clone CI run of commit 274d3bb, for 80 sweeps, 40 side-state comparisons and 2,304 transients, inside the 8-minute budget of the central set. zd_tgmux4_1 alone brings 16 sweeps and up to 16 side states an edge. In the clean-clone CI run of commit 340c91c, held to two cores, the six slices took 327 s, and zd_tgmux4_1 alone, redrawn at 18 sites, took 176 s at both corners with two workers (``python -m char zd_tgmux4_1 --jobs 2`` in the same clone, after the run). The four slices still to come (zd_oai22_1, zd_nand3_1, zd_npmux4_1, zd_predec8_1) are, by their inputs and devices, about one more mux and two more four-input gates, so all ten slices are estimated at about 10 min on 2 cores, inside the 12-minute budget but not by much; the figure is measured again when they land.
    * - DR7
      - One run_lvs.py per kit cell costs 84 start-ups, and without --run_dir two workers share one output file.
@@ -232,3 +232,21 @@ Review of the changes for the deck repairs and the rest of the set
      - blocks
      - The generator keeps every net at 8 loads or fewer in both builds, and our Liberty states the kit's library defaults.
      - Not built yet: ``plan:block:generated``, ``plan:block:kit_twin``.
+
+Faults found after landing
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - zd_tgmux4_1's select tables took the middle point's side state, so S1 to X fall was 24 % optimistic at slow edges.
+     - wrong result
+     - Each slew row's slowest state, and a step bounded by the output edge.
+     - ``make side-states``

@@ -114,13 +114,13 @@ The Liberty files `lib/zonedeck_typ_1p20V_25C.lib` and `lib/zonedeck_slow_1p08V_
 | thresholds | delay at 50 %, slew from 20 % to 80 %, slew_derate_from_library 1 |
 | input slew index | 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns, five of the kit's seven values |
 | load index | five of the seven loads of the kit cell of the same drive, both ends kept: 0.001 to 0.3 pF for drive 1 and 0.001 to 0.6 pF for drive 2 |
-| side states | every side state that lets the input switch the output is run at the middle grid point, and the slowest is swept |
+| side states | every side state that lets the input switch the output runs at every input slew at the middle load, and each slew row of the delay, transition and energy tables is taken from the slowest state of that row |
 | pin capacitance | charge drawn from the input source over the whole edge at the middle grid point, over VDD, for each input edge; `capacitance` is the mean of the two |
 | leakage | power delivered by every source at the DC operating point, for every input state; `cell_leakage_power` is the mean |
 | internal energy | energy from VDD over the edge less leakage, and less the load's C VDD^2 on an output rise |
 | Verilog delays | `cell_rise` and `cell_fall` at the middle grid point of the typical Liberty |
 
-The windows end 1 ns plus 60 ns per pF of load after the input ramp, and every point is checked to have settled within 2 % of its rail. ngspice runs with `method=gear`, because the trapezoidal method rings on the supply current after a fast input edge and shifted the internal energy at heavy loads by several fJ. Charges are integrated by ngspice on 1 fF, and each integrator has 1 Tohm to ground. Without that DC path the operating point of zd_tgmux4_1, whose data sources carry leakage currents at DC, failed in gmin and source stepping. The 1 ms time constant moves a charge read over a window of tens of ns by less than 1e-4.
+The windows end 1 ns plus 60 ns per pF of load after the input ramp, and every point is checked to have settled within 2 % of its rail. The time step is at most a 400th of the window, and every output edge must hold at least ten time steps between its 20 % and 80 % crossings. A point with fewer is run again with the step limited to a twentieth of the transition just measured, and the characteriser fails if three such runs leave it short. ngspice runs with `method=gear`, because the trapezoidal method rings on the supply current after a fast input edge and shifted the internal energy at heavy loads by several fJ. Charges are integrated by ngspice on 1 fF, and each integrator has 1 Tohm to ground. Without that DC path the operating point of zd_tgmux4_1, whose data sources carry leakage currents at DC, failed in gmin and source stepping. The 1 ms time constant moves a charge read over a window of tens of ns by less than 1e-4.
 
 Internal energy per edge follows the definition above, which gives the output fall of an inverter a small negative energy at fast input edges (the rising input pushes charge back into VDD through the pMOS gate capacitance). The kit's tables split the same energy evenly between the edges, so the comparison below uses the energy per transition, the mean of rise and fall, which does not depend on the split.
 
@@ -143,7 +143,7 @@ On our bench the kit cells come out mostly faster than the kit's own tables. The
 
 Figures were made by these characterisation runs:
 
-- `python -m char zd_inv_2 zd_nand4_1 zd_nor4_1 zd_aoi22_1 zd_buf_2 zd_tgmux4_1 sg13g2_inv_1 sg13g2_inv_2 sg13g2_nand4_1 sg13g2_nor4_1 sg13g2_a22oi_1 sg13g2_buf_2 sg13g2_mux4_1 --jobs 6`, started 2026-12-20 17:39 UTC on commit 845b5c0-dirty: zd_inv_2 (typ_1p20V_25C), sg13g2_inv_2 (typ_1p20V_25C), sg13g2_inv_1 (typ_1p20V_25C), zd_inv_2 (slow_1p08V_125C), sg13g2_inv_2 (slow_1p08V_125C), sg13g2_inv_1 (slow_1p08V_125C), zd_nand4_1 (typ_1p20V_25C), sg13g2_nand4_1 (typ_1p20V_25C), zd_nand4_1 (slow_1p08V_125C), sg13g2_nand4_1 (slow_1p08V_125C), zd_nor4_1 (typ_1p20V_25C), sg13g2_nor4_1 (typ_1p20V_25C), zd_nor4_1 (slow_1p08V_125C), sg13g2_nor4_1 (slow_1p08V_125C), zd_aoi22_1 (typ_1p20V_25C), sg13g2_a22oi_1 (typ_1p20V_25C), zd_aoi22_1 (slow_1p08V_125C), sg13g2_a22oi_1 (slow_1p08V_125C), zd_buf_2 (typ_1p20V_25C), sg13g2_buf_2 (typ_1p20V_25C), sg13g2_inv_1 (typ_1p20V_25C), zd_buf_2 (slow_1p08V_125C), sg13g2_buf_2 (slow_1p08V_125C), sg13g2_inv_1 (slow_1p08V_125C), zd_tgmux4_1 (typ_1p20V_25C), sg13g2_mux4_1 (typ_1p20V_25C), zd_tgmux4_1 (slow_1p08V_125C), sg13g2_mux4_1 (slow_1p08V_125C)
+- `python -m char zd_inv_2 zd_nand4_1 zd_nor4_1 zd_aoi22_1 zd_buf_2 zd_tgmux4_1 sg13g2_inv_1 sg13g2_inv_2 sg13g2_nand4_1 sg13g2_nor4_1 sg13g2_a22oi_1 sg13g2_buf_2 sg13g2_mux4_1 --jobs 8`, started 2026-12-21 09:06 UTC on commit 0303544: zd_inv_2 (typ_1p20V_25C), sg13g2_inv_2 (typ_1p20V_25C), sg13g2_inv_1 (typ_1p20V_25C), zd_inv_2 (slow_1p08V_125C), sg13g2_inv_2 (slow_1p08V_125C), sg13g2_inv_1 (slow_1p08V_125C), zd_nand4_1 (typ_1p20V_25C), sg13g2_nand4_1 (typ_1p20V_25C), zd_nand4_1 (slow_1p08V_125C), sg13g2_nand4_1 (slow_1p08V_125C), zd_nor4_1 (typ_1p20V_25C), sg13g2_nor4_1 (typ_1p20V_25C), zd_nor4_1 (slow_1p08V_125C), sg13g2_nor4_1 (slow_1p08V_125C), zd_aoi22_1 (typ_1p20V_25C), sg13g2_a22oi_1 (typ_1p20V_25C), zd_aoi22_1 (slow_1p08V_125C), sg13g2_a22oi_1 (slow_1p08V_125C), zd_buf_2 (typ_1p20V_25C), sg13g2_buf_2 (typ_1p20V_25C), sg13g2_inv_1 (typ_1p20V_25C), zd_buf_2 (slow_1p08V_125C), sg13g2_buf_2 (slow_1p08V_125C), sg13g2_inv_1 (slow_1p08V_125C), zd_tgmux4_1 (typ_1p20V_25C), sg13g2_mux4_1 (typ_1p20V_25C), zd_tgmux4_1 (slow_1p08V_125C), sg13g2_mux4_1 (slow_1p08V_125C)
 
 Slice against kit cell, both from our bench (slice over kit, less one, means over pins and arcs):
 
@@ -160,7 +160,7 @@ Slice against kit cell, both from our bench (slice over kit, less one, means ove
 | zd_aoi22_1 | sg13g2_a22oi_1 | typ_1p20V_25C | 0 % | -11 % | 0 % | -2 % |
 | zd_aoi22_1 | sg13g2_a22oi_1 | slow_1p08V_125C | 0 % | -11 % | 0 % | -3 % |
 | zd_buf_2 | sg13g2_buf_2 | typ_1p20V_25C | -3 % | +2 % | 0 % | -10 % |
-| zd_buf_2 | sg13g2_inv_1 | typ_1p20V_25C | -1 % | 0 % | +188 % | +403 % |
+| zd_buf_2 | sg13g2_inv_1 | typ_1p20V_25C | -1 % | 0 % | +188 % | +402 % |
 | zd_buf_2 | sg13g2_buf_2 | slow_1p08V_125C | -2 % | +2 % | 0 % | -11 % |
 | zd_buf_2 | sg13g2_inv_1 | slow_1p08V_125C | +9 % | 0 % | +188 % | +380 % |
 | zd_tgmux4_1 | sg13g2_mux4_1 | typ_1p20V_25C | -9 % | +214 % | -21 % | -46 % |
@@ -193,23 +193,23 @@ Delay and output slew (ns):
 
 | arc | cell | from | delay P1 | delay P2 | delay P3 | slew P1 | slew P2 | slew P3 |
 |---|---|---|---|---|---|---|---|---|
-| A to Y rise | zd_inv_2 | our bench | 0.0163 | 0.3296 | 0.5449 | 0.0089 | 0.2773 | 0.7251 |
-| A to Y rise | sg13g2_inv_2 | our bench | 0.0165 | 0.3298 | 0.5452 | 0.0091 | 0.2775 | 0.7254 |
+| A to Y rise | zd_inv_2 | our bench | 0.0163 | 0.3296 | 0.5449 | 0.0088 | 0.2773 | 0.7251 |
+| A to Y rise | sg13g2_inv_2 | our bench | 0.0166 | 0.3298 | 0.5452 | 0.0090 | 0.2775 | 0.7254 |
 | A to Y rise | sg13g2_inv_2 | kit Liberty | 0.0179 | 0.3625 | 0.5624 | 0.0100 | 0.3098 | 0.7294 |
-| A to Y rise | sg13g2_inv_1 | our bench | 0.0191 | 0.3312 | 0.5468 | 0.0119 | 0.2780 | 0.7268 |
+| A to Y rise | sg13g2_inv_1 | our bench | 0.0192 | 0.3312 | 0.5468 | 0.0118 | 0.2780 | 0.7268 |
 | A to Y rise | sg13g2_inv_1 | kit Liberty | 0.0206 | 0.3633 | 0.5635 | 0.0126 | 0.3104 | 0.7306 |
-| A to Y fall | zd_inv_2 | our bench | 0.0154 | 0.2991 | 0.4445 | 0.0070 | 0.2138 | 0.5386 |
-| A to Y fall | sg13g2_inv_2 | our bench | 0.0156 | 0.2992 | 0.4446 | 0.0072 | 0.2140 | 0.5389 |
+| A to Y fall | zd_inv_2 | our bench | 0.0154 | 0.2995 | 0.4445 | 0.0069 | 0.2125 | 0.5386 |
+| A to Y fall | sg13g2_inv_2 | our bench | 0.0156 | 0.2997 | 0.4446 | 0.0070 | 0.2127 | 0.5389 |
 | A to Y fall | sg13g2_inv_2 | kit Liberty | 0.0173 | 0.3365 | 0.4674 | 0.0083 | 0.2572 | 0.5440 |
-| A to Y fall | sg13g2_inv_1 | our bench | 0.0177 | 0.3004 | 0.4462 | 0.0091 | 0.2138 | 0.5398 |
+| A to Y fall | sg13g2_inv_1 | our bench | 0.0178 | 0.3004 | 0.4462 | 0.0090 | 0.2138 | 0.5398 |
 | A to Y fall | sg13g2_inv_1 | kit Liberty | 0.0199 | 0.3372 | 0.4677 | 0.0104 | 0.2576 | 0.5440 |
 
 Input pins:
 
 | pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
 |---|---|---|---|---|
-| A | zd_inv_2 | our bench | 6.05 | 3.10 |
-| A | sg13g2_inv_2 | our bench | 5.98 | 3.21 |
+| A | zd_inv_2 | our bench | 6.05 | 3.09 |
+| A | sg13g2_inv_2 | our bench | 5.98 | 3.20 |
 | A | sg13g2_inv_2 | kit Liberty | 5.67 | 3.03 |
 | A | sg13g2_inv_1 | our bench | 3.10 | 1.86 |
 | A | sg13g2_inv_1 | kit Liberty | 2.87 | 1.70 |
@@ -232,15 +232,15 @@ Delay and output slew (ns):
 
 | arc | cell | from | delay P1 | delay P2 | delay P3 | slew P1 | slew P2 | slew P3 |
 |---|---|---|---|---|---|---|---|---|
-| A to Y rise | zd_inv_2 | our bench | 0.0215 | 0.4421 | 0.8325 | 0.0121 | 0.4103 | 1.1208 |
-| A to Y rise | sg13g2_inv_2 | our bench | 0.0219 | 0.4425 | 0.8328 | 0.0126 | 0.4108 | 1.1212 |
+| A to Y rise | zd_inv_2 | our bench | 0.0216 | 0.4421 | 0.8325 | 0.0120 | 0.4103 | 1.1208 |
+| A to Y rise | sg13g2_inv_2 | our bench | 0.0219 | 0.4425 | 0.8328 | 0.0125 | 0.4108 | 1.1212 |
 | A to Y rise | sg13g2_inv_2 | kit Liberty | 0.0241 | 0.4874 | 0.8494 | 0.0132 | 0.4338 | 1.1253 |
 | A to Y rise | sg13g2_inv_1 | our bench | 0.0263 | 0.4447 | 0.8353 | 0.0181 | 0.4127 | 1.1236 |
 | A to Y rise | sg13g2_inv_1 | kit Liberty | 0.0282 | 0.4885 | 0.8503 | 0.0179 | 0.4353 | 1.1264 |
 | A to Y fall | zd_inv_2 | our bench | 0.0203 | 0.4026 | 0.7154 | 0.0096 | 0.3286 | 0.8933 |
-| A to Y fall | sg13g2_inv_2 | our bench | 0.0206 | 0.4029 | 0.7157 | 0.0100 | 0.3289 | 0.8937 |
+| A to Y fall | sg13g2_inv_2 | our bench | 0.0207 | 0.4029 | 0.7157 | 0.0099 | 0.3289 | 0.8937 |
 | A to Y fall | sg13g2_inv_2 | kit Liberty | 0.0237 | 0.4594 | 0.7392 | 0.0112 | 0.3667 | 0.8992 |
-| A to Y fall | sg13g2_inv_1 | our bench | 0.0244 | 0.4050 | 0.7180 | 0.0144 | 0.3302 | 0.8956 |
+| A to Y fall | sg13g2_inv_1 | our bench | 0.0244 | 0.4050 | 0.7180 | 0.0143 | 0.3302 | 0.8956 |
 | A to Y fall | sg13g2_inv_1 | kit Liberty | 0.0276 | 0.4603 | 0.7401 | 0.0149 | 0.3678 | 0.9004 |
 
 Input pins:
@@ -413,7 +413,7 @@ Delay and output slew (ns):
 | D to Y rise | sg13g2_nor4_1 | our bench | 0.0773 | 0.9201 | 2.2030 | 0.0848 | 1.1076 | 2.9532 |
 | D to Y rise | sg13g2_nor4_1 | kit Liberty | 0.0713 | 0.9395 | 2.2068 | 0.0806 | 1.1085 | 2.9556 |
 | D to Y fall | zd_nor4_1 | our bench | 0.0226 | 0.3053 | 0.4511 | 0.0138 | 0.2176 | 0.5451 |
-| D to Y fall | sg13g2_nor4_1 | our bench | 0.0235 | 0.3063 | 0.4521 | 0.0143 | 0.2178 | 0.5456 |
+| D to Y fall | sg13g2_nor4_1 | our bench | 0.0236 | 0.3063 | 0.4521 | 0.0143 | 0.2178 | 0.5456 |
 | D to Y fall | sg13g2_nor4_1 | kit Liberty | 0.0255 | 0.3443 | 0.4747 | 0.0146 | 0.2617 | 0.5519 |
 
 Input pins:
@@ -627,23 +627,23 @@ Delay and output slew (ns):
 
 | arc | cell | from | delay P1 | delay P2 | delay P3 | slew P1 | slew P2 | slew P3 |
 |---|---|---|---|---|---|---|---|---|
-| A to X rise | zd_buf_2 | our bench | 0.0474 | 0.3285 | 0.5792 | 0.0135 | 0.2685 | 0.7277 |
-| A to X rise | sg13g2_buf_2 | our bench | 0.0511 | 0.3369 | 0.5845 | 0.0148 | 0.2694 | 0.7286 |
+| A to X rise | zd_buf_2 | our bench | 0.0475 | 0.3285 | 0.5792 | 0.0134 | 0.2685 | 0.7277 |
+| A to X rise | sg13g2_buf_2 | our bench | 0.0511 | 0.3369 | 0.5845 | 0.0147 | 0.2694 | 0.7286 |
 | A to X rise | sg13g2_buf_2 | kit Liberty | 0.0561 | 0.3444 | 0.6012 | 0.0149 | 0.2725 | 0.7380 |
-| A to X rise | sg13g2_inv_1 | our bench | 0.0191 | 0.3312 | 0.5468 | 0.0119 | 0.2780 | 0.7268 |
+| A to X rise | sg13g2_inv_1 | our bench | 0.0192 | 0.3312 | 0.5468 | 0.0118 | 0.2780 | 0.7268 |
 | A to X rise | sg13g2_inv_1 | kit Liberty | 0.0206 | 0.3633 | 0.5635 | 0.0126 | 0.3104 | 0.7306 |
-| A to X fall | zd_buf_2 | our bench | 0.0522 | 0.2995 | 0.4864 | 0.0142 | 0.2041 | 0.5435 |
-| A to X fall | sg13g2_buf_2 | our bench | 0.0564 | 0.3090 | 0.4928 | 0.0158 | 0.2055 | 0.5448 |
+| A to X fall | zd_buf_2 | our bench | 0.0522 | 0.2988 | 0.4864 | 0.0142 | 0.2030 | 0.5435 |
+| A to X fall | sg13g2_buf_2 | our bench | 0.0564 | 0.3084 | 0.4928 | 0.0158 | 0.2044 | 0.5448 |
 | A to X fall | sg13g2_buf_2 | kit Liberty | 0.0610 | 0.3170 | 0.5082 | 0.0158 | 0.2073 | 0.5511 |
-| A to X fall | sg13g2_inv_1 | our bench | 0.0177 | 0.3004 | 0.4462 | 0.0091 | 0.2138 | 0.5398 |
+| A to X fall | sg13g2_inv_1 | our bench | 0.0178 | 0.3004 | 0.4462 | 0.0090 | 0.2138 | 0.5398 |
 | A to X fall | sg13g2_inv_1 | kit Liberty | 0.0199 | 0.3372 | 0.4677 | 0.0104 | 0.2576 | 0.5440 |
 
 Input pins:
 
 | pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
 |---|---|---|---|---|
-| A | zd_buf_2 | our bench | 3.10 | 9.37 |
-| A | sg13g2_buf_2 | our bench | 3.04 | 10.40 |
+| A | zd_buf_2 | our bench | 3.10 | 9.35 |
+| A | sg13g2_buf_2 | our bench | 3.04 | 10.38 |
 | A | sg13g2_buf_2 | kit Liberty | 2.62 | 10.11 |
 | A | sg13g2_inv_1 | our bench | 3.10 | 1.86 |
 | A | sg13g2_inv_1 | kit Liberty | 2.87 | 1.70 |
@@ -674,7 +674,7 @@ Delay and output slew (ns):
 | A to X fall | zd_buf_2 | our bench | 0.0785 | 0.4482 | 0.7833 | 0.0225 | 0.3345 | 0.9009 |
 | A to X fall | sg13g2_buf_2 | our bench | 0.0854 | 0.4607 | 0.7928 | 0.0251 | 0.3366 | 0.9031 |
 | A to X fall | sg13g2_buf_2 | kit Liberty | 0.0903 | 0.4766 | 0.8111 | 0.0246 | 0.3393 | 0.9099 |
-| A to X fall | sg13g2_inv_1 | our bench | 0.0244 | 0.4050 | 0.7180 | 0.0144 | 0.3302 | 0.8956 |
+| A to X fall | sg13g2_inv_1 | our bench | 0.0244 | 0.4050 | 0.7180 | 0.0143 | 0.3302 | 0.8956 |
 | A to X fall | sg13g2_inv_1 | kit Liberty | 0.0276 | 0.4603 | 0.7401 | 0.0149 | 0.3678 | 0.9004 |
 
 Input pins:
@@ -708,34 +708,34 @@ Delay and output slew (ns):
 | arc | cell | from | delay P1 | delay P2 | delay P3 | slew P1 | slew P2 | slew P3 |
 |---|---|---|---|---|---|---|---|---|
 | A0 to X rise | zd_tgmux4_1 | our bench | 0.1039 | 0.3987 | 0.6284 | 0.0161 | 0.2682 | 0.7281 |
-| A0 to X rise | sg13g2_mux4_1 | our bench | 0.1409 | 0.4429 | 0.6833 | 0.0290 | 0.2737 | 0.7321 |
+| A0 to X rise | sg13g2_mux4_1 | our bench | 0.1408 | 0.4429 | 0.6833 | 0.0290 | 0.2737 | 0.7321 |
 | A0 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1375 | 0.4429 | 0.6879 | 0.0270 | 0.2756 | 0.7376 |
-| A0 to X fall | zd_tgmux4_1 | our bench | 0.1140 | 0.3811 | 0.5406 | 0.0165 | 0.2020 | 0.5432 |
+| A0 to X fall | zd_tgmux4_1 | our bench | 0.1141 | 0.3811 | 0.5406 | 0.0165 | 0.2020 | 0.5432 |
 | A0 to X fall | sg13g2_mux4_1 | our bench | 0.1683 | 0.4450 | 0.6303 | 0.0340 | 0.2163 | 0.5502 |
 | A0 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1601 | 0.4405 | 0.6279 | 0.0315 | 0.2172 | 0.5548 |
 | A1 to X rise | zd_tgmux4_1 | our bench | 0.1104 | 0.4025 | 0.6326 | 0.0161 | 0.2682 | 0.7281 |
 | A1 to X rise | sg13g2_mux4_1 | our bench | 0.1376 | 0.4416 | 0.6807 | 0.0286 | 0.2736 | 0.7320 |
 | A1 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1331 | 0.4414 | 0.6855 | 0.0266 | 0.2754 | 0.7375 |
 | A1 to X fall | zd_tgmux4_1 | our bench | 0.1093 | 0.3805 | 0.5384 | 0.0164 | 0.2019 | 0.5432 |
-| A1 to X fall | sg13g2_mux4_1 | our bench | 0.1715 | 0.4456 | 0.6321 | 0.0341 | 0.2164 | 0.5503 |
+| A1 to X fall | sg13g2_mux4_1 | our bench | 0.1714 | 0.4456 | 0.6321 | 0.0341 | 0.2164 | 0.5503 |
 | A1 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1618 | 0.4401 | 0.6285 | 0.0317 | 0.2173 | 0.5547 |
 | A2 to X rise | zd_tgmux4_1 | our bench | 0.1057 | 0.4012 | 0.6305 | 0.0159 | 0.2681 | 0.7281 |
-| A2 to X rise | sg13g2_mux4_1 | our bench | 0.1445 | 0.4489 | 0.6882 | 0.0296 | 0.2740 | 0.7320 |
+| A2 to X rise | sg13g2_mux4_1 | our bench | 0.1443 | 0.4489 | 0.6882 | 0.0296 | 0.2740 | 0.7320 |
 | A2 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1425 | 0.4526 | 0.6949 | 0.0276 | 0.2756 | 0.7375 |
-| A2 to X fall | zd_tgmux4_1 | our bench | 0.1196 | 0.3863 | 0.5449 | 0.0165 | 0.2020 | 0.5432 |
+| A2 to X fall | zd_tgmux4_1 | our bench | 0.1197 | 0.3863 | 0.5449 | 0.0165 | 0.2020 | 0.5432 |
 | A2 to X fall | sg13g2_mux4_1 | our bench | 0.1765 | 0.4549 | 0.6404 | 0.0346 | 0.2173 | 0.5505 |
 | A2 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1699 | 0.4543 | 0.6405 | 0.0324 | 0.2183 | 0.5546 |
 | A3 to X rise | zd_tgmux4_1 | our bench | 0.1112 | 0.4016 | 0.6326 | 0.0160 | 0.2682 | 0.7281 |
 | A3 to X rise | sg13g2_mux4_1 | our bench | 0.1416 | 0.4475 | 0.6857 | 0.0292 | 0.2739 | 0.7320 |
 | A3 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1384 | 0.4506 | 0.6923 | 0.0273 | 0.2756 | 0.7374 |
 | A3 to X fall | zd_tgmux4_1 | our bench | 0.1092 | 0.3819 | 0.5389 | 0.0165 | 0.2020 | 0.5432 |
-| A3 to X fall | sg13g2_mux4_1 | our bench | 0.1796 | 0.4558 | 0.6423 | 0.0347 | 0.2173 | 0.5505 |
+| A3 to X fall | sg13g2_mux4_1 | our bench | 0.1795 | 0.4558 | 0.6423 | 0.0347 | 0.2173 | 0.5505 |
 | A3 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1716 | 0.4535 | 0.6409 | 0.0324 | 0.2182 | 0.5546 |
-| S0 to X rise | zd_tgmux4_1 | our bench | 0.1704 | 0.4828 | 0.7008 | 0.0162 | 0.2680 | 0.7281 |
-| S0 to X rise | sg13g2_mux4_1 | our bench | 0.1838 | 0.4820 | 0.7327 | 0.0296 | 0.2738 | 0.7320 |
+| S0 to X rise | zd_tgmux4_1 | our bench | 0.1730 | 0.4828 | 0.7030 | 0.0161 | 0.2680 | 0.7281 |
+| S0 to X rise | sg13g2_mux4_1 | our bench | 0.1879 | 0.4820 | 0.7353 | 0.0296 | 0.2738 | 0.7320 |
 | S0 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1205 | 0.4360 | 0.6772 | 0.0272 | 0.2763 | 0.7375 |
 | S0 to X fall | zd_tgmux4_1 | our bench | 0.1892 | 0.4659 | 0.6218 | 0.0166 | 0.2017 | 0.5432 |
-| S0 to X fall | sg13g2_mux4_1 | our bench | 0.2087 | 0.4924 | 0.6799 | 0.0347 | 0.2170 | 0.5505 |
+| S0 to X fall | sg13g2_mux4_1 | our bench | 0.2181 | 0.4924 | 0.6869 | 0.0347 | 0.2170 | 0.5505 |
 | S0 to X fall | sg13g2_mux4_1 | kit Liberty | 0.1478 | 0.4406 | 0.6205 | 0.0323 | 0.2194 | 0.5544 |
 | S1 to X rise | zd_tgmux4_1 | our bench | 0.1057 | 0.3680 | 0.6328 | 0.0159 | 0.2680 | 0.7281 |
 | S1 to X rise | sg13g2_mux4_1 | our bench | 0.0939 | 0.3724 | 0.6376 | 0.0271 | 0.2723 | 0.7318 |
@@ -784,33 +784,33 @@ Delay and output slew (ns):
 | arc | cell | from | delay P1 | delay P2 | delay P3 | slew P1 | slew P2 | slew P3 |
 |---|---|---|---|---|---|---|---|---|
 | A0 to X rise | zd_tgmux4_1 | our bench | 0.1683 | 0.5788 | 0.9697 | 0.0250 | 0.4146 | 1.1259 |
-| A0 to X rise | sg13g2_mux4_1 | our bench | 0.2322 | 0.6598 | 1.0700 | 0.0465 | 0.4238 | 1.1328 |
+| A0 to X rise | sg13g2_mux4_1 | our bench | 0.2321 | 0.6598 | 1.0700 | 0.0465 | 0.4238 | 1.1328 |
 | A0 to X rise | sg13g2_mux4_1 | kit Liberty | 0.2215 | 0.6624 | 1.0658 | 0.0429 | 0.4248 | 1.1384 |
 | A0 to X fall | zd_tgmux4_1 | our bench | 0.1864 | 0.5585 | 0.8751 | 0.0265 | 0.3340 | 0.9009 |
 | A0 to X fall | sg13g2_mux4_1 | our bench | 0.2679 | 0.6724 | 1.0176 | 0.0539 | 0.3541 | 0.9112 |
 | A0 to X fall | sg13g2_mux4_1 | kit Liberty | 0.2486 | 0.6645 | 1.0015 | 0.0492 | 0.3533 | 0.9160 |
-| A1 to X rise | zd_tgmux4_1 | our bench | 0.1794 | 0.5850 | 0.9774 | 0.0251 | 0.4145 | 1.1259 |
+| A1 to X rise | zd_tgmux4_1 | our bench | 0.1795 | 0.5850 | 0.9775 | 0.0251 | 0.4145 | 1.1259 |
 | A1 to X rise | sg13g2_mux4_1 | our bench | 0.2268 | 0.6568 | 1.0651 | 0.0459 | 0.4235 | 1.1325 |
 | A1 to X rise | sg13g2_mux4_1 | kit Liberty | 0.2120 | 0.6591 | 1.0602 | 0.0424 | 0.4246 | 1.1381 |
 | A1 to X fall | zd_tgmux4_1 | our bench | 0.1777 | 0.5569 | 0.8702 | 0.0265 | 0.3340 | 0.9009 |
-| A1 to X fall | sg13g2_mux4_1 | our bench | 0.2732 | 0.6738 | 1.0211 | 0.0541 | 0.3543 | 0.9115 |
+| A1 to X fall | sg13g2_mux4_1 | our bench | 0.2731 | 0.6738 | 1.0212 | 0.0542 | 0.3543 | 0.9115 |
 | A1 to X fall | sg13g2_mux4_1 | kit Liberty | 0.2520 | 0.6647 | 1.0036 | 0.0496 | 0.3535 | 0.9162 |
 | A2 to X rise | zd_tgmux4_1 | our bench | 0.1708 | 0.5827 | 0.9728 | 0.0249 | 0.4146 | 1.1259 |
-| A2 to X rise | sg13g2_mux4_1 | our bench | 0.2398 | 0.6701 | 1.0798 | 0.0475 | 0.4242 | 1.1326 |
+| A2 to X rise | sg13g2_mux4_1 | our bench | 0.2396 | 0.6701 | 1.0798 | 0.0475 | 0.4242 | 1.1326 |
 | A2 to X rise | sg13g2_mux4_1 | kit Liberty | 0.2315 | 0.6780 | 1.0789 | 0.0440 | 0.4251 | 1.1382 |
-| A2 to X fall | zd_tgmux4_1 | our bench | 0.1964 | 0.5658 | 0.8829 | 0.0266 | 0.3341 | 0.9009 |
+| A2 to X fall | zd_tgmux4_1 | our bench | 0.1966 | 0.5658 | 0.8829 | 0.0266 | 0.3341 | 0.9009 |
 | A2 to X fall | sg13g2_mux4_1 | our bench | 0.2826 | 0.6893 | 1.0354 | 0.0551 | 0.3558 | 0.9116 |
 | A2 to X fall | sg13g2_mux4_1 | kit Liberty | 0.2674 | 0.6871 | 1.0237 | 0.0508 | 0.3550 | 0.9155 |
-| A3 to X rise | zd_tgmux4_1 | our bench | 0.1807 | 0.5841 | 0.9779 | 0.0249 | 0.4145 | 1.1259 |
+| A3 to X rise | zd_tgmux4_1 | our bench | 0.1809 | 0.5841 | 0.9779 | 0.0249 | 0.4145 | 1.1259 |
 | A3 to X rise | sg13g2_mux4_1 | our bench | 0.2354 | 0.6670 | 1.0753 | 0.0470 | 0.4240 | 1.1325 |
 | A3 to X rise | sg13g2_mux4_1 | kit Liberty | 0.2232 | 0.6742 | 1.0735 | 0.0434 | 0.4249 | 1.1381 |
 | A3 to X fall | zd_tgmux4_1 | our bench | 0.1781 | 0.5589 | 0.8710 | 0.0265 | 0.3341 | 0.9009 |
-| A3 to X fall | sg13g2_mux4_1 | our bench | 0.2877 | 0.6914 | 1.0390 | 0.0552 | 0.3558 | 0.9116 |
+| A3 to X fall | sg13g2_mux4_1 | our bench | 0.2876 | 0.6914 | 1.0391 | 0.0553 | 0.3558 | 0.9116 |
 | A3 to X fall | sg13g2_mux4_1 | kit Liberty | 0.2693 | 0.6866 | 1.0247 | 0.0510 | 0.3549 | 0.9154 |
 | S0 to X rise | zd_tgmux4_1 | our bench | 0.2822 | 0.7081 | 1.0929 | 0.0250 | 0.4146 | 1.1259 |
-| S0 to X rise | sg13g2_mux4_1 | our bench | 0.3011 | 0.7373 | 1.1455 | 0.0475 | 0.4242 | 1.1326 |
+| S0 to X rise | sg13g2_mux4_1 | our bench | 0.3093 | 0.7373 | 1.1529 | 0.0475 | 0.4242 | 1.1326 |
 | S0 to X rise | sg13g2_mux4_1 | kit Liberty | 0.1953 | 0.6483 | 1.0466 | 0.0432 | 0.4252 | 1.1381 |
-| S0 to X fall | zd_tgmux4_1 | our bench | 0.3029 | 0.6904 | 1.0024 | 0.0267 | 0.3341 | 0.9009 |
+| S0 to X fall | zd_tgmux4_1 | our bench | 0.3039 | 0.6904 | 1.0030 | 0.0267 | 0.3341 | 0.9009 |
 | S0 to X fall | sg13g2_mux4_1 | our bench | 0.3511 | 0.7632 | 1.1083 | 0.0552 | 0.3558 | 0.9116 |
 | S0 to X fall | sg13g2_mux4_1 | kit Liberty | 0.2338 | 0.6601 | 0.9896 | 0.0507 | 0.3556 | 0.9160 |
 | S1 to X rise | zd_tgmux4_1 | our bench | 0.1671 | 0.5557 | 0.9777 | 0.0248 | 0.4145 | 1.1259 |
@@ -851,7 +851,7 @@ Leakage over every input state:
 | sg13g2_mux4_1 | our bench | 2322.7 | 966.1 | 3394.4 |
 | sg13g2_mux4_1 | kit Liberty | 2353.5 | 997.6 | 3423.6 |
 
-Select arcs with every data pin held by sg13g2_inv_1 instead of an ideal source, at slew 329.4 ps and load 64.8 fF, from `python -m char.select_driver`, started 2026-12-20 17:39 UTC on commit 845b5c0-dirty:
+Select arcs with every data pin held by sg13g2_inv_1 instead of an ideal source, at slew 329.4 ps and load 64.8 fF, from `python -m char.select_driver`, started 2026-12-21 09:08 UTC on commit 0303544:
 
 | corner | arc | newly selected pin | ideal sources (ps) | held by the driver (ps) | extra (ps) | R_drive (kohm) | C_node (fF) | ln 2 R_drive C_node (ps) | extra over estimate |
 |---|---|---|---|---|---|---|---|---|---|
