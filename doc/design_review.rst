@@ -44,7 +44,7 @@ First review
      - 7 x 7 tables at two corners with one ngspice process a point do not fit the budget.
      - blocks
      - 5 x 5 tables on a subset of the kit's index values, one ngspice process a (arc, edge), side states compared at one load in each slew row.
-     - ``char/``: tables on positions 1, 2, 4, 6 and 7 of the kit's seven index values, one ngspice process per (arc, edge) stepping all 25 points, side states compared at the middle point (``tests/test_char.py`` picks the slowest state in either order). The ``characterise`` line of ``build/ci_times.txt`` gives the wall time of the slices at both corners. For the six central slices it was 329 s with two workers in the clean-clone CI run of commit 274d3bb, for 80 sweeps, 40 side-state comparisons and 2,304 transients, inside the 8-minute budget of the central set. zd_tgmux4_1 alone brings 16 sweeps and up to 16 side states an edge. In the clean-clone CI run of commit 340c91c, held to two cores, the six slices took 327 s, and zd_tgmux4_1 alone, redrawn at 18 sites, took 176 s at both corners with two workers (``python -m char zd_tgmux4_1 --jobs 2`` in the same clone, after the run). The four slices still to come (zd_oai22_1, zd_nand3_1, zd_npmux4_1, zd_predec8_1) are, by their inputs and devices, about one more mux and two more four-input gates, so all ten slices are estimated at about 10 min on 2 cores, inside the 12-minute budget but not by much; the figure is measured again when they land.
+     - ``char/``: tables on positions 1, 2, 4, 6 and 7 of the kit's seven index values. An (arc, edge) with one side state is one ngspice process stepping all 25 points. One with several runs every state at every slew at the middle load in one process and sweeps each slew row with that row's slowest state in a second (``tests/test_char.py`` picks each row's slowest state in either order), and ``make side-states`` holds the select arcs to every state at the two slowest slews (row F1). Comparing every state at every grid point instead (``python -m char zd_tgmux4_1 zd_aoi22_1 --jobs 8`` on commit e3744bd) took 2,227 CPU-seconds for those two cells at both corners, against 696 for the row choice (the same two cells with ``--jobs 6`` on commit 0303544). Its delays lie within 1.6 ps of the row choice's (zd_aoi22_1, B2 to Y fall at 2.5074 ns and 1 fF), and within 0.3 ps for zd_tgmux4_1. Where two states lie within a picosecond of each other in delay, their transitions can still differ: zd_aoi22_1's B1 to Y fall transition at 2.5074 ns and 1 fF is 319.5 ps from the row's state and 264.9 ps from the point's. The ``characterise`` line of ``build/ci_times.txt`` gives the wall time of the six central slices at both corners: 409 s with two workers in the clean-clone CI run of commit de2f244, against 327 s in that of commit 340c91c, before the side states were compared in every row, and ``make side-states`` took 247 s more. By the CPU-seconds above, zd_tgmux4_1 and zd_aoi22_1 make about 350 s of it. The four slices still to come (zd_oai22_1, zd_nand3_1, zd_npmux4_1, zd_predec8_1) are, by their inputs, devices and side states, about one more mux and two more four-input gates, so all ten slices are estimated at about 13 min on 2 cores, a minute over the 12-minute budget. The figure is measured again when they land, and the plan changes there if it misses.
    * - DR7
      - One run_lvs.py per kit cell costs 84 start-ups, and without --run_dir two workers share one output file.
      - costly

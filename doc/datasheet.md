@@ -90,6 +90,10 @@ The sizes, the drawing and the wiring together leave S1 to X at P1 10 % to 13 % 
 
 ## Select arcs
 
+Neither select arc has a `when` condition, so each entry must be that of the slowest side state, and that state changes with the select slew. On a slow S1 rise the old path's pMOS (gate S1) and nMOS (gate s1b) stay on until S1 is near VDD and fight the newly selected level. With the old path's data at 1 and the new path's at 0, that is the slowest state of S1 to X fall at 1.263 and 2.5074 ns, while a falling S1 is the slowest at 329.4 ps. `make side-states` runs every side state of S0 and S1 to X at the two slowest slews and at the lightest and heaviest loads, at both corners, with a time step of its own (1 ps plus 60 ps per pF). It fails unless each Liberty delay and transition lies within 5 % or 2 ps of the slowest state's. In the clean-clone CI run of commit de2f244 it passed all 32 rows, with delays within 4.9 ps (0.4 %, at 0.3 pF) and transitions within 1.3 ps.
+
+The Liberty's transition is that of the slowest state, as signoff's arcs check compares it. At 1 fF and 2.5074 ns another state's output edge is slower, by up to 14.7 ps in the same run (40.2 ps against 25.5 ps for S1 to X rise at slow_1p08V_125C), so STA can take the next stage's input edge as faster than some states give it.
+
 The select arcs of zd_tgmux4_1 (S0 and S1 to X) are characterised as signoff's arcs check re-simulates them, with a straight ramp from an ideal source on every pin. In use, a data pin is held by a gate that has its own resistance, and a select edge makes that gate charge the tree nodes that the newly selected path connects. The datasheet therefore gives, beside the Liberty's select arcs, the extra select-to-output delay when every data pin is held by sg13g2_inv_1, the weakest driver that this datasheet allows on a data pin. It comes from `python -m char.select_driver` at the middle grid point of the slice's own table at both corners, and is set beside the hand estimate ln 2 R_drive C_node of design review case S4. R_drive is sg13g2_inv_1's switching resistance, from its delay slope over its two smallest loads at its fastest input slew in the kit's Liberty, and C_node is the charge that the newly selected pin's ideal source delivers over the select edge, over VDD. `tests/test_select_driver.py` holds the bench's extra delay within 0.6 to 1.6 times the estimate on every select arc at the typical corner.
 
 ## Decoder column
