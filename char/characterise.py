@@ -84,7 +84,7 @@ def sweep(job, candidates):
     each slew row is swept with the slowest state of that row."""
     spec, corner = job.spec, job.corner
     slews, loads = spec.index_1, spec.index_2
-    _, middle_load = middle(spec)
+    middle_slew, middle_load = middle(spec)
     points = list(itertools.product(slews, loads))
     measured, at_middle = {}, {}
     if len(candidates) == 1:
@@ -97,7 +97,7 @@ def sweep(job, candidates):
             candidate, row = runs[k], k % len(slews)
             if candidate == winners[row]:
                 measured[(slews[row], middle_load)] = edge
-            if slews[row] == middle(spec)[0]:
+            if slews[row] == middle_slew:
                 at_middle[candidate.label] = edge.delay * NANO
 
     chosen = [winners[slews.index(slew)] for slew, _ in points]

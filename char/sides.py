@@ -1,5 +1,4 @@
 import argparse
-import math
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -57,20 +56,6 @@ def step_limit(load_pf):
     return STEP_BASE + STEP_PER_FARAD * load_pf / PICO
 
 
-def table_entry(cell, pin, output, kind, slew, load):
-    """A Liberty entry in seconds, from the arc of `pin` to `output`."""
-    target = next((item for item in cell.pins if item.name == output and item.direction == "output"), None)
-    arc = next((item for item in target.arcs if item.related_pin == pin), None) if target else None
-    if arc is None:
-        raise CharError(f"{cell.name} has no arc from {pin} to {output}")
-    table = getattr(arc, kind)
-    row = next((k for k, value in enumerate(table.index_1) if math.isclose(value, slew, rel_tol=1e-6)), None)
-    column = next((k for k, value in enumerate(table.index_2) if math.isclose(value, load, rel_tol=1e-6)), None)
-    if row is None or column is None:
-        raise CharError(f"{cell.name}, {pin} to {output} {kind}: no entry at slew {slew:g} ns, load {load:g} pF")
-    return table.values[row][column] / NANO
-
-
 def check_edge(job, cell, plan, edge):
     """Rows of one arc edge at every checked grid point, from one ngspice process."""
     spec = job.spec
@@ -90,8 +75,8 @@ def check_edge(job, cell, plan, edge):
                                 f"{measured.slew * PICO:.3g} ps output transition")
             states.append((candidate.label, measured.delay, measured.slew))
         rows.append(Row(job.corner.name, plan.pin, plan.output, edge, slew, load, states,
-                        table_entry(cell, plan.pin, plan.output, f"cell_{edge}", slew, load),
-                        table_entry(cell, plan.pin, plan.output, f"{edge}_transition", slew, load)))
+                        liberty.kit_value(cell, plan.pin, plan.output, f"cell_{edge}", slew, load) / NANO,
+                        liberty.kit_value(cell, plan.pin, plan.output, f"{edge}_transition", slew, load) / NANO))
     return rows
 
 
@@ -102,10 +87,9 @@ def check_cell(name, pins, lib_dir, netlists, runs, jobs, ngspice="ngspice"):
         for corner in cells.corners():
             path = Path(lib_dir) / f"zonedeck_{corner.name}.lib"
             try:
-                library = liberty.read_library(path)
+                cell = liberty.parse(path.read_text()).cell(name)
             except (OSError, liberty.LibertyError) as error:
                 raise CharError(f"cannot read {path}: {error}")
-            cell = next((item for item in library.cells if item.name == name), None)
             if cell is None:
                 raise CharError(f"{path} has no cell {name}")
             spec = cells.load(name, corner, netlists)

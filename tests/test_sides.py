@@ -4,8 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from char import model, sides
-from char.spice import CharError
+from char import sides
 
 REPO = Path(__file__).resolve().parents[1]
 PS = 1e-12
@@ -56,28 +55,6 @@ def test_slew_is_judged_on_the_slowest_state():
 def test_report_names_a_miss():
     text = sides.report([row([("S1 rise", 460.8, 30.0)], 371.9, 21.0), row([("S1 rise", 460.8, 30.0)], 460.8, 30.0)])
     assert "MISS" in text and "1 of 2 rows" in text
-
-
-# LIBERTY ENTRIES
-
-def cell():
-    table = model.Table([1.263, 2.5074], [0.001, 0.3], [[0.3042, 0.9642], [0.3719, 1.0321]])
-    arc = model.Arc("S1", "non_unate", table, table, table, table, table, table)
-    return model.Cell("nokit_mux4_1", 1.0, [model.Pin("X", "output", arcs=[arc])], [])
-
-
-def test_table_entry_on_the_grid():
-    assert sides.table_entry(cell(), "S1", "X", "cell_fall", 2.5074, 0.001) == pytest.approx(371.9 * PS)
-
-
-def test_table_entry_of_a_missing_arc_fails():
-    with pytest.raises(CharError, match="no arc from S0 to X"):
-        sides.table_entry(cell(), "S0", "X", "cell_fall", 2.5074, 0.001)
-
-
-def test_table_entry_off_the_grid_fails():
-    with pytest.raises(CharError, match="no entry at slew 0.3294"):
-        sides.table_entry(cell(), "S1", "X", "cell_fall", 0.3294, 0.001)
 
 
 # THE COMMAND ON BAD INPUT
