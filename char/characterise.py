@@ -52,17 +52,15 @@ def refine(edges, rerun, what="an arc"):
     """Edges with too few time steps over their output transition, run again by `rerun` at a step limit
     taken from the transition just measured, until every edge is resolved."""
     edges = list(edges)
-    for _ in range(REFINEMENTS):
+    for finer_runs in range(REFINEMENTS + 1):
         coarse = [k for k, edge in enumerate(edges) if not edge.resolved]
         if not coarse:
             return edges
+        if finer_runs == REFINEMENTS:
+            raise CharError(f"{what}: {len(coarse)} output edges still have fewer than {measure.LEAST_EDGE_STEPS} "
+                            f"time steps after {REFINEMENTS} finer runs")
         for k, edge in zip(coarse, rerun(coarse, [edges[k].slew / EDGE_STEPS for k in coarse])):
             edges[k] = edge
-    coarse = [k for k, edge in enumerate(edges) if not edge.resolved]
-    if coarse:
-        raise CharError(f"{what}: {len(coarse)} output edges still have fewer than {measure.LEAST_EDGE_STEPS} time "
-                        f"steps after {REFINEMENTS} finer runs")
-    return edges
 
 
 def middle(spec):
@@ -122,7 +120,7 @@ def sweep(job, candidates):
         delay[-1].append(edge.delay * NANO)
         slew[-1].append(edge.slew * NANO)
         energy[-1].append((edge.supply_energy - charged) * PICO)
-    centre = points.index(middle(spec))
+    centre = points.index((middle_slew, middle_load))
     return {"side": side, "sides_at_middle": at_middle,
             "input": "rise" if chosen[centre].input_rise else "fall",
             "delay": delay, "slew": slew, "energy": energy, "charge_pc": abs(final[centre].input_charge) * PICO}

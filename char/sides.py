@@ -61,6 +61,8 @@ def check_edge(job, cell, plan, edge):
     spec = job.spec
     candidates = plan.rise if edge == "rise" else plan.fall
     points = [(spec.index_1[i], spec.index_2[j]) for i in SLEWS for j in LOADS]
+    tables = [[liberty.kit_value(cell, plan.pin, plan.output, kind, slew, load) / NANO
+               for kind in (f"cell_{edge}", f"{edge}_transition")] for slew, load in points]
     runs = [candidate for _ in points for candidate in candidates]
     at = [point for point in points for _ in candidates]
     edges = characterise.measure_trials(job, runs, at, "state", [step_limit(load) for _, load in at])
@@ -74,9 +76,7 @@ def check_edge(job, cell, plan, edge):
                                 f"load {load:g} pF: {measured.step * PICO:.3g} ps steps over a "
                                 f"{measured.slew * PICO:.3g} ps output transition")
             states.append((candidate.label, measured.delay, measured.slew))
-        rows.append(Row(job.corner.name, plan.pin, plan.output, edge, slew, load, states,
-                        liberty.kit_value(cell, plan.pin, plan.output, f"cell_{edge}", slew, load) / NANO,
-                        liberty.kit_value(cell, plan.pin, plan.output, f"{edge}_transition", slew, load) / NANO))
+        rows.append(Row(job.corner.name, plan.pin, plan.output, edge, slew, load, states, *tables[position]))
     return rows
 
 
