@@ -27,7 +27,7 @@ timed = (start=$$(date +%s); $(2); status=$$?; \
 export BENCH_TIME := import json, sys; report = json.load(open(sys.argv[1])); \
 	print(f"{sys.argv[2]} bench (spec check of signoff {report['name']}) {round(report['checks']['spec']['seconds'])} s")
 
-.PHONY: all check slices lefs template decks deck-% kit-deck column extract characterise side-states verilog-check views switch-table static-current venv clean
+.PHONY: all check slices lefs template decks deck-% kit-deck column extract characterise side-states toggle-energy verilog-check views switch-table static-current venv clean
 
 # ENVIRONMENT
 $(VENV)/installed: pyproject.toml
@@ -112,6 +112,12 @@ characterise: $(VENV)/installed
 side-states: $(VENV)/installed
 	$(PYTHON) -m char.sides --jobs $(JOBS)
 
+# Each row of char/toggle.toml: a pin's rise plus fall internal energy in the committed Liberty against
+# ngspice toggling that pin; outside a factor of 1.35 fails. It reads build/extracted, so it runs after
+# make extract.
+toggle-energy: $(VENV)/installed
+	$(PYTHON) -m char.toggle --jobs $(JOBS)
+
 # Rule d's switch table, at every corner of the chain lock. The bench reads zd_inv_2 from
 # build/extracted, so it runs after make extract.
 switch-table: $(VENV)/installed
@@ -146,6 +152,7 @@ check: $(VENV)/installed
 	@$(call timed,switch table,$(MAKE) --no-print-directory switch-table && git diff --exit-code --stat -- zonedeck/data/switch.csv)
 	@$(call timed,characterise,rm -rf $(BUILD)/lib $(BUILD)/char && $(MAKE) --no-print-directory characterise verilog-check)
 	@$(call timed,side states,$(MAKE) --no-print-directory side-states)
+	@$(call timed,toggle energy,$(MAKE) --no-print-directory toggle-energy)
 	@$(call timed,static current,$(MAKE) --no-print-directory static-current)
 	@$(call timed,block,$(MAKE) --no-print-directory block)
 	@$(call timed,paths,$(MAKE) --no-print-directory paths && git diff --exit-code --stat -- doc/layout_paths.md)

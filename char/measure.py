@@ -2,6 +2,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from char.bench import INTEGRATOR_LEAK
+
 LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8  # slew 20-80 %, delay at 50 %
 SETTLED = 0.02  # share of VDD from the final rail at the window's end
 LEAST_EDGE_STEPS = 10  # least number of time steps over the output's 20-80 %
@@ -38,6 +40,18 @@ def crossing(time, values, level, rising, name="signal"):
     k = hits[-1]
     share = (level - values[k]) / (values[k + 1] - values[k])
     return time[k] + share * (time[k + 1] - time[k])
+
+
+def drawn(time, charge, bounds):
+    """Charge (C) that flowed into one of ngspice's integrators between each two bounds, from its voltage
+    in fC.
+
+    Its 1 fF holds what came in less what its 1 Tohm carried off, and that loss is v/R: at the operating
+    point the node sits at the DC current times 1 Tohm, so without it the leakage would not be counted."""
+    carried = np.concatenate([[0.0], np.cumsum(np.diff(time) * (charge[1:] + charge[:-1]) / 2)])
+    held = np.interp(bounds, time, charge) * FEMTO
+    lost = np.interp(bounds, time, carried) / INTEGRATOR_LEAK
+    return [float(held[k + 1] - held[k] + lost[k + 1] - lost[k]) for k in range(len(bounds) - 1)]
 
 
 def edge(waves, input_node, output_node, vdd, input_rise, output_rise):

@@ -101,6 +101,21 @@ def test_energy_and_charge_match_the_hand_calculation():
     assert result.input_charge == pytest.approx(5e-15, rel=1e-6)
 
 
+def test_integrator_at_its_operating_point_counts_the_leakage():
+    # 1 nA holds 1 fF in parallel with 1 Tohm at 1000 V, read as 1000 fC; over 20 ns it draws 20 aC
+    time = np.linspace(0, 20e-9, 2001)
+    assert measure.drawn(time, np.full_like(time, 1000.0), [0, 20e-9]) == pytest.approx([20e-18], rel=1e-9, abs=0)
+
+
+def test_integrator_adds_back_what_its_resistor_carried_off():
+    # 100 fC gained in a step at 10 ns on a node at 0 V: the resistor carries 100 V / 1 Tohm for 10 ns
+    time = np.linspace(0, 20e-9, 20001)
+    charge = 100.0 * (time >= 10e-9)
+    # between bounds that split the samples: none by 5 ns, 100 fC and 0.5 aC to 15 ns, 0.5 aC to 20 ns
+    assert measure.drawn(time, charge, [0, 5e-9, 15e-9, 20e-9]) == pytest.approx([0.0, 100e-15 + 0.5e-18, 0.5e-18],
+                                                                                 rel=1e-3, abs=1e-24)
+
+
 @pytest.mark.parametrize("share, resolved", [(1.01, False), (0.99, True)])
 def test_output_edge_needs_ten_steps_over_its_transition(share, resolved):
     tau = 100e-12

@@ -24,7 +24,7 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, two commands do ev
 | command | builds or checks | reads | writes |
 |---|---|---|---|
 | `make` | draws every slice, runs the template deck and the pass-network deck on each (both must pass), and generates the column | `layout/`, `cells/*.spice`, `tech/` | `build/gds/`, `build/lef/`, `build/deck/`, `build/column/` |
-| `make check` | everything below in order: slices and column from source, `make extract`, `make switch-table` (fails on a difference from the committed table), `make characterise` and `make verilog-check`, `make side-states`, `make static-current`, `make block`, `make paths` (fails on a difference from the committed report), `make kit-deck`, `make decks`, pytest, then `signoff run` on `signoff/zonedeck.toml` and `signoff/zd_col16.toml` | the sources and the committed views | `build/`, with the wall time of each step in `build/ci_times.txt` |
+| `make check` | everything below in order: slices and column from source, `make extract`, `make switch-table` (fails on a difference from the committed table), `make characterise` and `make verilog-check`, `make side-states`, `make toggle-energy`, `make static-current`, `make block`, `make paths` (fails on a difference from the committed report), `make kit-deck`, `make decks`, pytest, then `signoff run` on `signoff/zonedeck.toml` and `signoff/zd_col16.toml` | the sources and the committed views | `build/`, with the wall time of each step in `build/ci_times.txt` |
 | `make slices`, `make lefs` | the layout of every slice, and its LEF from the finished GDS | `layout/draw/NAME.py`, `cells/NAME.spice` | `build/gds/NAME.gds`, `build/lef/NAME.lef` |
 | `make template` | the template deck on every slice | `build/gds/` | its verdicts on the terminal |
 | `make decks` | the template deck and the pass-network deck on every slice, one line a slice; any finding fails | `build/gds/` | `build/deck/NAME/report.*` |
@@ -33,6 +33,7 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, two commands do ev
 | `make column` | zd_col16's layout, schematic and LEF from its row table, and `signoff validate` of its configuration | `layout/column.py`, the row slices | `build/gds/zd_col16.gds`, `build/column/`, `build/lef/zd_col16.lef` |
 | `make extract` | `signoff extract` of every slice, their kit cells and the column | `signoff/*.toml`, `build/gds/` | `build/extracted/NAME.spice` |
 | `make characterise` | Liberty of every slice at both corners, and the select-driver bench of zd_tgmux4_1 | `build/extracted/` | `build/lib/`, `build/char/` |
+| `make toggle-energy` | each row of `char/toggle.toml`: a pin's rise plus fall internal energy in the committed Liberty against ngspice toggling that pin at the row's interval on the extracted netlist, within a factor of 1.35; any miss fails, and so do two periods that differ by more than 1 % | `lib/`, `build/extracted/`, `char/toggle.toml` | `build/char/toggle/report.txt` |
 | `make side-states` | every side state of each select arc of zd_tgmux4_1 at the two slowest input slews and the lightest and heaviest loads, at both corners, against the committed Liberty within 5 % or 2 ps; any miss fails | `lib/`, `build/extracted/` | `build/char/sides/report.txt` |
 | `make views` | one characterisation of the slices and their kit cells, from which the committed views are all taken | `build/extracted/` | `lib/`, `cells/NAME.v`, the tables of `doc/datasheet.md` |
 | `make verilog-check` | the committed Verilog models against the typical Liberty | `lib/zonedeck_typ_1p20V_25C.lib` | `build/verilog/` |
@@ -47,7 +48,7 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, two commands do ev
 | `signoff run signoff/zonedeck.toml` | the library's sign-off, the passvoh bench and its binding row among it | `signoff/`, `lef/`, `lib/`, `cells/`, `build/` | `build/signoff/zonedeck/` |
 | `signoff run signoff/zd_col16.toml` | the column's sign-off with its decode bench | `signoff/`, `build/` | `build/signoff/zd_col16/` |
 
-The deck exits 0 when clean, 1 with findings, 2 on bad input and 3 when undecided (`doc/deck.md`). `JOBS` sets how many ngspice processes `make characterise`, `make side-states`, `make switch-table` and `make static-current` run at a time (2 by default), each in its own folder under `build/char/`. CI runs `.ci/run`, which installs the system packages it needs, calls `make check` and prints `signoff/pending` and `build/ci_times.txt`.
+The deck exits 0 when clean, 1 with findings, 2 on bad input and 3 when undecided (`doc/deck.md`). `JOBS` sets how many ngspice processes `make characterise`, `make side-states`, `make toggle-energy`, `make switch-table` and `make static-current` run at a time (2 by default), each in its own folder under `build/char/`. CI runs `.ci/run`, which installs the system packages it needs, calls `make check` and prints `signoff/pending` and `build/ci_times.txt`.
 
 ## Tools the project needs
 
