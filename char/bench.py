@@ -5,7 +5,7 @@ from char.spice import header
 START = 0.1e-9  # input edge starts after the operating point
 RAMP_SHARE = 0.6  # a straight ramp covers 20-80 % in 0.6 of its length
 SETTLE_BASE = 1e-9
-SETTLE_PER_FARAD = 60e3  # 60 ns per pF of load, checked at every point by the settling test
+SETTLE_PER_FARAD = 60e3  # 60 ns per pF of load at first; longer where the supply current is not back at leakage
 STEPS_PER_WINDOW = 400
 STEPS_PER_RAMP = 20
 FINEST_STEPS = 1600
@@ -20,14 +20,19 @@ class Trial:
     slew: float  # 20-80 % input transition (s)
     load: float  # output load (F)
     step_limit: float = 0.0  # largest time step (s), where the run needs a finer one than its window's
+    settle: float = 0.0  # time after the ramp (s), where the run needs a longer one than the load's
 
     @property
     def ramp(self):
         return self.slew / RAMP_SHARE
 
     @property
+    def settle_time(self):
+        return self.settle or SETTLE_BASE + SETTLE_PER_FARAD * self.load
+
+    @property
     def stop(self):
-        return START + self.ramp + SETTLE_BASE + SETTLE_PER_FARAD * self.load
+        return START + self.ramp + self.settle_time
 
     @property
     def step(self):
@@ -87,6 +92,9 @@ def transient_deck(spec, corner, output, trials, stem="point"):
         lines.append(trial.tran())
         probes = [f"v({node(trial.pin)})", f"v({node(output)})", "i(vvdd)", "v(q_vdd)", f"v(q_{node(trial.pin)})"]
         lines += [f"wrdata {stem}{k}.txt {' '.join(probes)}", "destroy all"]
+        final = 1 - levels[trial.pin]
+        lines.append(f"alter @{source(trial.pin)}[pwl] = [ {pwl(final, None, trial, vdd)} ]")
+        lines += ["op", f'echo "AFTER {k} $&vvdd#branch"', "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 import json
 from concurrent.futures import ThreadPoolExecutor
@@ -28,38 +29,50 @@ def trial(candidate, slew_ns, load_pf, step_limit=0.0):
     return bench.Trial(tuple(levels.items()), candidate.pin, slew_ns / NANO, load_pf / PICO, step_limit)
 
 
-def measure_trials(job, candidates, points, stem, step_limits=None):
-    """Run (candidate, slew, load) triples in one ngspice process and measure each."""
+def measure_trials(job, candidates, trials, stem):
+    """Run each candidate's trial in one ngspice process and measure each."""
     spec, corner = job.spec, job.corner
     output = candidates[0].output
-    step_limits = step_limits or [0.0] * len(candidates)
-    trials = [trial(candidate, slew, load, limit)
-              for candidate, (slew, load), limit in zip(candidates, points, step_limits)]
-    run(bench.transient_deck(spec, corner, output, trials, stem), job.folder, job.ngspice)
+    log = run(bench.transient_deck(spec, corner, output, trials, stem), job.folder, job.ngspice)
+    after = read_echo(log, "AFTER")
     measured = []
-    for k, (candidate, (slew, load)) in enumerate(zip(candidates, points)):
+    for k, (candidate, run_trial) in enumerate(zip(candidates, trials)):
+        where = (f"{spec.name} at {corner.name}, {candidate.label} to {output}, "
+                 f"slew {run_trial.slew * NANO:g} ns, load {run_trial.load * PICO:g} pF")
+        if str(k) not in after:
+            raise CharError(f"{where}: no operating point was printed after the edge")
         waves = read_waves(job.folder / f"{stem}{k}.txt")
         try:
             measured.append(measure.edge(waves, bench.node(candidate.pin), bench.node(output), corner.vdd,
-                                         candidate.input_rise, candidate.output_rise))
+                                         candidate.input_rise, candidate.output_rise, -after[str(k)]))
         except measure.MeasureError as error:
-            raise CharError(f"{spec.name} at {corner.name}, {candidate.label} to {output}, "
-                            f"slew {slew:g} ns, load {load:g} pF: {error}")
+            raise CharError(f"{where}: {error}")
     return measured
 
 
-def refine(edges, rerun, what="an arc"):
-    """Edges with too few time steps over their output transition, run again by `rerun` at a step limit
-    taken from the transition just measured, until every edge is resolved."""
-    edges = list(edges)
+def refine(edges, trials, rerun, what="an arc"):
+    """Edges run again by `rerun` until each is resolved and ends at leakage.
+
+    An edge with too few time steps over its output transition runs again at a step of EDGE_STEPS to that
+    transition; one whose supply current is not back at leakage when its window ends runs again with twice
+    the time after the ramp, at the step it had."""
+    edges, trials = list(edges), list(trials)
     for finer_runs in range(REFINEMENTS + 1):
-        coarse = [k for k, edge in enumerate(edges) if not edge.resolved]
-        if not coarse:
+        open_edges = [k for k, edge in enumerate(edges) if not (edge.resolved and edge.at_leakage)]
+        if not open_edges:
             return edges
         if finer_runs == REFINEMENTS:
-            raise CharError(f"{what}: {len(coarse)} output edges still have fewer than {measure.LEAST_EDGE_STEPS} "
-                            f"time steps after {REFINEMENTS} finer runs")
-        for k, edge in zip(coarse, rerun(coarse, [edges[k].slew / EDGE_STEPS for k in coarse])):
+            coarse = sum(not edges[k].resolved for k in open_edges)
+            drawing = sum(not edges[k].at_leakage for k in open_edges)
+            raise CharError(f"{what}: after {REFINEMENTS} further runs, {coarse} output edges still have fewer "
+                            f"than {measure.LEAST_EDGE_STEPS} time steps and {drawing} still draw more than "
+                            f"leakage at the window's end")
+        for k in open_edges:
+            edge, before = edges[k], trials[k]
+            limit = before.step if edge.resolved else min(before.step, edge.slew / EDGE_STEPS)
+            settle = before.settle_time if edge.at_leakage else 2 * before.settle_time
+            trials[k] = dataclasses.replace(before, step_limit=limit, settle=settle)
+        for k, edge in zip(open_edges, rerun(open_edges, [trials[k] for k in open_edges])):
             edges[k] = edge
 
 
@@ -89,7 +102,8 @@ def sweep(job, candidates):
         winners = candidates * len(slews)
     else:
         runs = [candidate for candidate in candidates for _ in slews]
-        compared = measure_trials(job, runs, [(slew, middle_load) for _ in candidates for slew in slews], "side")
+        compared = measure_trials(job, runs, [trial(candidate, slew, middle_load) for candidate in candidates
+                                              for slew in slews], "side")
         winners = slowest_in_each_row(candidates, [edge.delay for edge in compared], len(slews))
         for k, edge in enumerate(compared):
             candidate, row = runs[k], k % len(slews)
@@ -99,17 +113,17 @@ def sweep(job, candidates):
                 at_middle[candidate.label] = edge.delay * NANO
 
     chosen = [winners[slews.index(slew)] for slew, _ in points]
+    trials = [trial(candidate, *point) for candidate, point in zip(chosen, points)]
     wanted = [position for position, point in enumerate(points) if point not in measured]
     edges = measure_trials(job, [chosen[position] for position in wanted],
-                           [points[position] for position in wanted], "point")
+                           [trials[position] for position in wanted], "point")
     measured.update({points[position]: edge for position, edge in zip(wanted, edges)})
     rounds = itertools.count()
 
-    def rerun(positions, limits):
-        return measure_trials(job, [chosen[position] for position in positions],
-                              [points[position] for position in positions], f"fine{next(rounds)}_", limits)
+    def rerun(positions, further):
+        return measure_trials(job, [chosen[position] for position in positions], further, f"fine{next(rounds)}_")
 
-    final = refine([measured[point] for point in points], rerun,
+    final = refine([measured[point] for point in points], trials, rerun,
                    f"{spec.name} at {corner.name}, {candidates[0].pin} to {candidates[0].output}")
     columns = len(loads)
     delay, slew, energy, side = [], [], [], []

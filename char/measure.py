@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -7,6 +8,8 @@ from char.bench import INTEGRATOR_LEAK
 LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8  # slew 20-80 %, delay at 50 %
 SETTLED = 0.02  # share of VDD from the final rail at the window's end
 LEAST_EDGE_STEPS = 10  # least number of time steps over the output's 20-80 %
+TAIL_CHARGE = 0.1e-15  # C: what the supply current above leakage at the window's end may carry in one
+# output time constant (the 20-80 % transition over ln 4, that of a single RC)
 FEMTO = 1e-15
 
 
@@ -21,11 +24,18 @@ class Edge:
     input_charge: float  # drawn from the input source over the window
     supply_energy: float  # from VDD, leakage taken out
     step: float  # largest time step over the output's 20-80 %
+    end_current: float  # drawn from VDD at the window's end (A)
+    leakage: float  # drawn from VDD at the operating point after the edge (A)
 
     @property
     def resolved(self):
         """Whether the output edge holds enough time steps for its crossings to be interpolated."""
         return bool(self.step <= self.slew / LEAST_EDGE_STEPS)
+
+    @property
+    def at_leakage(self):
+        """Whether the supply current is back at the leakage after the edge when the window ends."""
+        return bool(abs(self.end_current - self.leakage) * self.slew / math.log(4) <= TAIL_CHARGE)
 
 
 def crossing(time, values, level, rising, name="signal"):
@@ -54,7 +64,7 @@ def drawn(time, charge, bounds):
     return [float(held[k + 1] - held[k] + lost[k + 1] - lost[k]) for k in range(len(bounds) - 1)]
 
 
-def edge(waves, input_node, output_node, vdd, input_rise, output_rise):
+def edge(waves, input_node, output_node, vdd, input_rise, output_rise, leakage_after):
     """Delay, slew, input charge and supply energy of one input edge and the output edge it causes.
 
     The waves hold the supply's branch current i(vvdd) and ngspice's charge integrators v(q_vdd) and
@@ -76,10 +86,13 @@ def edge(waves, input_node, output_node, vdd, input_rise, output_rise):
                            f"({vout[-1]:.4g} V against {target:g} V)")
 
     # A source's branch current is positive into its plus node, so a supply that delivers is negative.
-    # The charges come from ngspice's integrators, in fC.
+    # The charges come from ngspice's integrators, in fC. Leakage is the operating point's before the
+    # input's 50 % point and the operating point's after the edge from there on.
     supply_current = -waves["i(vvdd)"]
-    leakage = supply_current[0] * (input_mid - time[0]) + supply_current[-1] * (time[-1] - input_mid)
-    supply_charge = (waves["v(q_vdd)"][-1] - waves["v(q_vdd)"][0]) * FEMTO
+    leakage = supply_current[0] * (input_mid - time[0]) + leakage_after * (time[-1] - input_mid)
+    supply_charge, = drawn(time, waves["v(q_vdd)"], [time[0], time[-1]])
+    # The input's charge is what its integrator gained: its DC current before the edge, which the 1 Tohm
+    # carries off, is no part of the pin's capacitance.
     input_charge = (waves[f"v(q_{input_node})"][-1] - waves[f"v(q_{input_node})"][0]) * FEMTO
     return Edge(output_mid - input_mid, slew, input_charge, vdd * (supply_charge - leakage),
-                float(np.max(np.diff(around))))
+                float(np.max(np.diff(around))), float(supply_current[-1]), leakage_after)

@@ -65,7 +65,8 @@ def check_edge(job, cell, plan, edge):
                for kind in (f"cell_{edge}", f"{edge}_transition")] for slew, load in points]
     runs = [candidate for _ in points for candidate in candidates]
     at = [point for point in points for _ in candidates]
-    edges = characterise.measure_trials(job, runs, at, "state", [step_limit(load) for _, load in at])
+    edges = characterise.measure_trials(job, runs, [characterise.trial(candidate, slew, load, step_limit(load))
+                                                    for candidate, (slew, load) in zip(runs, at)], "state")
     rows = []
     for position, (slew, load) in enumerate(points):
         states = []

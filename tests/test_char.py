@@ -76,16 +76,16 @@ def exponential_edge(tau, stop, output_rise=False, vdd=1.2, ramp=50e-12, start=1
     return {"time": time, "v(a)": vin, "v(y)": vout, "i(vvdd)": zero, "v(q_vdd)": zero, "v(q_a)": zero}
 
 
-def edge(waves, output_rise=False):
-    return measure.edge(waves, "a", "y", 1.2, True, output_rise)
+def edge(waves, output_rise=False, leakage_after=0.0):
+    return measure.edge(waves, "a", "y", 1.2, True, output_rise, leakage_after)
 
 
 @pytest.mark.parametrize("output_rise", [False, True])
 def test_delay_and_slew_of_an_rc_edge_match_the_hand_calculation(output_rise):
     tau = 100e-12
     result = edge(exponential_edge(tau, 2e-9, output_rise), output_rise)
-    assert result.delay == pytest.approx(tau * math.log(2), rel=1e-3)
-    assert result.slew == pytest.approx(tau * math.log(4), rel=1e-3)
+    assert result.delay == pytest.approx(tau * math.log(2), rel=1e-3, abs=0)
+    assert result.slew == pytest.approx(tau * math.log(4), rel=1e-3, abs=0)
 
 
 def test_energy_and_charge_match_the_hand_calculation():
@@ -96,9 +96,10 @@ def test_energy_and_charge_match_the_hand_calculation():
     waves["i(vvdd)"] = np.full_like(time, -20e-9)
     waves["v(q_vdd)"] = 3.0 + 10.0 * (time > 0.3e-9) + 20e-9 * time / 1e-15
     waves["v(q_a)"] = 1.0 + 5.0 * (time > 0.15e-9)
-    result = edge(waves, output_rise=True)
-    assert result.supply_energy == pytest.approx(1.2 * 10e-15, rel=1e-6)
-    assert result.input_charge == pytest.approx(5e-15, rel=1e-6)
+    result = edge(waves, output_rise=True, leakage_after=20e-9)
+    # the integrator's 1 Tohm, which these waves leave out, adds 3 fC to 53 fC over 2 ns read as volts
+    assert result.supply_energy == pytest.approx(1.2 * 10e-15, rel=1e-4, abs=0)
+    assert result.input_charge == pytest.approx(5e-15, rel=1e-9, abs=0)
 
 
 def test_integrator_at_its_operating_point_counts_the_leakage():
@@ -116,6 +117,31 @@ def test_integrator_adds_back_what_its_resistor_carried_off():
                                                                                  rel=1e-3, abs=1e-24)
 
 
+def test_leakage_comes_from_the_operating_points_not_the_last_sample():
+    waves = exponential_edge(100e-12, 2e-9, output_rise=True)
+    time = waves["time"]
+    middle = 0.125e-9  # the input's 50 % point
+    # 10 fC for the edge; 10 nA leaks before the input's 50 % point and 30 nA after it, while the last
+    # sample still draws 500 nA
+    waves["i(vvdd)"] = np.full_like(time, -10e-9)
+    waves["i(vvdd)"][-1] = -500e-9
+    leaked = 10e-9 * np.minimum(time, middle) + 30e-9 * np.maximum(time - middle, 0)
+    waves["v(q_vdd)"] = 3.0 + 10.0 * (time > 0.3e-9) + leaked / 1e-15
+    result = edge(waves, output_rise=True, leakage_after=30e-9)
+    assert result.supply_energy == pytest.approx(1.2 * 10e-15, rel=1e-4, abs=0)
+    assert result.end_current == pytest.approx(500e-9, abs=0) and result.leakage == pytest.approx(30e-9, abs=0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share, quiet", [(0.99, True), (1.01, False)])
+def test_window_ends_at_leakage_when_the_tail_carries_under_a_tenth_of_a_fc(sign, share, quiet):
+    # a 7.56 ns output transition is a 5.45 ns time constant, so 0.1 fC allows 18.3 nA over leakage
+    allowed = 0.1e-15 / (7.56e-9 / math.log(4))
+    assert allowed == pytest.approx(18.34e-9, rel=1e-3, abs=0)
+    edge = measure.Edge(5.77e-9, 7.56e-9, 0.0, 0.0, 1e-11, 1e-9 + sign * share * allowed, 1e-9)
+    assert edge.at_leakage is quiet
+
+
 @pytest.mark.parametrize("share, resolved", [(1.01, False), (0.99, True)])
 def test_output_edge_needs_ten_steps_over_its_transition(share, resolved):
     tau = 100e-12
@@ -124,7 +150,7 @@ def test_output_edge_needs_ten_steps_over_its_transition(share, resolved):
     time = np.arange(0, 2e-9, spacing)
     sampled = {name: np.interp(time, waves["time"], values) for name, values in waves.items()}
     result = edge(sampled)
-    assert result.step == pytest.approx(spacing, rel=1e-9)
+    assert result.step == pytest.approx(spacing, rel=1e-9, abs=0)
     assert result.resolved is resolved
 
 
@@ -133,7 +159,7 @@ def test_step_is_the_largest_over_the_output_transition_only():
     late = waves["time"] > 1.5e-9
     time = np.concatenate([waves["time"][~late], np.linspace(1.6e-9, 2e-9, 5)])
     sampled = {name: np.interp(time, waves["time"], values) for name, values in waves.items()}
-    assert edge(sampled).step == pytest.approx(1e-14, rel=1e-6)
+    assert edge(sampled).step == pytest.approx(1e-14, rel=1e-6, abs=0)
 
 
 def test_output_that_never_crosses_half_fails():
@@ -194,6 +220,13 @@ def test_unparsed_ngspice_output_fails_the_command(tmp_path):
     assert "unparsed line" in result.stderr
 
 
+def test_missing_operating_point_after_the_edge_fails_the_command(tmp_path):
+    result = run_char("zd_inv_2", "--netlists", str(REPO / "build" / "extracted"),
+                      "--ngspice", str(CASES / "ngspice_no_operating_point.py"), tmp_path=tmp_path)
+    assert result.returncode != 0
+    assert "no operating point was printed after the edge" in result.stderr
+
+
 def test_unknown_cell_fails(tmp_path):
     (tmp_path / "nokit_inv_1.spice").write_text(".subckt nokit_inv_1 A Y VDD VSS\n.ends\n")
     result = run_char("nokit_inv_1", "--netlists", str(tmp_path), tmp_path=tmp_path)
@@ -218,7 +251,7 @@ def inv_1_fall(tmp_path_factory):
     spec = cells.load("sg13g2_inv_1", corner)
     arc = arcs.plan(spec.inputs, "Y", spec.functions["Y"])[0]
     job = characterise.Job(spec, corner, tmp_path_factory.mktemp("inv_1"), "ngspice")
-    edge, = characterise.measure_trials(job, arc.fall, [(0.0966, 0.18)], "point")
+    edge, = characterise.measure_trials(job, arc.fall, [characterise.trial(arc.fall[0], 0.0966, 0.18)], "point")
     return edge.delay * 1e9
 
 
@@ -234,45 +267,78 @@ def test_trial_window_grows_with_load():
     light = bench.Trial((("A", 0),), "A", 0.0966e-9, 0.001e-12)
     heavy = bench.Trial((("A", 0),), "A", 0.0966e-9, 0.3e-12)
     assert heavy.stop > light.stop + 15e-9
-    assert light.ramp == pytest.approx(0.0966e-9 / 0.6)
+    assert light.ramp == pytest.approx(0.0966e-9 / 0.6, rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("limit, expected", [(0.0, 0.7242e-12), (0.5e-12, 0.5e-12), (2e-12, 0.7242e-12)])
+@pytest.mark.parametrize("limit, expected", [(0.0, 1.55e-12), (1.5e-12, 1.5e-12), (1.6e-12, 1.55e-12)])
 def test_step_limit_bounds_the_window_step(limit, expected):
+    # a 31 ps ramp in a 1.19 ns window: a 20th of the ramp lies between a 1600th and a 400th of the window
     light = bench.Trial((("A", 0),), "A", 0.0186e-9, 0.001e-12, limit)
-    assert light.step == pytest.approx(expected, rel=1e-3)
+    assert light.step == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 # FINER RUNS AND SIDE STATES IN EACH ROW
 
-def made_edge(delay_ps, slew_ps, step_ps):
-    return measure.Edge(delay_ps * 1e-12, slew_ps * 1e-12, 0.0, 0.0, step_ps * 1e-12)
+def made_edge(delay_ps, slew_ps, step_ps, end_na=1.0):
+    """An edge with 1 nA of leakage after it and `end_na` at the window's end."""
+    return measure.Edge(delay_ps * 1e-12, slew_ps * 1e-12, 0.0, 0.0, step_ps * 1e-12, end_na * 1e-9, 1e-9)
+
+
+def made_trial(load_pf=0.3):
+    return bench.Trial((("A", 0),), "A", 0.3294e-9, load_pf * 1e-12)
 
 
 def test_refine_runs_again_only_the_unresolved_edges():
     calls = []
 
-    def rerun(positions, limits):
-        calls.append((positions, limits))
+    def rerun(positions, trials):
+        calls.append((positions, trials))
         return [made_edge(100, 18, 0.9) for _ in positions]
 
     edges = [made_edge(100, 24, 13.4), made_edge(90, 200, 13.4), made_edge(80, 20, 2.1)]
-    result = characterise.refine(edges, rerun)
+    trials = [made_trial(), made_trial(), made_trial(0.001)]
+    result = characterise.refine(edges, trials, rerun)
     assert [call[0] for call in calls] == [[0, 2]]
-    assert calls[0][1] == pytest.approx([1.2e-12, 1e-12])
-    assert [edge.slew for edge in result] == pytest.approx([18e-12, 200e-12, 18e-12])
+    assert [trial.step_limit for trial in calls[0][1]] == pytest.approx([1.2e-12, 1e-12], rel=1e-9, abs=0)
+    assert [trial.settle_time for trial in calls[0][1]] == pytest.approx([19e-9, 1.06e-9], rel=1e-9, abs=0)
+    assert [edge.slew for edge in result] == pytest.approx([18e-12, 200e-12, 18e-12], rel=1e-9, abs=0)
+
+
+def test_refine_lengthens_only_the_window_that_ends_above_leakage_at_the_same_step():
+    calls = []
+
+    def rerun(positions, trials):
+        calls.append((positions, trials))
+        return [made_edge(100, 20, 1) for _ in positions]
+
+    # a 20 ps transition allows 6.93 uA over leakage at the window's end
+    edges = [made_edge(100, 20, 1, end_na=7.0e3), made_edge(100, 20, 1, end_na=6.9e3)]
+    trials = [made_trial(), made_trial()]
+    characterise.refine(edges, trials, rerun)
+    assert [call[0] for call in calls] == [[0]]
+    again = calls[0][1][0]
+    assert again.settle_time == pytest.approx(2 * trials[0].settle_time, rel=1e-9, abs=0)
+    assert again.stop == pytest.approx(trials[0].stop + trials[0].settle_time, rel=1e-9, abs=0)
+    assert again.step == pytest.approx(trials[0].step, rel=1e-9, abs=0)
 
 
 def test_refine_fails_when_the_edge_stays_coarse():
-    with pytest.raises(CharError, match="fewer than 10 time steps after 3 finer runs"):
-        characterise.refine([made_edge(100, 20, 3)], lambda positions, limits: [made_edge(100, 20, 3)])
+    with pytest.raises(CharError, match="1 output edges still have fewer than 10 time steps and 0 still draw"):
+        characterise.refine([made_edge(100, 20, 3)], [made_trial()],
+                            lambda positions, trials: [made_edge(100, 20, 3)])
 
 
-def test_refine_of_resolved_edges_runs_nothing():
-    def rerun(positions, limits):
+def test_refine_fails_when_the_current_stays_above_leakage():
+    with pytest.raises(CharError, match="0 output edges still have fewer than 10 time steps and 1 still draw"):
+        characterise.refine([made_edge(100, 20, 1, end_na=8e3)], [made_trial()],
+                            lambda positions, trials: [made_edge(100, 20, 1, end_na=8e3)])
+
+
+def test_refine_of_finished_edges_runs_nothing():
+    def rerun(positions, trials):
         raise AssertionError("nothing should run again")
     edges = [made_edge(100, 20, 2)]
-    assert characterise.refine(edges, rerun) == edges
+    assert characterise.refine(edges, [made_trial()], rerun) == edges
 
 
 @pytest.mark.parametrize("order", [1, -1])

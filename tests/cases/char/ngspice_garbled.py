@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Stands in for ngspice: prints a leakage current for every state and writes each wrdata file with one line that is not numbers."""
+"""Stands in for ngspice: prints a leakage current for every state and a supply current after every edge,
+and writes each wrdata file with one line that is not numbers."""
 import re
 import sys
 from pathlib import Path
@@ -9,6 +10,6 @@ for line in deck.splitlines():
     words = line.split()
     if words[:1] == ["wrdata"]:
         Path(words[1]).write_text("time v(a) v(y) i(vvdd) i(v_a)\n0 0 1.2 0 0\n1e-12 0 1.2 nan? 0\n")
-    match = re.match(r'echo "LEAK (\d+)', line)
+    match = re.match(r'echo "(LEAK|AFTER) (\d+)', line)
     if match:
-        print(f"LEAK {match[1]} 1e-11")
+        print(f"{match[1]} {match[2]} 1e-11")
