@@ -250,3 +250,8 @@ Faults found after landing
      - wrong result
      - Each slew row's slowest state, and a step bounded by the output edge.
      - ``make side-states``
+   * - F2
+     - zd_nor4_1's energy took the supply current at the window's end as leakage while its pMOS stack still charged the load: -20.2 against 9.0 fJ toggled.
+     - wrong result
+     - Leakage from operating points; windows end at leakage.
+     - ``make toggle-energy``

@@ -121,10 +121,12 @@ The Liberty files `lib/zonedeck_typ_1p20V_25C.lib` and `lib/zonedeck_slow_1p08V_
 | side states | every side state that lets the input switch the output runs at every input slew at the middle load, and each slew row of the delay, transition and energy tables is taken from the slowest state of that row |
 | pin capacitance | charge drawn from the input source over the whole edge at the middle grid point, over VDD, for each input edge; `capacitance` is the mean of the two |
 | leakage | power delivered by every source at the DC operating point, for every input state; `cell_leakage_power` is the mean |
-| internal energy | energy from VDD over the edge less leakage, and less the load's C VDD^2 on an output rise |
+| internal energy | energy from VDD over the edge's window less leakage, and less the load's C VDD^2 on an output rise; leakage is the VDD current at the DC operating point before the edge up to the input's 50 % point, and at the DC operating point of the input state after the edge from there to the window's end |
 | Verilog delays | `cell_rise` and `cell_fall` at the middle grid point of the typical Liberty |
 
-The windows end 1 ns plus 60 ns per pF of load after the input ramp, and every point is checked to have settled within 2 % of its rail. The time step is at most a 400th of the window, and every output edge must hold at least ten time steps between its 20 % and 80 % crossings. A point with fewer is run again with the step limited to a twentieth of the transition just measured, and the characteriser fails if three such runs leave it short. ngspice runs with `method=gear`, because the trapezoidal method rings on the supply current after a fast input edge and shifted the internal energy at heavy loads by several fJ. Charges are integrated by ngspice on 1 fF, and each integrator has 1 Tohm to ground. Without that DC path the operating point of zd_tgmux4_1, whose data sources carry leakage currents at DC, failed in gmin and source stepping. The 1 ms time constant moves a charge read over a window of tens of ns by less than 1e-4.
+A window first ends 1 ns plus 60 ns per pF of load after the input ramp. At every point the output must lie within 2 % of its rail when the window ends, and the current drawn from VDD must be back at the leakage after the edge: what it still lies above that leakage, kept up for one output time constant (the 20 % to 80 % transition over ln 4, as for a single RC), may carry at most 0.1 fC, about 0.1 fJ. A point whose current is not back runs again with twice the time after the ramp, at the time step it had, so that its delay and transition stay as they were. A subthreshold tail that outlasts the output's own time constant, such as the inner nodes of a four-high stack draw at slow_1p08V_125C, is left out once it lies under that bound. The time step is at most a 400th of the first window, and every output edge must hold at least ten time steps between its 20 % and 80 % crossings. A point with fewer is run again with the step limited to a twentieth of the transition just measured. The characteriser fails if three further runs leave a point short of time steps or above leakage. ngspice runs with `method=gear`, because the trapezoidal method rings on the supply current after a fast input edge and shifted the internal energy at heavy loads by several fJ. Charges are integrated by ngspice on 1 fF, and each integrator has 1 Tohm to ground. Without that DC path the operating point of zd_tgmux4_1, whose data sources carry leakage currents at DC, failed in gmin and source stepping. At the operating point an integrator sits at its source's DC current times 1 Tohm, so the charge drawn from VDD is what the 1 fF gained plus what the 1 Tohm carried off (the integrator's voltage over 1 Tohm, integrated over the window); without that second part the leakage before the edge would not be counted. An input's charge is what its integrator gained over the window, which leaves out the input's DC current before the edge; the 1 ms time constant moves it by less than 1e-4 over a window of tens of ns.
+
+`python -m char.toggle` (`make toggle-energy`, a step of `make check`) holds each row of `char/toggle.toml` to a figure that needs no window: ngspice toggles the row's pin every 100 ns on the extracted netlist with the arc's side state held, and a period's energy from VDD, less both levels' DC leakage and the load's C VDD^2, is the rise and the fall edge's internal energy together, once two periods agree within 1 %. The Liberty's rise_power plus fall_power must lie within a factor of 1.35 of it, the bar that signoff's arcs check sets on a pin's energy. Its rows are zd_nor4_1's pin A at 329.4 ps and 0.3 pF at both corners and pin D at the middle grid point at slow_1p08V_125C.
 
 Internal energy per edge follows the definition above, which gives the output fall of an inverter a small negative energy at fast input edges (the rising input pushes charge back into VDD through the pMOS gate capacitance). The kit's tables split the same energy evenly between the edges, so the comparison below uses the energy per transition, the mean of rise and fall, which does not depend on the split.
 
@@ -133,7 +135,7 @@ Internal energy per edge follows the definition above, which gives the output fa
 The figures below come from the run that they name. The goals beside the same-drive kit cell are one-sided: input capacitance and delay at most 5 % above the kit cell's, at P1, P2 and P3, and energy per transition and leakage at or under it. A lighter pin or a faster arc is no miss, and no wiring was added to move toward the kit's figure. The second generated table names only what lies above its goal.
 
 - zd_inv_2, zd_nor4_1 and zd_buf_2 meet every goal at both corners. Their short, staggered pins brought zd_inv_2's A from 11 % over sg13g2_inv_2 to 1 % (design review DR16).
-- zd_nand4_1's pins lie within 3 % (from 24 % to 31 % over sg13g2_nand4_1 before the pins were shortened) and its arcs within 5 %, except B and D to Y fall at P1 at the slow corner (5.5 % and 5.0 % over). Its energy per transition lies 5 % to 7 % above the kit cell's on every pin at both corners.
+- zd_nand4_1's pins lie within 3 % (from 24 % to 31 % over sg13g2_nand4_1 before the pins were shortened) and its arcs within 5 %, except B and D to Y fall at P1 at the slow corner (5.5 % and 5.0 % over). Its energy per transition lies 4.5 % to 6.9 % above the kit cell's on every pin at both corners.
 - zd_aoi22_1's pins and its arcs at P2 and P3 lie within the goal, but B2 to Y is 6 % to 7 % slower at P1, and the energy per transition of A2 (1 %) and B2 (8 % to 10 %) lies above the kit cell's.
 - zd_tgmux4_1 is a different circuit from sg13g2_mux4_1, whose data inputs drive gates. Our data pins drive pass-gate channels, so their capacitance is the charge of the tree nodes on the selected path, 13.8 fF to 15.3 fF against 2.6 fF to 3.0 fF. S0 and S1 lie within the goal, the data arcs are faster than the kit cell's, and S1 to X is 10 % to 13 % slower at P1. It leaks 21 % (typical) and 7 % (slow) less than sg13g2_mux4_1, and its energy per transition is about half.
 
@@ -147,7 +149,7 @@ On our bench the kit cells come out mostly faster than the kit's own tables. The
 
 Figures were made by these characterisation runs:
 
-- `python -m char zd_inv_2 zd_nand4_1 zd_nor4_1 zd_aoi22_1 zd_buf_2 zd_tgmux4_1 sg13g2_inv_1 sg13g2_inv_2 sg13g2_nand4_1 sg13g2_nor4_1 sg13g2_a22oi_1 sg13g2_buf_2 sg13g2_mux4_1 --jobs 8`, started 2026-12-21 09:06 UTC on commit 0303544: zd_inv_2 (typ_1p20V_25C), sg13g2_inv_2 (typ_1p20V_25C), sg13g2_inv_1 (typ_1p20V_25C), zd_inv_2 (slow_1p08V_125C), sg13g2_inv_2 (slow_1p08V_125C), sg13g2_inv_1 (slow_1p08V_125C), zd_nand4_1 (typ_1p20V_25C), sg13g2_nand4_1 (typ_1p20V_25C), zd_nand4_1 (slow_1p08V_125C), sg13g2_nand4_1 (slow_1p08V_125C), zd_nor4_1 (typ_1p20V_25C), sg13g2_nor4_1 (typ_1p20V_25C), zd_nor4_1 (slow_1p08V_125C), sg13g2_nor4_1 (slow_1p08V_125C), zd_aoi22_1 (typ_1p20V_25C), sg13g2_a22oi_1 (typ_1p20V_25C), zd_aoi22_1 (slow_1p08V_125C), sg13g2_a22oi_1 (slow_1p08V_125C), zd_buf_2 (typ_1p20V_25C), sg13g2_buf_2 (typ_1p20V_25C), sg13g2_inv_1 (typ_1p20V_25C), zd_buf_2 (slow_1p08V_125C), sg13g2_buf_2 (slow_1p08V_125C), sg13g2_inv_1 (slow_1p08V_125C), zd_tgmux4_1 (typ_1p20V_25C), sg13g2_mux4_1 (typ_1p20V_25C), zd_tgmux4_1 (slow_1p08V_125C), sg13g2_mux4_1 (slow_1p08V_125C)
+- `python -m char zd_inv_2 zd_nand4_1 zd_nor4_1 zd_aoi22_1 zd_buf_2 zd_tgmux4_1 sg13g2_inv_1 sg13g2_inv_2 sg13g2_nand4_1 sg13g2_nor4_1 sg13g2_a22oi_1 sg13g2_buf_2 sg13g2_mux4_1 --jobs 8`, started 2026-12-21 12:39 UTC on commit 291966c: zd_inv_2 (typ_1p20V_25C), sg13g2_inv_2 (typ_1p20V_25C), sg13g2_inv_1 (typ_1p20V_25C), zd_inv_2 (slow_1p08V_125C), sg13g2_inv_2 (slow_1p08V_125C), sg13g2_inv_1 (slow_1p08V_125C), zd_nand4_1 (typ_1p20V_25C), sg13g2_nand4_1 (typ_1p20V_25C), zd_nand4_1 (slow_1p08V_125C), sg13g2_nand4_1 (slow_1p08V_125C), zd_nor4_1 (typ_1p20V_25C), sg13g2_nor4_1 (typ_1p20V_25C), zd_nor4_1 (slow_1p08V_125C), sg13g2_nor4_1 (slow_1p08V_125C), zd_aoi22_1 (typ_1p20V_25C), sg13g2_a22oi_1 (typ_1p20V_25C), zd_aoi22_1 (slow_1p08V_125C), sg13g2_a22oi_1 (slow_1p08V_125C), zd_buf_2 (typ_1p20V_25C), sg13g2_buf_2 (typ_1p20V_25C), sg13g2_inv_1 (typ_1p20V_25C), zd_buf_2 (slow_1p08V_125C), sg13g2_buf_2 (slow_1p08V_125C), sg13g2_inv_1 (slow_1p08V_125C), zd_tgmux4_1 (typ_1p20V_25C), sg13g2_mux4_1 (typ_1p20V_25C), zd_tgmux4_1 (slow_1p08V_125C), sg13g2_mux4_1 (slow_1p08V_125C)
 
 Slice against kit cell, both from our bench (slice over kit, less one, means over pins and arcs):
 
@@ -156,11 +158,11 @@ Slice against kit cell, both from our bench (slice over kit, less one, means ove
 | zd_inv_2 | sg13g2_inv_2 | typ_1p20V_25C | 0 % | +1 % | 0 % | -3 % |
 | zd_inv_2 | sg13g2_inv_1 | typ_1p20V_25C | 0 % | +95 % | +100 % | +66 % |
 | zd_inv_2 | sg13g2_inv_2 | slow_1p08V_125C | 0 % | +1 % | 0 % | -4 % |
-| zd_inv_2 | sg13g2_inv_1 | slow_1p08V_125C | -1 % | +95 % | +100 % | +62 % |
+| zd_inv_2 | sg13g2_inv_1 | slow_1p08V_125C | -1 % | +95 % | +100 % | +63 % |
 | zd_nand4_1 | sg13g2_nand4_1 | typ_1p20V_25C | 0 % | +1 % | 0 % | +5 % |
 | zd_nand4_1 | sg13g2_nand4_1 | slow_1p08V_125C | 0 % | +1 % | 0 % | +6 % |
 | zd_nor4_1 | sg13g2_nor4_1 | typ_1p20V_25C | 0 % | -3 % | 0 % | -3 % |
-| zd_nor4_1 | sg13g2_nor4_1 | slow_1p08V_125C | 0 % | -3 % | 0 % | -4 % |
+| zd_nor4_1 | sg13g2_nor4_1 | slow_1p08V_125C | 0 % | -3 % | 0 % | -3 % |
 | zd_aoi22_1 | sg13g2_a22oi_1 | typ_1p20V_25C | 0 % | -11 % | 0 % | -2 % |
 | zd_aoi22_1 | sg13g2_a22oi_1 | slow_1p08V_125C | 0 % | -11 % | 0 % | -3 % |
 | zd_buf_2 | sg13g2_buf_2 | typ_1p20V_25C | -3 % | +2 % | 0 % | -10 % |
@@ -176,12 +178,12 @@ Against the same-drive kit cell, each input pin's capacitance and each arc edge'
 |---|---|---|---|---|---|---|
 | zd_inv_2 | sg13g2_inv_2 | typ_1p20V_25C | none | none | none | none |
 | zd_inv_2 | sg13g2_inv_2 | slow_1p08V_125C | none | none | none | none |
-| zd_nand4_1 | sg13g2_nand4_1 | typ_1p20V_25C | none | none | A 3.72 fJ against 3.51 fJ, B 4.29 fJ against 4.05 fJ, C 4.82 fJ against 4.60 fJ, D 5.35 fJ against 5.11 fJ | none |
-| zd_nand4_1 | sg13g2_nand4_1 | slow_1p08V_125C | none | B to Y fall at P1 +5.5 %, D to Y fall at P1 +5.0 % | A 3.08 fJ against 2.89 fJ, B 3.53 fJ against 3.31 fJ, C 3.93 fJ against 3.73 fJ, D 4.34 fJ against 4.11 fJ | none |
+| zd_nand4_1 | sg13g2_nand4_1 | typ_1p20V_25C | none | none | A 3.72 fJ against 3.51 fJ, B 4.31 fJ against 4.07 fJ, C 4.86 fJ against 4.65 fJ, D 5.42 fJ against 5.18 fJ | none |
+| zd_nand4_1 | sg13g2_nand4_1 | slow_1p08V_125C | none | B to Y fall at P1 +5.5 %, D to Y fall at P1 +5.0 % | A 3.09 fJ against 2.89 fJ, B 3.56 fJ against 3.34 fJ, C 3.98 fJ against 3.78 fJ, D 4.42 fJ against 4.19 fJ | none |
 | zd_nor4_1 | sg13g2_nor4_1 | typ_1p20V_25C | none | none | none | none |
 | zd_nor4_1 | sg13g2_nor4_1 | slow_1p08V_125C | none | none | none | none |
-| zd_aoi22_1 | sg13g2_a22oi_1 | typ_1p20V_25C | none | B2 to Y rise at P1 +7.4 %, B2 to Y fall at P1 +7.2 % | A2 5.72 fJ against 5.64 fJ, B2 3.91 fJ against 3.57 fJ | none |
-| zd_aoi22_1 | sg13g2_a22oi_1 | slow_1p08V_125C | none | B2 to Y rise at P1 +6.3 %, B2 to Y fall at P1 +5.9 % | A2 4.61 fJ against 4.56 fJ, B2 3.14 fJ against 2.91 fJ | none |
+| zd_aoi22_1 | sg13g2_a22oi_1 | typ_1p20V_25C | none | B2 to Y rise at P1 +7.4 %, B2 to Y fall at P1 +7.2 % | A2 5.79 fJ against 5.71 fJ, B2 3.96 fJ against 3.60 fJ | none |
+| zd_aoi22_1 | sg13g2_a22oi_1 | slow_1p08V_125C | none | B2 to Y rise at P1 +6.3 %, B2 to Y fall at P1 +5.9 % | A2 4.71 fJ against 4.65 fJ, B2 3.20 fJ against 2.94 fJ | none |
 | zd_buf_2 | sg13g2_buf_2 | typ_1p20V_25C | none | none | none | none |
 | zd_buf_2 | sg13g2_buf_2 | slow_1p08V_125C | none | none | none | none |
 | zd_tgmux4_1 | sg13g2_mux4_1 | typ_1p20V_25C | A0 +410.8 %, A1 +386.4 %, A2 +436.8 %, A3 +388.8 % | S1 to X rise at P1 +12.6 %, S1 to X fall at P1 +10.3 % | none | none |
@@ -309,14 +311,14 @@ Input pins:
 | A | zd_nand4_1 | our bench | 3.36 | 3.72 |
 | A | sg13g2_nand4_1 | our bench | 3.42 | 3.51 |
 | A | sg13g2_nand4_1 | kit Liberty | 2.87 | 3.19 |
-| B | zd_nand4_1 | our bench | 3.12 | 4.29 |
-| B | sg13g2_nand4_1 | our bench | 3.10 | 4.05 |
+| B | zd_nand4_1 | our bench | 3.12 | 4.31 |
+| B | sg13g2_nand4_1 | our bench | 3.10 | 4.07 |
 | B | sg13g2_nand4_1 | kit Liberty | 3.01 | 4.03 |
-| C | zd_nand4_1 | our bench | 3.06 | 4.82 |
-| C | sg13g2_nand4_1 | our bench | 3.01 | 4.60 |
+| C | zd_nand4_1 | our bench | 3.06 | 4.86 |
+| C | sg13g2_nand4_1 | our bench | 3.01 | 4.65 |
 | C | sg13g2_nand4_1 | kit Liberty | 3.03 | 4.87 |
-| D | zd_nand4_1 | our bench | 3.05 | 5.35 |
-| D | sg13g2_nand4_1 | our bench | 2.95 | 5.11 |
+| D | zd_nand4_1 | our bench | 3.05 | 5.42 |
+| D | sg13g2_nand4_1 | our bench | 2.95 | 5.18 |
 | D | sg13g2_nand4_1 | kit Liberty | 3.00 | 5.69 |
 
 Leakage over every input state:
@@ -364,17 +366,17 @@ Input pins:
 
 | pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
 |---|---|---|---|---|
-| A | zd_nand4_1 | our bench | 3.24 | 3.08 |
+| A | zd_nand4_1 | our bench | 3.24 | 3.09 |
 | A | sg13g2_nand4_1 | our bench | 3.30 | 2.89 |
 | A | sg13g2_nand4_1 | kit Liberty | 2.71 | 2.71 |
-| B | zd_nand4_1 | our bench | 3.00 | 3.53 |
-| B | sg13g2_nand4_1 | our bench | 2.98 | 3.31 |
+| B | zd_nand4_1 | our bench | 3.00 | 3.56 |
+| B | sg13g2_nand4_1 | our bench | 2.98 | 3.34 |
 | B | sg13g2_nand4_1 | kit Liberty | 2.82 | 3.33 |
-| C | zd_nand4_1 | our bench | 2.94 | 3.93 |
-| C | sg13g2_nand4_1 | our bench | 2.89 | 3.73 |
+| C | zd_nand4_1 | our bench | 2.94 | 3.98 |
+| C | sg13g2_nand4_1 | our bench | 2.89 | 3.78 |
 | C | sg13g2_nand4_1 | kit Liberty | 2.84 | 3.96 |
-| D | zd_nand4_1 | our bench | 2.92 | 4.34 |
-| D | sg13g2_nand4_1 | our bench | 2.83 | 4.11 |
+| D | zd_nand4_1 | our bench | 2.92 | 4.42 |
+| D | sg13g2_nand4_1 | our bench | 2.83 | 4.19 |
 | D | sg13g2_nand4_1 | kit Liberty | 2.81 | 4.62 |
 
 Leakage over every input state:
@@ -424,17 +426,17 @@ Input pins:
 
 | pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
 |---|---|---|---|---|
-| A | zd_nor4_1 | our bench | 3.00 | 5.39 |
-| A | sg13g2_nor4_1 | our bench | 2.98 | 5.52 |
+| A | zd_nor4_1 | our bench | 3.00 | 5.49 |
+| A | sg13g2_nor4_1 | our bench | 2.98 | 5.61 |
 | A | sg13g2_nor4_1 | kit Liberty | 2.99 | 6.24 |
-| B | zd_nor4_1 | our bench | 3.05 | 4.68 |
-| B | sg13g2_nor4_1 | our bench | 3.13 | 4.83 |
+| B | zd_nor4_1 | our bench | 3.05 | 4.77 |
+| B | sg13g2_nor4_1 | our bench | 3.13 | 4.92 |
 | B | sg13g2_nor4_1 | kit Liberty | 3.00 | 5.23 |
-| C | zd_nor4_1 | our bench | 3.16 | 3.98 |
-| C | sg13g2_nor4_1 | our bench | 3.20 | 4.09 |
+| C | zd_nor4_1 | our bench | 3.16 | 4.06 |
+| C | sg13g2_nor4_1 | our bench | 3.20 | 4.17 |
 | C | sg13g2_nor4_1 | kit Liberty | 2.97 | 4.25 |
-| D | zd_nor4_1 | our bench | 3.32 | 3.22 |
-| D | sg13g2_nor4_1 | our bench | 3.64 | 3.42 |
+| D | zd_nor4_1 | our bench | 3.32 | 3.29 |
+| D | sg13g2_nor4_1 | our bench | 3.64 | 3.49 |
 | D | sg13g2_nor4_1 | kit Liberty | 2.83 | 3.09 |
 
 Leakage over every input state:
@@ -482,17 +484,17 @@ Input pins:
 
 | pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
 |---|---|---|---|---|
-| A | zd_nor4_1 | our bench | 2.87 | 2.85 |
-| A | sg13g2_nor4_1 | our bench | 2.85 | 2.93 |
+| A | zd_nor4_1 | our bench | 2.87 | 4.42 |
+| A | sg13g2_nor4_1 | our bench | 2.85 | 4.53 |
 | A | sg13g2_nor4_1 | kit Liberty | 2.78 | 4.93 |
-| B | zd_nor4_1 | our bench | 2.92 | 2.32 |
-| B | sg13g2_nor4_1 | our bench | 3.00 | 2.42 |
+| B | zd_nor4_1 | our bench | 2.92 | 3.87 |
+| B | sg13g2_nor4_1 | our bench | 3.00 | 4.00 |
 | B | sg13g2_nor4_1 | kit Liberty | 2.81 | 4.17 |
-| C | zd_nor4_1 | our bench | 3.04 | 1.81 |
-| C | sg13g2_nor4_1 | our bench | 3.07 | 1.87 |
+| C | zd_nor4_1 | our bench | 3.04 | 3.33 |
+| C | sg13g2_nor4_1 | our bench | 3.07 | 3.42 |
 | C | sg13g2_nor4_1 | kit Liberty | 2.78 | 3.38 |
-| D | zd_nor4_1 | our bench | 3.20 | 1.25 |
-| D | sg13g2_nor4_1 | our bench | 3.52 | 1.38 |
+| D | zd_nor4_1 | our bench | 3.20 | 2.70 |
+| D | sg13g2_nor4_1 | our bench | 3.53 | 2.88 |
 | D | sg13g2_nor4_1 | kit Liberty | 2.68 | 2.53 |
 
 Leakage over every input state:
@@ -542,17 +544,17 @@ Input pins:
 
 | pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
 |---|---|---|---|---|
-| A1 | zd_aoi22_1 | our bench | 3.09 | 5.12 |
-| A1 | sg13g2_a22oi_1 | our bench | 4.28 | 5.23 |
+| A1 | zd_aoi22_1 | our bench | 3.09 | 5.17 |
+| A1 | sg13g2_a22oi_1 | our bench | 4.28 | 5.27 |
 | A1 | sg13g2_a22oi_1 | kit Liberty | 3.10 | 4.54 |
-| A2 | zd_aoi22_1 | our bench | 3.07 | 5.72 |
-| A2 | sg13g2_a22oi_1 | our bench | 3.06 | 5.64 |
+| A2 | zd_aoi22_1 | our bench | 3.07 | 5.79 |
+| A2 | sg13g2_a22oi_1 | our bench | 3.06 | 5.71 |
 | A2 | sg13g2_a22oi_1 | kit Liberty | 3.10 | 5.33 |
-| B1 | zd_aoi22_1 | our bench | 3.29 | 3.35 |
-| B1 | sg13g2_a22oi_1 | our bench | 3.22 | 4.11 |
+| B1 | zd_aoi22_1 | our bench | 3.29 | 3.37 |
+| B1 | sg13g2_a22oi_1 | our bench | 3.22 | 4.16 |
 | B1 | sg13g2_a22oi_1 | kit Liberty | 3.04 | 4.42 |
-| B2 | zd_aoi22_1 | our bench | 3.16 | 3.91 |
-| B2 | sg13g2_a22oi_1 | our bench | 3.57 | 3.57 |
+| B2 | zd_aoi22_1 | our bench | 3.16 | 3.96 |
+| B2 | sg13g2_a22oi_1 | our bench | 3.57 | 3.60 |
 | B2 | sg13g2_a22oi_1 | kit Liberty | 3.02 | 3.59 |
 
 Leakage over every input state:
@@ -600,17 +602,17 @@ Input pins:
 
 | pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
 |---|---|---|---|---|
-| A1 | zd_aoi22_1 | our bench | 2.97 | 4.14 |
-| A1 | sg13g2_a22oi_1 | our bench | 4.16 | 4.27 |
+| A1 | zd_aoi22_1 | our bench | 2.97 | 4.21 |
+| A1 | sg13g2_a22oi_1 | our bench | 4.16 | 4.33 |
 | A1 | sg13g2_a22oi_1 | kit Liberty | 2.92 | 3.76 |
-| A2 | zd_aoi22_1 | our bench | 2.95 | 4.61 |
-| A2 | sg13g2_a22oi_1 | our bench | 2.94 | 4.56 |
+| A2 | zd_aoi22_1 | our bench | 2.95 | 4.71 |
+| A2 | sg13g2_a22oi_1 | our bench | 2.94 | 4.65 |
 | A2 | sg13g2_a22oi_1 | kit Liberty | 2.88 | 4.37 |
-| B1 | zd_aoi22_1 | our bench | 3.17 | 2.70 |
-| B1 | sg13g2_a22oi_1 | our bench | 3.10 | 3.32 |
+| B1 | zd_aoi22_1 | our bench | 3.17 | 2.74 |
+| B1 | sg13g2_a22oi_1 | our bench | 3.10 | 3.38 |
 | B1 | sg13g2_a22oi_1 | kit Liberty | 2.85 | 3.56 |
-| B2 | zd_aoi22_1 | our bench | 3.03 | 3.14 |
-| B2 | sg13g2_a22oi_1 | our bench | 3.45 | 2.91 |
+| B2 | zd_aoi22_1 | our bench | 3.03 | 3.20 |
+| B2 | sg13g2_a22oi_1 | our bench | 3.45 | 2.94 |
 | B2 | sg13g2_a22oi_1 | kit Liberty | 2.86 | 2.95 |
 
 Leakage over every input state:
@@ -685,8 +687,8 @@ Input pins:
 
 | pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
 |---|---|---|---|---|
-| A | zd_buf_2 | our bench | 2.99 | 7.24 |
-| A | sg13g2_buf_2 | our bench | 2.93 | 8.11 |
+| A | zd_buf_2 | our bench | 2.99 | 7.25 |
+| A | sg13g2_buf_2 | our bench | 2.93 | 8.12 |
 | A | sg13g2_buf_2 | kit Liberty | 2.45 | 7.97 |
 | A | sg13g2_inv_1 | our bench | 2.98 | 1.51 |
 | A | sg13g2_inv_1 | kit Liberty | 2.70 | 1.44 |
@@ -752,20 +754,20 @@ Input pins:
 
 | pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
 |---|---|---|---|---|
-| A0 | zd_tgmux4_1 | our bench | 13.77 | 6.32 |
-| A0 | sg13g2_mux4_1 | our bench | 2.70 | 12.76 |
+| A0 | zd_tgmux4_1 | our bench | 13.77 | 6.33 |
+| A0 | sg13g2_mux4_1 | our bench | 2.70 | 12.79 |
 | A0 | sg13g2_mux4_1 | kit Liberty | 2.78 | 15.36 |
 | A1 | zd_tgmux4_1 | our bench | 14.35 | 6.32 |
-| A1 | sg13g2_mux4_1 | our bench | 2.95 | 12.68 |
+| A1 | sg13g2_mux4_1 | our bench | 2.95 | 12.71 |
 | A1 | sg13g2_mux4_1 | kit Liberty | 2.76 | 15.86 |
 | A2 | zd_tgmux4_1 | our bench | 15.32 | 6.32 |
-| A2 | sg13g2_mux4_1 | our bench | 2.85 | 13.27 |
+| A2 | sg13g2_mux4_1 | our bench | 2.85 | 13.29 |
 | A2 | sg13g2_mux4_1 | kit Liberty | 2.78 | 18.64 |
 | A3 | zd_tgmux4_1 | our bench | 14.76 | 6.31 |
-| A3 | sg13g2_mux4_1 | our bench | 3.02 | 13.18 |
+| A3 | sg13g2_mux4_1 | our bench | 3.02 | 13.20 |
 | A3 | sg13g2_mux4_1 | kit Liberty | 2.84 | 15.92 |
 | S0 | zd_tgmux4_1 | our bench | 5.31 | 11.83 |
-| S0 | sg13g2_mux4_1 | our bench | 5.98 | 20.31 |
+| S0 | sg13g2_mux4_1 | our bench | 5.98 | 20.34 |
 | S0 | sg13g2_mux4_1 | kit Liberty | 8.25 | 3.79 |
 | S1 | zd_tgmux4_1 | our bench | 4.21 | 9.34 |
 | S1 | sg13g2_mux4_1 | our bench | 4.03 | 13.31 |
@@ -829,22 +831,22 @@ Input pins:
 | pin | cell | from | capacitance (fF) | energy per transition at P2 (fJ) |
 |---|---|---|---|---|
 | A0 | zd_tgmux4_1 | our bench | 13.85 | 4.76 |
-| A0 | sg13g2_mux4_1 | our bench | 2.59 | 10.32 |
+| A0 | sg13g2_mux4_1 | our bench | 2.59 | 10.36 |
 | A0 | sg13g2_mux4_1 | kit Liberty | 2.56 | 12.22 |
-| A1 | zd_tgmux4_1 | our bench | 14.43 | 4.75 |
-| A1 | sg13g2_mux4_1 | our bench | 2.84 | 10.25 |
+| A1 | zd_tgmux4_1 | our bench | 14.43 | 4.76 |
+| A1 | sg13g2_mux4_1 | our bench | 2.84 | 10.29 |
 | A1 | sg13g2_mux4_1 | kit Liberty | 2.54 | 9.79 |
-| A2 | zd_tgmux4_1 | our bench | 15.39 | 4.75 |
-| A2 | sg13g2_mux4_1 | our bench | 2.74 | 10.78 |
+| A2 | zd_tgmux4_1 | our bench | 15.39 | 4.76 |
+| A2 | sg13g2_mux4_1 | our bench | 2.74 | 10.81 |
 | A2 | sg13g2_mux4_1 | kit Liberty | 2.56 | 12.59 |
-| A3 | zd_tgmux4_1 | our bench | 14.83 | 4.75 |
-| A3 | sg13g2_mux4_1 | our bench | 2.91 | 10.70 |
+| A3 | zd_tgmux4_1 | our bench | 14.83 | 4.76 |
+| A3 | sg13g2_mux4_1 | our bench | 2.91 | 10.74 |
 | A3 | sg13g2_mux4_1 | kit Liberty | 2.62 | 10.05 |
 | S0 | zd_tgmux4_1 | our bench | 6.52 | 8.90 |
-| S0 | sg13g2_mux4_1 | our bench | 6.29 | 17.58 |
+| S0 | sg13g2_mux4_1 | our bench | 6.29 | 17.64 |
 | S0 | sg13g2_mux4_1 | kit Liberty | 7.82 | 5.36 |
-| S1 | zd_tgmux4_1 | our bench | 4.11 | 7.24 |
-| S1 | sg13g2_mux4_1 | our bench | 3.92 | 10.17 |
+| S1 | zd_tgmux4_1 | our bench | 4.11 | 7.25 |
+| S1 | sg13g2_mux4_1 | our bench | 3.92 | 10.19 |
 | S1 | sg13g2_mux4_1 | kit Liberty | 4.73 | 5.37 |
 
 Leakage over every input state:
@@ -855,7 +857,7 @@ Leakage over every input state:
 | sg13g2_mux4_1 | our bench | 2322.7 | 966.1 | 3394.4 |
 | sg13g2_mux4_1 | kit Liberty | 2353.5 | 997.6 | 3423.6 |
 
-Select arcs with every data pin held by sg13g2_inv_1 instead of an ideal source, at slew 329.4 ps and load 64.8 fF, from `python -m char.select_driver`, started 2026-12-21 09:08 UTC on commit 0303544:
+Select arcs with every data pin held by sg13g2_inv_1 instead of an ideal source, at slew 329.4 ps and load 64.8 fF, from `python -m char.select_driver`, started 2026-12-21 12:39 UTC on commit 291966c:
 
 | corner | arc | newly selected pin | ideal sources (ps) | held by the driver (ps) | extra (ps) | R_drive (kohm) | C_node (fF) | ln 2 R_drive C_node (ps) | extra over estimate |
 |---|---|---|---|---|---|---|---|---|---|
