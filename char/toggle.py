@@ -1,9 +1,3 @@
-"""A pin's rise plus fall internal energy in the Liberty against ngspice toggling that pin.
-
-The toggle is measured over whole periods, so it needs no window: whatever an edge still draws when the
-next edge begins is counted in the next period. Once two periods cost the same, a period's energy is the
-rise and the fall edge's internal energy together, the figure that the Liberty gives as rise_power plus
-fall_power."""
 import argparse
 import sys
 import tomllib
@@ -14,7 +8,6 @@ from pathlib import Path
 import numpy as np
 
 from char import arcs, bench, cells, liberty, measure
-from char.sides import step_limit
 from char.spice import CharError, header, read_echo, read_waves, run
 
 PROGRAM = "char.toggle"
@@ -106,7 +99,10 @@ def edge_times(interval):
 
 
 def toggle_deck(spec, corner, output, state, pin, slew, load, interval, stem="toggle"):
-    """The pin toggled every interval with its side state held, then the operating points of both levels."""
+    """The pin toggled every interval with its side state held, then the operating points of both levels.
+
+    The time step is at most a 20th of the input ramp, as the characteriser's; each output transition must
+    then hold at least ten steps."""
     vdd = corner.vdd
     ramp = slew / bench.RAMP_SHARE
     levels = dict(state)
@@ -125,7 +121,7 @@ def toggle_deck(spec, corner, output, state, pin, slew, load, interval, stem="to
     lines.append(f"cload_{bench.node(output)} {bench.node(output)} 0 {load:.6g}")
     lines += bench.integrator("vdd", "vvdd")
     stop = bench.START + 2 * PERIODS * interval
-    step = step_limit(load)
+    step = ramp / bench.STEPS_PER_RAMP
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
               f"wrdata {stem}.txt v({bench.node(pin)}) v({bench.node(output)}) i(vvdd) v(q_vdd)", "destroy all"]
@@ -136,10 +132,30 @@ def toggle_deck(spec, corner, output, state, pin, slew, load, interval, stem="to
     return "\n".join(lines)
 
 
+def output_edges(time, out, vdd, interval):
+    """The 20-80 % transition of the output after each input edge, and the largest time step within it."""
+    edges = []
+    for start in edge_times(interval):
+        inside = (time >= start) & (time < start + interval)
+        t, v = time[inside], out[inside]
+        rising = v[-1] > v[0]
+        first, second = (measure.LOWER, measure.UPPER) if rising else (measure.UPPER, measure.LOWER)
+        try:
+            begin = measure.crossing(t, v, first * vdd, rising, "output")
+            end = measure.crossing(t, v, second * vdd, rising, "output")
+        except measure.MeasureError as error:
+            raise CharError(f"after the input edge at {start * NANO:.4g} ns: {error}")
+        around = t[max(np.searchsorted(t, begin, "right") - 1, 0):np.searchsorted(t, end, "left") + 1]
+        edges.append((end - begin, float(np.max(np.diff(around)))))
+    return edges
+
+
 def period_energies(waves, output_node, vdd, load, interval, leakages):
     """Internal energy of each period: supply energy less both levels' leakage and the load's C V^2.
 
-    `leakages` holds the current drawn from VDD at the operating point with the pin low and high."""
+    A period needs no window, since whatever an edge still draws when the next edge begins falls in the
+    next period. `leakages` holds the current drawn from VDD at the operating point with the pin low and
+    high."""
     time = waves["time"]
     starts = [bench.START + 2 * period * interval for period in range(PERIODS + 1)]
     if time[-1] < starts[-1] * (1 - 1e-9):
@@ -149,6 +165,10 @@ def period_energies(waves, output_node, vdd, load, interval, leakages):
     crossings = int(np.count_nonzero(np.diff(np.sign(out - middle)) != 0))
     if crossings != 2 * PERIODS:
         raise CharError(f"the output crossed {middle:g} V {crossings} times, not once per edge ({2 * PERIODS})")
+    for transition, step in output_edges(time, out, vdd, interval):
+        if step > transition / measure.LEAST_EDGE_STEPS:
+            raise CharError(f"an output transition of {transition * PICO:.4g} ps holds steps of up to "
+                            f"{step * PICO:.3g} ps, so fewer than {measure.LEAST_EDGE_STEPS} steps")
     leaked = (leakages[0] + leakages[1]) * interval
     return [vdd * (charge - leaked) - load * vdd ** 2 for charge in measure.drawn(time, waves["v(q_vdd)"], starts)]
 

@@ -61,8 +61,9 @@ def test_periods_agree_within_one_percent_of_the_last(order, other, repeated):
 # ENERGY PER PERIOD, BY HAND
 
 def toggled_waves(interval, charges_fc, crossings=4, vdd=1.08, stop=None, leakages=(0.0, 0.0)):
-    """Each edge puts its charge at once, 0.5 ns after its ramp starts, into an integrator built as ngspice's (1 fF and 1 Tohm, starting
-    at its operating point), on top of the pin's leakage; the output crosses VDD/2 `crossings` times."""
+    """Each edge puts its charge at once, 0.5 ns after its ramp starts, into an integrator built as
+    ngspice's (1 fF and 1 Tohm, starting at its operating point), on top of the pin's leakage; the output
+    ramps over 1 ns after each of the first `crossings` edges."""
     stop = stop or bench.START + 4 * interval
     time = np.linspace(0, stop, 40001)
     edges = toggle.edge_times(interval)
@@ -81,7 +82,9 @@ def toggled_waves(interval, charges_fc, crossings=4, vdd=1.08, stop=None, leakag
         charge[n + 1] = charge[n] + (current[n] - charge[n] / bench.INTEGRATOR_LEAK) * step / FEMTO + put[n + 1]
     out = np.full_like(time, vdd)
     for k, start in enumerate(edges[:crossings]):
-        out = np.where(time > start + 1e-12, 0.0 if k % 2 == 0 else vdd, out)
+        # a 1 ns ramp, so 0.6 ns from 20 % to 80 %
+        share = np.clip((time - start) / NANO, 0, 1)
+        out = np.where(time > start, vdd * (1 - share) if k % 2 == 0 else vdd * share, out)
     return {"time": time, "v(y)": out, "i(vvdd)": -current, "v(q_vdd)": charge}
 
 
@@ -100,6 +103,23 @@ def test_missing_output_edge_fails():
     waves = toggled_waves(100 * NANO, [330.0, 5.0, 330.0, 5.0], crossings=3)
     with pytest.raises(CharError, match="crossed"):
         toggle.period_energies(waves, "y", 1.08, 0.3e-12, 100 * NANO, [0.0, 0.0])
+
+
+def test_output_edge_with_fewer_than_ten_steps_fails():
+    waves = toggled_waves(100 * NANO, [330.0, 5.0, 330.0, 5.0])
+    coarse = np.append(np.arange(0, waves["time"][-1], 61e-12), waves["time"][-1])
+    sampled = {name: np.interp(coarse, waves["time"], values) for name, values in waves.items()}
+    sampled["time"] = coarse
+    with pytest.raises(CharError, match="fewer than 10 steps"):
+        toggle.period_energies(sampled, "y", 1.08, 0.3e-12, 100 * NANO, [0.0, 0.0])
+
+
+def test_output_edge_with_ten_steps_passes():
+    waves = toggled_waves(100 * NANO, [330.0, 5.0, 330.0, 5.0])
+    fine = np.append(np.arange(0, waves["time"][-1], 59e-12), waves["time"][-1])
+    sampled = {name: np.interp(fine, waves["time"], values) for name, values in waves.items()}
+    sampled["time"] = fine
+    assert len(toggle.period_energies(sampled, "y", 1.08, 0.3e-12, 100 * NANO, [0.0, 0.0])) == 2
 
 
 def test_toggle_cut_short_fails():

@@ -121,12 +121,12 @@ The Liberty files `lib/zonedeck_typ_1p20V_25C.lib` and `lib/zonedeck_slow_1p08V_
 | side states | every side state that lets the input switch the output runs at every input slew at the middle load, and each slew row of the delay, transition and energy tables is taken from the slowest state of that row |
 | pin capacitance | charge drawn from the input source over the whole edge at the middle grid point, over VDD, for each input edge; `capacitance` is the mean of the two |
 | leakage | power delivered by every source at the DC operating point, for every input state; `cell_leakage_power` is the mean |
-| internal energy | energy from VDD over the edge's window less leakage, and less the load's C VDD^2 on an output rise; leakage is the VDD current at the DC operating point before the edge up to the input's 50 % point, and at the DC operating point of the input state after the edge from there to the window's end |
+| internal energy | energy from VDD over the window, less leakage and less the load's C VDD^2 on an output rise. The leakage is the VDD current at the DC operating point before the edge until the input's 50 % point, and at the DC operating point of the new input state after it |
 | Verilog delays | `cell_rise` and `cell_fall` at the middle grid point of the typical Liberty |
 
-A window first ends 1 ns plus 60 ns per pF of load after the input ramp. At every point the output must lie within 2 % of its rail when the window ends, and the current drawn from VDD must be back at the leakage after the edge: what it still lies above that leakage, kept up for one output time constant (the 20 % to 80 % transition over ln 4, as for a single RC), may carry at most 0.1 fC, about 0.1 fJ. A point whose current is not back runs again with twice the time after the ramp, at the time step it had, so that its delay and transition stay as they were. A subthreshold tail that outlasts the output's own time constant, such as the inner nodes of a four-high stack draw at slow_1p08V_125C, is left out once it lies under that bound. The time step is at most a 400th of the first window, and every output edge must hold at least ten time steps between its 20 % and 80 % crossings. A point with fewer is run again with the step limited to a twentieth of the transition just measured. The characteriser fails if three further runs leave a point short of time steps or above leakage. ngspice runs with `method=gear`, because the trapezoidal method rings on the supply current after a fast input edge and shifted the internal energy at heavy loads by several fJ. Charges are integrated by ngspice on 1 fF, and each integrator has 1 Tohm to ground. Without that DC path the operating point of zd_tgmux4_1, whose data sources carry leakage currents at DC, failed in gmin and source stepping. At the operating point an integrator sits at its source's DC current times 1 Tohm, so the charge drawn from VDD is what the 1 fF gained plus what the 1 Tohm carried off (the integrator's voltage over 1 Tohm, integrated over the window); without that second part the leakage before the edge would not be counted. An input's charge is what its integrator gained over the window, which leaves out the input's DC current before the edge; the 1 ms time constant moves it by less than 1e-4 over a window of tens of ns.
+A window first ends 1 ns plus 60 ns per pF of load after the input ramp. When it ends, the output must lie within 2 % of its rail and the current drawn from VDD must be back at the leakage after the edge. The current counts as back when its excess over that leakage, held for one output time constant (the 20 % to 80 % transition over ln 4, as for a single RC), carries at most 0.1 fC, which is about 0.1 fJ. A point whose current is not back is run again with twice the time after the ramp at the same time step, so its delay and transition do not change. A subthreshold tail that outlasts the output's time constant, such as the inner nodes of a four-high stack draw at slow_1p08V_125C, is cut off once it lies under that bound. The time step is at most a 400th of the first window, and every output edge must hold at least ten time steps between its 20 % and 80 % crossings. A point with fewer is run again with the step limited to a twentieth of the transition just measured. The characteriser fails if three further runs leave a point short of time steps or above leakage. ngspice runs with `method=gear`, because the trapezoidal method rings on the supply current after a fast input edge and shifted the internal energy at heavy loads by several fJ. Charges are integrated by ngspice on 1 fF, and each integrator has 1 Tohm to ground. Without that DC path the operating point of zd_tgmux4_1, whose data sources carry leakage currents at DC, failed in gmin and source stepping. At the operating point an integrator holds its source's DC current times 1 Tohm, so the charge drawn from VDD is what the 1 fF gained plus the integral of the integrator's voltage over 1 Tohm. Without the second term the leakage before the edge would not be counted. An input's charge is what its integrator gained over the window, which leaves out the input's DC current before the edge. The 1 ms time constant moves it by less than 1e-4 over a window of tens of ns.
 
-`python -m char.toggle` (`make toggle-energy`, a step of `make check`) holds each row of `char/toggle.toml` to a figure that needs no window: ngspice toggles the row's pin every 100 ns on the extracted netlist with the arc's side state held, and a period's energy from VDD, less both levels' DC leakage and the load's C VDD^2, is the rise and the fall edge's internal energy together, once two periods agree within 1 %. The Liberty's rise_power plus fall_power must lie within a factor of 1.35 of it, the bar that signoff's arcs check sets on a pin's energy. Its rows are zd_nor4_1's pin A at 329.4 ps and 0.3 pF at both corners and pin D at the middle grid point at slow_1p08V_125C.
+`python -m char.toggle` (`make toggle-energy`, a step of `make check`) compares each row of `char/toggle.toml` with a figure that needs no window. ngspice toggles the row's pin every 100 ns on the extracted netlist with the arc's side state held, at a time step of at most a 20th of the input ramp. Once two periods agree within 1 %, a period's energy from VDD, less both levels' DC leakage and the load's C VDD^2, is the internal energy of the rise and the fall edge together. The Liberty's rise_power plus fall_power must lie within a factor of 1.35 of it, the bar that signoff's arcs check sets on a pin's energy. The rows are zd_nor4_1's pin A at 329.4 ps and 0.3 pF at both corners and pin D at the middle grid point at slow_1p08V_125C.
 
 Internal energy per edge follows the definition above, which gives the output fall of an inverter a small negative energy at fast input edges (the rising input pushes charge back into VDD through the pMOS gate capacitance). The kit's tables split the same energy evenly between the edges, so the comparison below uses the energy per transition, the mean of rise and fall, which does not depend on the split.
 
@@ -135,8 +135,8 @@ Internal energy per edge follows the definition above, which gives the output fa
 The figures below come from the run that they name. The goals beside the same-drive kit cell are one-sided: input capacitance and delay at most 5 % above the kit cell's, at P1, P2 and P3, and energy per transition and leakage at or under it. A lighter pin or a faster arc is no miss, and no wiring was added to move toward the kit's figure. The second generated table names only what lies above its goal.
 
 - zd_inv_2, zd_nor4_1 and zd_buf_2 meet every goal at both corners. Their short, staggered pins brought zd_inv_2's A from 11 % over sg13g2_inv_2 to 1 % (design review DR16).
-- zd_nand4_1's pins lie within 3 % (from 24 % to 31 % over sg13g2_nand4_1 before the pins were shortened) and its arcs within 5 %, except B and D to Y fall at P1 at the slow corner (5.5 % and 5.0 % over). Its energy per transition lies 4.5 % to 6.9 % above the kit cell's on every pin at both corners.
-- zd_aoi22_1's pins and its arcs at P2 and P3 lie within the goal, but B2 to Y is 6 % to 7 % slower at P1, and the energy per transition of A2 (1 %) and B2 (8 % to 10 %) lies above the kit cell's.
+- zd_nand4_1's pins lie within 3 % (from 24 % to 31 % over sg13g2_nand4_1 before the pins were shortened) and its arcs within 5 %, except B and D to Y fall at P1 at the slow corner (5.5 % and 5.0 % over). Its energy per transition lies 4.6 % to 6.7 % above the kit cell's on every pin at both corners.
+- zd_aoi22_1's pins and its arcs at P2 and P3 lie within the goal, but B2 to Y is 6 % to 7 % slower at P1, and the energy per transition of A2 (1.3 % to 1.6 %) and B2 (9.0 % to 10.1 %) lies above the kit cell's.
 - zd_tgmux4_1 is a different circuit from sg13g2_mux4_1, whose data inputs drive gates. Our data pins drive pass-gate channels, so their capacitance is the charge of the tree nodes on the selected path, 13.8 fF to 15.3 fF against 2.6 fF to 3.0 fF. S0 and S1 lie within the goal, the data arcs are faster than the kit cell's, and S1 to X is 10 % to 13 % slower at P1. It leaks 21 % (typical) and 7 % (slow) less than sg13g2_mux4_1, and its energy per transition is about half.
 
 The misses stay open in `signoff/pending` (`plan:pins:zd_tgmux4_1:capacitance`, the `plan:delay:*` rows and the `plan:energy:*` rows).
