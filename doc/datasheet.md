@@ -126,7 +126,7 @@ The Liberty files `lib/zonedeck_typ_1p20V_25C.lib` and `lib/zonedeck_slow_1p08V_
 
 A window first ends 1 ns plus 60 ns per pF of load after the input ramp. When it ends, the output must lie within 2 % of its rail and the current drawn from VDD must be back at the leakage after the edge. The current counts as back when its excess over that leakage, held for one output time constant (the 20 % to 80 % transition over ln 4, as for a single RC), carries at most 0.1 fC, which is about 0.1 fJ. A point whose current is not back is run again with twice the time after the ramp at the same time step, so its delay and transition do not change. A subthreshold tail that outlasts the output's time constant, such as the inner nodes of a four-high stack draw at slow_1p08V_125C, is cut off once it lies under that bound. The time step is at most a 400th of the first window, and every output edge must hold at least ten time steps between its 20 % and 80 % crossings. A point with fewer is run again with the step limited to a twentieth of the transition just measured. The characteriser fails if three further runs leave a point short of time steps or above leakage. ngspice runs with `method=gear`, because the trapezoidal method rings on the supply current after a fast input edge and shifted the internal energy at heavy loads by several fJ. Charges are integrated by ngspice on 1 fF, and each integrator has 1 Tohm to ground. Without that DC path the operating point of zd_tgmux4_1, whose data sources carry leakage currents at DC, failed in gmin and source stepping. At the operating point an integrator holds its source's DC current times 1 Tohm, so the charge drawn from VDD is what the 1 fF gained plus the integral of the integrator's voltage over 1 Tohm. Without the second term the leakage before the edge would not be counted. An input's charge is what its integrator gained over the window, which leaves out the input's DC current before the edge. The 1 ms time constant moves it by less than 1e-4 over a window of tens of ns.
 
-`python -m char.toggle` (`make toggle-energy`, a step of `make check`) compares each row of `char/toggle.toml` with a figure that needs no window. ngspice toggles the row's pin every 100 ns on the extracted netlist with the arc's side state held, at a time step of at most a 20th of the input ramp. Once two periods agree within 1 %, a period's energy from VDD, less both levels' DC leakage and the load's C VDD^2, is the internal energy of the rise and the fall edge together. The Liberty's rise_power plus fall_power must lie within a factor of 1.35 of it, the bar that signoff's arcs check sets on a pin's energy. The rows are zd_nor4_1's pin A at 329.4 ps and 0.3 pF at both corners and pin D at the middle grid point at slow_1p08V_125C.
+`python -m char.toggle` (`make toggle-energy`, a step of `make check`) compares each row of `char/toggle.toml` with a figure that needs no window. ngspice toggles the row's pin every 100 ns on the extracted netlist with the arc's side state held, at a time step of at most a 20th of the input ramp. Once two periods agree within 1 %, a period's energy from VDD, less both levels' DC leakage and the load's C VDD^2, is the internal energy of the rise and the fall edge together. The Liberty's rise_power plus fall_power must lie within a factor of 1.35 of it, the bar that signoff's arcs check sets on a pin's energy. The rows are zd_nor4_1's pin A at 329.4 ps and 0.3 pF at both corners and pin D at the middle grid point at slow_1p08V_125C. Run as `python -m char.toggle --jobs 2` on commit d94ee32, with the Liberty of the characterisation run named below, the Liberty gave 0.999, 1.020 and 0.999 of the toggle (8.987 against 8.998 fJ, 11.166 against 10.947 fJ and 5.407 against 5.413 fJ).
 
 Internal energy per edge follows the definition above, which gives the output fall of an inverter a small negative energy at fast input edges (the rising input pushes charge back into VDD through the pMOS gate capacitance). The kit's tables split the same energy evenly between the edges, so the comparison below uses the energy per transition, the mean of rise and fall, which does not depend on the split.
 
