@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from char import arcs, cells, characterise, liberty
+from char import arcs, cells, characterise, checks, liberty
 from char.spice import CharError
 
 PROGRAM = "char.sides"
@@ -86,13 +86,7 @@ def check_cell(name, pins, lib_dir, netlists, runs, jobs, ngspice="ngspice"):
     tasks = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for corner in cells.corners():
-            path = Path(lib_dir) / f"zonedeck_{corner.name}.lib"
-            try:
-                cell = liberty.parse(path.read_text()).cell(name)
-            except (OSError, liberty.LibertyError) as error:
-                raise CharError(f"cannot read {path}: {error}")
-            if cell is None:
-                raise CharError(f"{path} has no cell {name}")
+            cell = checks.committed_cell(lib_dir, corner, name)
             spec = cells.load(name, corner, netlists)
             for output, function in spec.functions.items():
                 for plan in arcs.plan(spec.inputs, output, function):
@@ -128,11 +122,7 @@ def main(argv=None):
         description="Every side state of the select arcs at the slowest slews and both load ends, "
                     "against the Liberty entry.")
     parser.add_argument("cells", nargs="*", help="default: every slice of char/cells.toml with selects")
-    parser.add_argument("--lib", type=Path, default=cells.ROOT / "lib", help="folder of the Liberty files")
-    parser.add_argument("--netlists", type=Path, default=cells.ROOT / "build" / "extracted")
-    parser.add_argument("--runs", type=Path, default=cells.ROOT / "build" / "char" / "sides")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
-    parser.add_argument("--ngspice", default="ngspice")
+    checks.add_arguments(parser, "sides")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
         if args.jobs < 1:
@@ -150,11 +140,7 @@ def main(argv=None):
     except (CharError, ValueError, OSError) as error:
         print(f"{PROGRAM}: {error}", file=sys.stderr)
         return 2
-    text = report(rows)
-    Path(args.runs).mkdir(parents=True, exist_ok=True)
-    (Path(args.runs) / "report.txt").write_text(text)
-    print(text, end="")
-    return 0 if all(row.passed for row in rows) else 1
+    return checks.finish(args.runs, report(rows), rows)
 
 
 if __name__ == "__main__":

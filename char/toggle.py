@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from char import arcs, bench, cells, liberty, measure
+from char import arcs, bench, cells, checks, liberty, measure
 from char.spice import CharError, header, read_echo, read_waves, run
 
 PROGRAM = "char.toggle"
@@ -52,10 +52,9 @@ class Row:
 
 
 def within(table, toggled):
-    """Whether the Liberty figure lies within the factor of the toggle's, which must be positive."""
-    if toggled <= 0:
-        raise CharError(f"a toggle's energy per period must be positive, not {toggled * 1e15:.4g} fJ")
-    return bool(table > 0 and 1 / FACTOR <= table / toggled <= FACTOR)
+    """Whether the Liberty figure lies within the factor of the toggle's; check_row refuses a toggle that is
+    not positive."""
+    return bool(toggled > 0 and table > 0 and 1 / FACTOR <= table / toggled <= FACTOR)
 
 
 def read_rows(path):
@@ -182,13 +181,7 @@ def check_row(row, lib_dir, netlists, runs, ngspice="ngspice"):
     corner = next((corner for corner in cells.corners() if corner.name == row["corner"]), None)
     if corner is None:
         raise CharError(f"{row['corner']} is no corner of the locked limits")
-    path = Path(lib_dir) / f"zonedeck_{corner.name}.lib"
-    try:
-        cell = liberty.parse(path.read_text()).cell(row["cell"])
-    except (OSError, liberty.LibertyError) as error:
-        raise CharError(f"cannot read {path}: {error}")
-    if cell is None:
-        raise CharError(f"{path} has no cell {row['cell']}")
+    cell = checks.committed_cell(lib_dir, corner, row["cell"])
     spec = cells.load(row["cell"], corner, netlists)
     if row["pin"] not in spec.inputs:
         raise CharError(f"{row['cell']} has no input {row['pin']}")
@@ -233,11 +226,7 @@ def main(argv=None):
         prog=f"python -m {PROGRAM}",
         description="Each row's rise plus fall internal energy in the Liberty against a periodic toggle in ngspice.")
     parser.add_argument("--rows", type=Path, default=ROWS)
-    parser.add_argument("--lib", type=Path, default=cells.ROOT / "lib", help="folder of the Liberty files")
-    parser.add_argument("--netlists", type=Path, default=cells.ROOT / "build" / "extracted")
-    parser.add_argument("--runs", type=Path, default=cells.ROOT / "build" / "char" / "toggle")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
-    parser.add_argument("--ngspice", default="ngspice")
+    checks.add_arguments(parser, "toggle")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
         if args.jobs < 1:
@@ -250,11 +239,7 @@ def main(argv=None):
     except (CharError, ValueError, OSError) as error:
         print(f"{PROGRAM}: {error}", file=sys.stderr)
         return 2
-    text = report(rows)
-    Path(args.runs).mkdir(parents=True, exist_ok=True)
-    (Path(args.runs) / "report.txt").write_text(text)
-    print(text, end="")
-    return 0 if all(row.passed for row in rows) else 1
+    return checks.finish(args.runs, report(rows), rows)
 
 
 if __name__ == "__main__":

@@ -32,9 +32,8 @@ def test_negative_table_misses():
 
 
 @pytest.mark.parametrize("toggled", [0.0, -1.0])
-def test_toggle_that_is_not_positive_cannot_be_judged(toggled):
-    with pytest.raises(CharError, match="must be positive"):
-        toggle.within(5 * FEMTO, toggled * FEMTO)
+def test_toggle_that_is_not_positive_never_passes(toggled):
+    assert toggle.within(5 * FEMTO, toggled * FEMTO) is False
 
 
 def test_row_adds_rise_and_fall_and_takes_the_last_period():
@@ -105,21 +104,17 @@ def test_missing_output_edge_fails():
         toggle.period_energies(waves, "y", 1.08, 0.3e-12, 100 * NANO, [0.0, 0.0])
 
 
-def test_output_edge_with_fewer_than_ten_steps_fails():
+@pytest.mark.parametrize("spacing, resolved", [(59e-12, True), (61e-12, False)])
+def test_output_edge_needs_ten_steps_over_its_transition(spacing, resolved):
+    # each output transition lasts 0.6 ns from 20 % to 80 %
     waves = toggled_waves(100 * NANO, [330.0, 5.0, 330.0, 5.0])
-    coarse = np.append(np.arange(0, waves["time"][-1], 61e-12), waves["time"][-1])
-    sampled = {name: np.interp(coarse, waves["time"], values) for name, values in waves.items()}
-    sampled["time"] = coarse
-    with pytest.raises(CharError, match="fewer than 10 steps"):
-        toggle.period_energies(sampled, "y", 1.08, 0.3e-12, 100 * NANO, [0.0, 0.0])
-
-
-def test_output_edge_with_ten_steps_passes():
-    waves = toggled_waves(100 * NANO, [330.0, 5.0, 330.0, 5.0])
-    fine = np.append(np.arange(0, waves["time"][-1], 59e-12), waves["time"][-1])
-    sampled = {name: np.interp(fine, waves["time"], values) for name, values in waves.items()}
-    sampled["time"] = fine
-    assert len(toggle.period_energies(sampled, "y", 1.08, 0.3e-12, 100 * NANO, [0.0, 0.0])) == 2
+    time = np.append(np.arange(0, waves["time"][-1], spacing), waves["time"][-1])
+    sampled = {name: np.interp(time, waves["time"], values) for name, values in waves.items()}
+    if resolved:
+        assert len(toggle.period_energies(sampled, "y", 1.08, 0.3e-12, 100 * NANO, [0.0, 0.0])) == 2
+    else:
+        with pytest.raises(CharError, match="fewer than 10 steps"):
+            toggle.period_energies(sampled, "y", 1.08, 0.3e-12, 100 * NANO, [0.0, 0.0])
 
 
 def test_toggle_cut_short_fails():

@@ -1,0 +1,33 @@
+from pathlib import Path
+
+from char import cells, liberty
+from char.spice import CharError
+
+
+def committed_cell(lib_dir, corner, name):
+    """One cell of the Liberty file of a corner in lib_dir."""
+    path = Path(lib_dir) / f"zonedeck_{corner.name}.lib"
+    try:
+        cell = liberty.parse(path.read_text()).cell(name)
+    except (OSError, liberty.LibertyError) as error:
+        raise CharError(f"cannot read {path}: {error}")
+    if cell is None:
+        raise CharError(f"{path} has no cell {name}")
+    return cell
+
+
+def add_arguments(parser, runs):
+    """The options that every check against the committed Liberty takes; `runs` names its folder."""
+    parser.add_argument("--lib", type=Path, default=cells.ROOT / "lib", help="folder of the Liberty files")
+    parser.add_argument("--netlists", type=Path, default=cells.ROOT / "build" / "extracted")
+    parser.add_argument("--runs", type=Path, default=cells.ROOT / "build" / "char" / runs)
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
+    parser.add_argument("--ngspice", default="ngspice")
+
+
+def finish(runs, text, rows):
+    """Write the report to RUNS/report.txt and print it; 0 when every row passed, 1 on a miss."""
+    Path(runs).mkdir(parents=True, exist_ok=True)
+    (Path(runs) / "report.txt").write_text(text)
+    print(text, end="")
+    return 0 if all(row.passed for row in rows) else 1
