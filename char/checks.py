@@ -1,3 +1,4 @@
+import sys
 from pathlib import Path
 
 from char import cells, liberty
@@ -25,9 +26,25 @@ def add_arguments(parser, runs):
     parser.add_argument("--ngspice", default="ngspice")
 
 
-def finish(runs, text, rows):
-    """Write the report to RUNS/report.txt and print it; 0 when every row passed, 1 on a miss."""
-    Path(runs).mkdir(parents=True, exist_ok=True)
-    (Path(runs) / "report.txt").write_text(text)
+def tally(program, rows, bar):
+    """The report's last line: how many rows lie within the bar."""
+    missed = sum(not row.passed for row in rows)
+    return f"{program}: {len(rows) - missed} of {len(rows)} rows within {bar}"
+
+
+def run(program, args, collect, report):
+    """Rows from `collect`, reported to RUNS/report.txt and printed.
+
+    Exit 0 when every row passed, 1 on a miss, and 2 on bad input or a run that could not finish."""
+    try:
+        if args.jobs < 1:
+            raise CharError("the worker count must be at least 1")
+        rows = collect()
+    except (CharError, ValueError, OSError) as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 2
+    text = report(rows)
+    Path(args.runs).mkdir(parents=True, exist_ok=True)
+    (Path(args.runs) / "report.txt").write_text(text)
     print(text, end="")
     return 0 if all(row.passed for row in rows) else 1

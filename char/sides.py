@@ -111,8 +111,7 @@ def report(rows):
                      f"{row.delay_error * PICO:+6.1f}   {slew * PICO:7.2f} {row.table_slew * PICO:7.2f} "
                      f"{row.slew_error * PICO:+6.2f}   {largest * PICO:7.2f}       "
                      f"{'pass' if row.passed else 'MISS'}")
-    missed = sum(not row.passed for row in rows)
-    lines.append(f"{PROGRAM}: {len(rows) - missed} of {len(rows)} rows within 5 % or 2 ps")
+    lines.append(checks.tally(PROGRAM, rows, "5 % or 2 ps"))
     return "\n".join(lines) + "\n"
 
 
@@ -124,9 +123,8 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="default: every slice of char/cells.toml with selects")
     checks.add_arguments(parser, "sides")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
-    try:
-        if args.jobs < 1:
-            raise CharError("the worker count must be at least 1")
+
+    def collect():
         slices = tomllib.loads(cells.SLICES.read_text())
         names = args.cells or [name for name, entry in slices.items() if "selects" in entry]
         rows = []
@@ -137,10 +135,9 @@ def main(argv=None):
                                args.ngspice)
         if not rows:
             raise CharError("no arc was checked")
-    except (CharError, ValueError, OSError) as error:
-        print(f"{PROGRAM}: {error}", file=sys.stderr)
-        return 2
-    return checks.finish(args.runs, report(rows), rows)
+        return rows
+
+    return checks.run(PROGRAM, args, collect, report)
 
 
 if __name__ == "__main__":

@@ -216,8 +216,7 @@ def report(rows):
         lines.append(f"{row.cell:<12} {row.corner:<16} {row.pin:<4} {row.slew:<10g} {row.load:<10g} "
                      f"{row.interval:<14g} {row.table_rise * 1e15:8.3f} {row.table_fall * 1e15:+8.3f} = "
                      f"{row.table * 1e15:8.3f}  {periods:<22}  {row.ratio:14.3f}  {'pass' if row.passed else 'MISS'}")
-    missed = sum(not row.passed for row in rows)
-    lines.append(f"{PROGRAM}: {len(rows) - missed} of {len(rows)} rows within a factor of {FACTOR:g}")
+    lines.append(checks.tally(PROGRAM, rows, f"a factor of {FACTOR:g}"))
     return "\n".join(lines) + "\n"
 
 
@@ -228,18 +227,15 @@ def main(argv=None):
     parser.add_argument("--rows", type=Path, default=ROWS)
     checks.add_arguments(parser, "toggle")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
-    try:
-        if args.jobs < 1:
-            raise CharError("the worker count must be at least 1")
+
+    def collect():
         entries = read_rows(args.rows)
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             tasks = [pool.submit(check_row, entry, args.lib, args.netlists, args.runs, args.ngspice)
                      for entry in entries]
-            rows = [task.result() for task in tasks]
-    except (CharError, ValueError, OSError) as error:
-        print(f"{PROGRAM}: {error}", file=sys.stderr)
-        return 2
-    return checks.finish(args.runs, report(rows), rows)
+            return [task.result() for task in tasks]
+
+    return checks.run(PROGRAM, args, collect, report)
 
 
 if __name__ == "__main__":
