@@ -193,8 +193,10 @@ def select_driver_part(runs, slice_name, entry):
         raise CharError(f"{path} carries no run record: run the bench again")
     first = next(value for key, value in data.items() if key != "run")
     return ["", f"Select arcs with every data pin held by {entry['driver']} instead of an ideal source, "
+            "for a rising select with the other select and the two unselected data pins low, "
             f"at slew {first['slew_ns'] * 1000:g} ps and load {first['load_pf'] * 1000:g} fF, from "
-            f"`{record['command']}`, started {record['started']} on commit {record['commit']}:", "",
+            f"`{record['command']}`, started {record['started']} on commit {record['commit']}. "
+            "Other side states and a falling select add more delay than this table gives.", "",
             *select_driver_table(data)]
 
 

@@ -255,3 +255,8 @@ Faults found after landing
      - wrong result
      - Leakage from operating points; windows end at leakage.
      - ``make toggle-energy``
+   * - F3
+     - The select-driver table named neither its select edge nor its side state; other states and a falling select add more, so a data-pin driver sized from it falls short.
+     - misleading
+     - Its sentence names both.
+     - ``tests/test_datasheet.py``

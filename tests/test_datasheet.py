@@ -128,6 +128,19 @@ def test_select_driver_part_without_a_bench_fails(tmp_path):
         datasheet.select_driver_part(tmp_path, "zd_tgmux4_1", {"driver": "sg13g2_inv_1"})
 
 
+def test_select_driver_part_names_its_select_edge_and_side_state(tmp_path):
+    folder = tmp_path / "select_driver"
+    folder.mkdir()
+    (folder / "zd_tgmux4_1.json").write_text(json.dumps({
+        "run": {"command": "python -m char.select_driver", "started": "2026-12-21 12:39 UTC", "commit": "abc1234"},
+        "typ_1p20V_25C": {"slew_ns": 0.3294, "load_pf": 0.0648, "arcs": {}}}))
+    sentence = datasheet.select_driver_part(tmp_path, "zd_tgmux4_1", {"driver": "sg13g2_inv_1"})[1]
+    assert sentence == ("Select arcs with every data pin held by sg13g2_inv_1 instead of an ideal source, for a rising "
+                        "select with the other select and the two unselected data pins low, at slew 329.4 ps and load "
+                        "64.8 fF, from `python -m char.select_driver`, started 2026-12-21 12:39 UTC on commit abc1234. "
+                        "Other side states and a falling select add more delay than this table gives.")
+
+
 def test_select_driver_table_states_the_ratio():
     data = {"run": {}, "typ_1p20V_25C": {"arcs": {"S0-X-rise": {
         "new": "A1", "ideal_ps": 100.0, "driven_ps": 130.0, "extra_ps": 30.0, "r_drive_ohm": 5000.0,

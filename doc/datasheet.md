@@ -857,7 +857,7 @@ Leakage over every input state:
 | sg13g2_mux4_1 | our bench | 2322.7 | 966.1 | 3394.4 |
 | sg13g2_mux4_1 | kit Liberty | 2353.5 | 997.6 | 3423.6 |
 
-Select arcs with every data pin held by sg13g2_inv_1 instead of an ideal source, at slew 329.4 ps and load 64.8 fF, from `python -m char.select_driver`, started 2026-12-21 12:39 UTC on commit 291966c:
+Select arcs with every data pin held by sg13g2_inv_1 instead of an ideal source, for a rising select with the other select and the two unselected data pins low, at slew 329.4 ps and load 64.8 fF, from `python -m char.select_driver`, started 2026-12-21 12:39 UTC on commit 291966c. Other side states and a falling select add more delay than this table gives.
 
 | corner | arc | newly selected pin | ideal sources (ps) | held by the driver (ps) | extra (ps) | R_drive (kohm) | C_node (fF) | ln 2 R_drive C_node (ps) | extra over estimate |
 |---|---|---|---|---|---|---|---|---|---|
